@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""Trim bench: search, two requested wake-ups with the adder, and sleep."""
+
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+from censlew import measure                                  # noqa: E402
+from censlew.bench import ROOT, BenchError, corner, fail, preamble, run_ngspice   # noqa: E402
+from censlew.trim_figures import summarise                    # noqa: E402
+
+CLOCK_NS = 5.0
+RESET_NS = 22.0
+# Search: 120 cycles asleep, then four trials of 16 + 120 cycles
+SEARCH_END_NS = RESET_NS + CLOCK_NS * (120 + 4 * 136) + 40
+WAKES_NS = [(SEARCH_END_NS + 62.5, SEARCH_END_NS + 362.5),
+            (SEARCH_END_NS + 1062.5, SEARCH_END_NS + 1362.5)]
+PATTERN_SWITCH_NS = SEARCH_END_NS + 700
+STOP_NS = WAKES_NS[-1][1] + 200
+
+PROBES = {
+    "sleep_global": "v(sleep_global)", "sleep_local": "v(xdut.sl)", "vgnd": "v(vgnd)",
+    "vss": "v(vss)", "phase3": "v(phase3)", "trim_done": "v(trim_done)",
+    "code3": "v(code3)", "code2": "v(code2)", "code1": "v(code1)", "code0": "v(code0)",
+    "p1_done": "v(xdut.xmodulator.xnonoverlap.p1_done)",
+    "p3_det": "v(xdut.xmodulator.xnonoverlap.p3_det)",
+    "cout": "v(cout)", **{f"s{bit}": f"v(s{bit})" for bit in range(8)},
+}
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.4f}n {v}" for t, v in points) + ")"
+
+
+def deck(settings, vvp, wave_file):
+    vdd = settings["vdd"]
+    wake = [(0, 0)]
+    for rise, fall in WAKES_NS:
+        wake += [(rise, 0), (rise + 0.1, "{vdd}"), (fall, "{vdd}"), (fall + 0.1, 0)]
+    va = [(0, "{vdd}"), (PATTERN_SWITCH_NS, "{vdd}"), (PATTERN_SWITCH_NS + 0.2, 0)]
+    vb = [(0, 0), (PATTERN_SWITCH_NS, 0), (PATTERN_SWITCH_NS + 0.2, "{vdd}")]
+    lines = [f"* censlew trim bench at {settings['name']}"] + preamble(settings) + [
+        f'.param trim_sar_vvp="{vvp}"',
+        "",
+        "* supplies and the board ground path",
+        "vsupply vdd 0 {vdd}",
+        "rboard vss board 1",
+        "lboard board 0 0.5n",
+        "",
+        "* clock, reset and requests through a source impedance",
+        "vclock clock_source 0 pulse(0 {vdd} 2.5n 0.1n 0.1n 2.4n 5n)",
+        "rclock clock_source clk 50",
+        f"vreset reset_source 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.2}n {{vdd}})",
+        "rreset reset_source rst_n 50",
+        "rstart trim_start vss 1k",
+        f"vwake wake_source 0 {pwl(wake)}",
+        "rwake wake_source wake_request 50",
+        "",
+        "* trim logic",
+        "xlogic clk rst_n trim_start wake_request phase3 sleep_global code3 code2 code1 code0",
+        "+ trim_done vdd vss trim_sar_cosim vvp_file=trim_sar_vvp",
+        "",
+        "* IP, gated adder and bench return",
+        "xdut vdd vdd vss vgnd sleep_global code3 code2 code1 code0 phase3 censlew",
+        "xload vdd vgnd vss a7 a6 a5 a4 a3 a2 a1 a0 b7 b6 b5 b4 b3 b2 b1 b0 cin",
+        "+ s7 s6 s5 s4 s3 s2 s1 s0 cout gated_load",
+        "xdrive vdd vss va vb vc a7 a6 a5 a4 a3 a2 a1 a0 b7 b6 b5 b4 b3 b2 b1 b0 cin adder_drive",
+        f"vpattern_a pattern_a 0 {pwl(va)}",
+        "rpattern_a pattern_a va 100",
+        f"vpattern_b pattern_b 0 {pwl(vb)}",
+        "rpattern_b pattern_b vb 100",
+        "rpattern_c vdd vc 100",
+        "xreturn vdd vgnd sleep_global vgnd_return",
+        ".ic v(vgnd)={vdd}",
+        "",
+        f".tran 0.1n {STOP_NS:.1f}n",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(PROBES.values()),
+        "run",
+        f"wrdata {wave_file} " + " ".join(PROBES.values()),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    settings = corner()
+    folder = settings["dir"]
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = ROOT / "build/logic/trim_sar.vvp"
+    if not vvp.is_file():
+        fail(f"{vvp} is missing; run make logic")
+    waves_path = folder / "trim_waves.txt"
+    waves_path.unlink(missing_ok=True)
+    deck_path = folder / "trim.sp"
+    deck_path.write_text(deck(settings, vvp, waves_path))
+
+    start = time.monotonic()
+    try:
+        run_ngspice(deck_path, folder / "trim_ngspice.log", waves_path)
+        columns = [f"{name}" for name in PROBES.values()]
+        raw = measure.read_wrdata(waves_path, columns)
+        waves = {name: raw[probe] for name, probe in PROBES.items()}
+        waves["time"] = raw["time"]
+        figures, notes = summarise(waves, settings["vdd"], [w[0] * 1e-9 for w in WAKES_NS])
+    except (BenchError, measure.MeasureError) as error:
+        fail(str(error))
+
+    for line in notes:
+        print(line)
+    print(f"trim bench took {time.monotonic() - start:.0f} s at {settings['name']}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

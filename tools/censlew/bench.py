@@ -1,0 +1,69 @@
+"""Deck assembly and ngspice runs shared by the censlew command benches."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LEVELS = ["spice/modulator.spice", "spice/switch_array.spice", "spice/censlew.spice",
+          "spice/gated_load.spice", "spice/bench_parts.spice", "spice/trim_cosim.spice"]
+
+
+class BenchError(RuntimeError):
+    """A simulation that did not run to its end."""
+
+
+def corner():
+    """Corner settings from signoff's environment, or typical when run by hand."""
+    return {
+        "name": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "process": os.environ.get("SIGNOFF_PROCESS", "tt"),
+        "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
+        "header": os.environ.get("SIGNOFF_HEADER"),
+        "netlist": os.environ.get("SIGNOFF_NETLIST"),
+        "dir": Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/run" / "tt")),
+    }
+
+
+def preamble(settings):
+    """Model, cell and level includes for a deck at the given corner."""
+    lines = []
+    if settings["header"]:
+        lines.append(f".include {settings['header']}")
+    else:
+        # A run by hand loads the kit's combined models at typical
+        lines.append(f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice {settings['process']}")
+        lines.append(f".temp {settings['temp']:g}")
+        lines.append(f".param vdd={settings['vdd']:g}")
+    netlist = settings["netlist"] or str(ROOT / "build/xschem/leaves.spice")
+    if not Path(netlist).is_file():
+        raise BenchError(f"leaf netlist {netlist} is missing; run make netlists")
+    lines.append(f".include {netlist}")
+    lines.append(f".include {KIT_CELLS}")
+    lines += [f".include {ROOT / level}" for level in LEVELS]
+    return lines
+
+
+def run_ngspice(deck_path, log_path, expect):
+    """Run ngspice in batch mode and fail unless it ran clean and wrote `expect`."""
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+                                stdout=log, stderr=subprocess.STDOUT, check=False)
+    text = Path(log_path).read_text(errors="replace")
+    problems = [line for line in text.splitlines()
+                if line.lstrip().lower().startswith(("error", "fatal"))
+                or "unable to open" in line.lower() or "mismatched" in line.lower()
+                or "simulation(s) aborted" in line.lower() or "timestep too small" in line.lower()]
+    if result.returncode != 0 or problems or not Path(expect).is_file():
+        tail = "\n".join(problems[:10] or text.splitlines()[-20:])
+        raise BenchError(f"ngspice failed (exit {result.returncode}), see {log_path}:\n{tail}")
+
+
+def fail(message):
+    """Report a failed bench on stderr and exit non-zero."""
+    print(f"bench failed: {message}", file=sys.stderr)
+    sys.exit(1)
