@@ -41,3 +41,25 @@ xb0 vb vss vss vdd vdd b0 sky130_fd_sc_hd__buf_1
 * carry in
 xcin vc vss vss vdd vdd cin sky130_fd_sc_hd__buf_1
 .ends adder_drive
+
+* gated_domain: the adder domain with its input drivers and the return to vdd
+.subckt gated_domain vdd vss vgnd sleep_global va vb vc
+xload vdd vgnd vss a7 a6 a5 a4 a3 a2 a1 a0 b7 b6 b5 b4 b3 b2 b1 b0 cin
++ s7 s6 s5 s4 s3 s2 s1 s0 cout gated_load
+xdrive vdd vss va vb vc a7 a6 a5 a4 a3 a2 a1 a0 b7 b6 b5 b4 b3 b2 b1 b0 cin adder_drive
+xreturn vdd vgnd sleep_global vgnd_return
+.ends gated_domain
+
+* sleep_drive: bench sleep_global through a kit buffer, for real edges
+.subckt sleep_drive source sleep_global vdd vss
+rsource source buffer_in 50
+xbuffer buffer_in vss vss vdd vdd sleep_global sky130_fd_sc_hd__buf_2
+.ends sleep_drive
+
+* code_tie: a static trim code from four bench levels through kit buffers
+.subckt code_tie level3 level2 level1 level0 code3 code2 code1 code0 vdd vss
+xbuf3 level3 vss vss vdd vdd code3 sky130_fd_sc_hd__buf_1
+xbuf2 level2 vss vss vdd vdd code2 sky130_fd_sc_hd__buf_1
+xbuf1 level1 vss vss vdd vdd code1 sky130_fd_sc_hd__buf_1
+xbuf0 level0 vss vss vdd vdd code0 sky130_fd_sc_hd__buf_1
+.ends code_tie

@@ -35,10 +35,8 @@ def preamble(settings):
     if settings["header"]:
         lines.append(f".include {settings['header']}")
     else:
-        # A run by hand loads the kit's combined models at typical
-        lines.append(f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice {settings['process']}")
-        lines.append(f".temp {settings['temp']:g}")
-        lines.append(f".param vdd={settings['vdd']:g}")
+        from .corners import header
+        lines += header(settings["name"])[0]
     netlist = settings["netlist"] or str(ROOT / "build/xschem/leaves.spice")
     if not Path(netlist).is_file():
         raise BenchError(f"leaf netlist {netlist} is missing; run make netlists")

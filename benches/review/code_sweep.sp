@@ -1,0 +1,42 @@
+* censlew code sweep: flag time of one wake-up from a recovered domain
+.include $ROOT/build/xschem/leaves.spice
+.include $ROOT/spice/modulator.spice
+.include $ROOT/spice/switch_array.spice
+.include $ROOT/spice/censlew.spice
+.include $ROOT/spice/gated_load.spice
+.include $ROOT/spice/bench_parts.spice
+
+vsupply vdd 0 {vdd}
+rboard vss board 1
+lboard board 0 0.5n
+
+vsleep sleep_source 0 pwl(0 0 20n 0 20.1n {vdd})
+xsleep sleep_source sleep_global vdd vss sleep_drive
+vlevel3 level3 0 {vdd*b3}
+vlevel2 level2 0 {vdd*b2}
+vlevel1 level1 0 {vdd*b1}
+vlevel0 level0 0 {vdd*b0}
+xcode level3 level2 level1 level0 code3 code2 code1 code0 vdd vss code_tie
+
+xdut vdd vdd vss vgnd sleep_global code3 code2 code1 code0 phase3 censlew
+xdomain vdd vss vgnd sleep_global vdd vss vdd gated_domain
+.ic v(vgnd)={vdd}
+
+.tran 0.1n 90n
+.control
+set num_threads=1
+save v(vdd) v(sleep_global) v(phase3) v(vss) v(vgnd) v(xdut.sl)
+run
+let half = 0.5 * v(vdd)[0]
+let sl_done = 0.99 * v(vdd)[0]
+meas tran flag_s trig v(sleep_global) val=$&half rise=1 targ v(phase3) val=$&half rise=1
+meas tran peak max v(vss)
+meas tran vgnd_done when v(vgnd)=0.018 fall=last
+meas tran sl_done_s when v(xdut.sl)=$&sl_done rise=last
+let t_flag_ns = flag_s * 1e9
+let t_done = (vgnd_done gt sl_done_s) * vgnd_done + (vgnd_done le sl_done_s) * sl_done_s
+let t_wake_ns = (t_done - 20.05e-9) * 1e9
+let bounce_mv = peak * 1e3
+print t_flag_ns t_wake_ns bounce_mv
+.endc
+.end

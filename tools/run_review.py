@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""Run a design-review deck over corners and parameter sets, outside signoff."""
+
+import argparse
+import csv
+import itertools
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from censlew.bench import KIT_CELLS, ROOT, BenchError, run_ngspice   # noqa: E402
+from censlew.corners import header                                  # noqa: E402
+
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def one_run(deck, corner, params, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines, _, _ = header(corner)
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    lines += [f".include {KIT_CELLS}"]
+    body = deck.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    text = "\n".join([body[0]] + lines + body[1:]) + "\n"
+    (folder / "run.sp").write_text(text)
+    done = folder / "done"
+    done.unlink(missing_ok=True)
+    text = text.replace(".endc", f"echo finished > {done}\n.endc")
+    (folder / "run.sp").write_text(text)
+    try:
+        run_ngspice(folder / "run.sp", folder / "run.log", done)
+    except BenchError as error:
+        return {"error": str(error).splitlines()[0]}
+    figures = {}
+    for line in (folder / "run.log").read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--corners", nargs="+", default=["tt"])
+    parser.add_argument("--param", action="append", default=[],
+                        help="NAME=V1,V2,... swept in every combination")
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args()
+
+    sweeps = [(item.split("=")[0], item.split("=")[1].split(",")) for item in args.param]
+    names = [name for name, _ in sweeps]
+    combos = list(itertools.product(*[values for _, values in sweeps])) or [()]
+    base = ROOT / "build/review" / args.deck.stem
+    jobs = []
+    for corner in args.corners:
+        for combo in combos:
+            params = dict(zip(names, combo))
+            tag = "_".join([corner] + [f"{k}{v}" for k, v in params.items()])
+            jobs.append((corner, params, base / tag))
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda job: one_run(args.deck, *job), jobs))
+
+    keys = sorted({key for result in results for key in result})
+    table = base.with_suffix(".csv")
+    with open(table, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner"] + names + keys)
+        for (corner, params, _), result in zip(jobs, results):
+            writer.writerow([corner] + list(params.values()) + [result.get(key, "") for key in keys])
+    print(table.read_text())
+    failed = [job for job, result in zip(jobs, results) if "error" in result]
+    for corner, params, folder in failed:
+        print(f"run failed: {corner} {params}, see {folder}/run.log")
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1029 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Ports} -560 -160 0 0 0.4 0.4 {}
+C {ipin.sym} -500 -100 0 0 {name=p1 lab=p2en_g}
+C {ipin.sym} -500 -70 0 0 {name=p2 lab=bias_on}
+C {ipin.sym} -500 -40 0 0 {name=p3 lab=en1}
+C {ipin.sym} -500 -10 0 0 {name=p4 lab=c3}
+C {ipin.sym} -500 20 0 0 {name=p5 lab=c2}
+C {ipin.sym} -500 50 0 0 {name=p6 lab=c1}
+C {ipin.sym} -500 80 0 0 {name=p7 lab=c0}
+C {iopin.sym} -500 110 0 0 {name=p8 lab=sl}
+C {iopin.sym} -500 140 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -500 170 0 0 {name=p10 lab=vdd_pu}
+C {iopin.sym} -500 200 0 0 {name=p11 lab=vss}
+T {nrd and nrs are 0.14/W, the model default, because the kit symbol default of 0.29/W adds diffusion resistance the sizes were not designed for.} -560 -300 0 0 0.3 0.3 {layer=4}
+T {Replica} 0 -130 0 0 0.4 0.4 {}
+T {Diode-connected replica of four units} 0 -100 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 80 0 0 0 {name=R0
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 100 30 0 1 {name=l1 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 60 0 0 0 {name=l2 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 100 -30 0 1 {name=l3 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 100 0 0 1 {name=l4 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 340 0 0 0 {name=R1
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 360 30 0 1 {name=l5 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 320 0 0 0 {name=l6 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 360 -30 0 1 {name=l7 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 360 0 0 1 {name=l8 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=R2
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 30 0 1 {name=l9 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 620 -30 0 1 {name=l11 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 860 0 0 0 {name=R3
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 880 30 0 1 {name=l13 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 840 0 0 0 {name=l14 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 880 -30 0 1 {name=l15 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 880 0 0 1 {name=l16 sig_type=std_logic lab=vdd_pu}
+T {Bias current} 0 140 0 0 0.4 0.4 {}
+T {RB (L = 290) sets the replica current, about 0.45 uA a unit} 0 170 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 80 270 0 0 {name=SW
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 100 240 0 1 {name=l17 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 60 270 0 0 {name=l18 sig_type=std_logic lab=bias_on}
+C {lab_pin.sym} 100 300 0 1 {name=l19 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 100 270 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 340 270 0 0 {name=RB
+L=290
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 340 240 0 1 {name=l21 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 340 300 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 270 0 0 {name=l23 sig_type=std_logic lab=vss}
+T {Preset} 0 410 0 0 0.4 0.4 {}
+T {Pulls vb near its value during phase 1, ready for phase 2} 0 440 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 80 540 0 0 {name=SP
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 100 510 0 1 {name=l24 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 60 540 0 0 {name=l25 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 100 570 0 1 {name=l26 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 100 540 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 340 540 0 0 {name=RP
+L=36
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 340 510 0 1 {name=l28 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 340 570 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 540 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {Park} 0 680 0 0 0.4 0.4 {}
+T {Parks vb at VDD in sleep so the legs carry no current} 0 710 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 810 0 0 {name=PARK
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 100 840 0 1 {name=l31 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 60 810 0 0 {name=l32 sig_type=std_logic lab=bias_on}
+C {lab_pin.sym} 100 780 0 1 {name=l33 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 100 810 0 1 {name=l34 sig_type=std_logic lab=vdd_pu}
+T {Base leg} 0 950 0 0 0.4 0.4 {}
+T {Seven units} 0 980 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 80 1080 0 0 {name=UB0
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 100 1110 0 1 {name=l35 sig_type=std_logic lab=db}
+C {lab_pin.sym} 60 1080 0 0 {name=l36 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 100 1050 0 1 {name=l37 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 100 1080 0 1 {name=l38 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1080 0 0 {name=UB1
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 360 1110 0 1 {name=l39 sig_type=std_logic lab=db}
+C {lab_pin.sym} 320 1080 0 0 {name=l40 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 360 1050 0 1 {name=l41 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 360 1080 0 1 {name=l42 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1080 0 0 {name=UB2
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1110 0 1 {name=l43 sig_type=std_logic lab=db}
+C {lab_pin.sym} 580 1080 0 0 {name=l44 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 620 1050 0 1 {name=l45 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 620 1080 0 1 {name=l46 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 860 1080 0 0 {name=UB3
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 880 1110 0 1 {name=l47 sig_type=std_logic lab=db}
+C {lab_pin.sym} 840 1080 0 0 {name=l48 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 880 1050 0 1 {name=l49 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 880 1080 0 1 {name=l50 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 1080 0 0 {name=UB4
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1140 1110 0 1 {name=l51 sig_type=std_logic lab=db}
+C {lab_pin.sym} 1100 1080 0 0 {name=l52 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1140 1050 0 1 {name=l53 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 1140 1080 0 1 {name=l54 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 1080 0 0 {name=UB5
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 1110 0 1 {name=l55 sig_type=std_logic lab=db}
+C {lab_pin.sym} 1360 1080 0 0 {name=l56 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1400 1050 0 1 {name=l57 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 1400 1080 0 1 {name=l58 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 1080 0 0 {name=UB6
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1660 1110 0 1 {name=l59 sig_type=std_logic lab=db}
+C {lab_pin.sym} 1620 1080 0 0 {name=l60 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1660 1050 0 1 {name=l61 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 1660 1080 0 1 {name=l62 sig_type=std_logic lab=vdd_pu}
+T {Leg 1} 0 1220 0 0 0.4 0.4 {}
+T {One unit} 0 1250 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 80 1350 0 0 {name=U10
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 100 1380 0 1 {name=l63 sig_type=std_logic lab=d0}
+C {lab_pin.sym} 60 1350 0 0 {name=l64 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 100 1320 0 1 {name=l65 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 100 1350 0 1 {name=l66 sig_type=std_logic lab=vdd_pu}
+T {Leg 2} 0 1490 0 0 0.4 0.4 {}
+T {Two units} 0 1520 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 80 1620 0 0 {name=U20
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 100 1650 0 1 {name=l67 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 60 1620 0 0 {name=l68 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 100 1590 0 1 {name=l69 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 100 1620 0 1 {name=l70 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1620 0 0 {name=U21
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 360 1650 0 1 {name=l71 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 320 1620 0 0 {name=l72 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 360 1590 0 1 {name=l73 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 360 1620 0 1 {name=l74 sig_type=std_logic lab=vdd_pu}
+T {Leg 4} 0 1760 0 0 0.4 0.4 {}
+T {Four units} 0 1790 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 80 1890 0 0 {name=U40
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 100 1920 0 1 {name=l75 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 60 1890 0 0 {name=l76 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 100 1860 0 1 {name=l77 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 100 1890 0 1 {name=l78 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1890 0 0 {name=U41
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 360 1920 0 1 {name=l79 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 320 1890 0 0 {name=l80 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 360 1860 0 1 {name=l81 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 360 1890 0 1 {name=l82 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1890 0 0 {name=U42
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1920 0 1 {name=l83 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 580 1890 0 0 {name=l84 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 620 1860 0 1 {name=l85 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 620 1890 0 1 {name=l86 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 860 1890 0 0 {name=U43
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 880 1920 0 1 {name=l87 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 840 1890 0 0 {name=l88 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 880 1860 0 1 {name=l89 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 880 1890 0 1 {name=l90 sig_type=std_logic lab=vdd_pu}
+T {Leg 8} 0 2030 0 0 0.4 0.4 {}
+T {Eight units} 0 2060 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 80 2160 0 0 {name=U80
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 100 2190 0 1 {name=l91 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 60 2160 0 0 {name=l92 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 100 2130 0 1 {name=l93 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 100 2160 0 1 {name=l94 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 340 2160 0 0 {name=U81
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 360 2190 0 1 {name=l95 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 320 2160 0 0 {name=l96 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 360 2130 0 1 {name=l97 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 360 2160 0 1 {name=l98 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2160 0 0 {name=U82
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 2190 0 1 {name=l99 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 580 2160 0 0 {name=l100 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 620 2130 0 1 {name=l101 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 620 2160 0 1 {name=l102 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 860 2160 0 0 {name=U83
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 880 2190 0 1 {name=l103 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 840 2160 0 0 {name=l104 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 880 2130 0 1 {name=l105 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 880 2160 0 1 {name=l106 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 2160 0 0 {name=U84
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1140 2190 0 1 {name=l107 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 1100 2160 0 0 {name=l108 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1140 2130 0 1 {name=l109 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 1140 2160 0 1 {name=l110 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 2160 0 0 {name=U85
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 2190 0 1 {name=l111 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 1360 2160 0 0 {name=l112 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1400 2130 0 1 {name=l113 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 1400 2160 0 1 {name=l114 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 2160 0 0 {name=U86
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1660 2190 0 1 {name=l115 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 1620 2160 0 0 {name=l116 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1660 2130 0 1 {name=l117 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 1660 2160 0 1 {name=l118 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 2160 0 0 {name=U87
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 2190 0 1 {name=l119 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 1880 2160 0 0 {name=l120 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1920 2130 0 1 {name=l121 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 1920 2160 0 1 {name=l122 sig_type=std_logic lab=vdd_pu}
+T {Leg enables} 0 2300 0 0 0.4 0.4 {}
+T {Minimum hvt switches on the Sleep_Local side} 0 2330 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 2430 0 0 {name=EB
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 100 2460 0 1 {name=l123 sig_type=std_logic lab=sl}
+C {lab_pin.sym} 60 2430 0 0 {name=l124 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 100 2400 0 1 {name=l125 sig_type=std_logic lab=db}
+C {lab_pin.sym} 100 2430 0 1 {name=l126 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 340 2430 0 0 {name=E0
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 360 2460 0 1 {name=l127 sig_type=std_logic lab=sl}
+C {lab_pin.sym} 320 2430 0 0 {name=l128 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 360 2400 0 1 {name=l129 sig_type=std_logic lab=d0}
+C {lab_pin.sym} 360 2430 0 1 {name=l130 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 2430 0 0 {name=E1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 620 2460 0 1 {name=l131 sig_type=std_logic lab=sl}
+C {lab_pin.sym} 580 2430 0 0 {name=l132 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 620 2400 0 1 {name=l133 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 620 2430 0 1 {name=l134 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 860 2430 0 0 {name=E2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 880 2460 0 1 {name=l135 sig_type=std_logic lab=sl}
+C {lab_pin.sym} 840 2430 0 0 {name=l136 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 880 2400 0 1 {name=l137 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 880 2430 0 1 {name=l138 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1120 2430 0 0 {name=E3
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1140 2460 0 1 {name=l139 sig_type=std_logic lab=sl}
+C {lab_pin.sym} 1100 2430 0 0 {name=l140 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 1140 2400 0 1 {name=l141 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 1140 2430 0 1 {name=l142 sig_type=std_logic lab=vdd_pu}
+T {Code select} 0 2570 0 0 0.4 0.4 {}
+T {Select the legs by code during phase 2} 0 2600 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 2700 0 0 {name=P2ON_P
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 100 2730 0 1 {name=l143 sig_type=std_logic lab=p2on}
+C {lab_pin.sym} 60 2700 0 0 {name=l144 sig_type=std_logic lab=p2en_g}
+C {lab_pin.sym} 100 2670 0 1 {name=l145 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 2700 0 1 {name=l146 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 340 2700 0 0 {name=P2ON_N
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 360 2670 0 1 {name=l147 sig_type=std_logic lab=p2on}
+C {lab_pin.sym} 320 2700 0 0 {name=l148 sig_type=std_logic lab=p2en_g}
+C {lab_pin.sym} 360 2730 0 1 {name=l149 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 2700 0 1 {name=l150 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 2700 0 0 {name=C0_PA
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 620 2730 0 1 {name=l151 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 580 2700 0 0 {name=l152 sig_type=std_logic lab=p2on}
+C {lab_pin.sym} 620 2670 0 1 {name=l153 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 2700 0 1 {name=l154 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 860 2700 0 0 {name=C0_PB
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 880 2730 0 1 {name=l155 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 840 2700 0 0 {name=l156 sig_type=std_logic lab=c0}
+C {lab_pin.sym} 880 2670 0 1 {name=l157 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 2700 0 1 {name=l158 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 2700 0 0 {name=C0_NA
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1140 2670 0 1 {name=l159 sig_type=std_logic lab=g0}
+C {lab_pin.sym} 1100 2700 0 0 {name=l160 sig_type=std_logic lab=p2on}
+C {lab_pin.sym} 1140 2730 0 1 {name=l161 sig_type=std_logic lab=c0_m}
+C {lab_pin.sym} 1140 2700 0 1 {name=l162 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 2700 0 0 {name=C0_NB
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 2670 0 1 {name=l163 sig_type=std_logic lab=c0_m}
+C {lab_pin.sym} 1360 2700 0 0 {name=l164 sig_type=std_logic lab=c0}
+C {lab_pin.sym} 1400 2730 0 1 {name=l165 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 2700 0 1 {name=l166 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1640 2700 0 0 {name=C1_PA
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1660 2730 0 1 {name=l167 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1620 2700 0 0 {name=l168 sig_type=std_logic lab=p2on}
+C {lab_pin.sym} 1660 2670 0 1 {name=l169 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1660 2700 0 1 {name=l170 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1900 2700 0 0 {name=C1_PB
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 2730 0 1 {name=l171 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1880 2700 0 0 {name=l172 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 1920 2670 0 1 {name=l173 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 2700 0 1 {name=l174 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 80 2860 0 0 {name=C1_NA
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 100 2830 0 1 {name=l175 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 60 2860 0 0 {name=l176 sig_type=std_logic lab=p2on}
+C {lab_pin.sym} 100 2890 0 1 {name=l177 sig_type=std_logic lab=c1_m}
+C {lab_pin.sym} 100 2860 0 1 {name=l178 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 2860 0 0 {name=C1_NB
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 360 2830 0 1 {name=l179 sig_type=std_logic lab=c1_m}
+C {lab_pin.sym} 320 2860 0 0 {name=l180 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 360 2890 0 1 {name=l181 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 2860 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 2860 0 0 {name=C2_PA
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 620 2890 0 1 {name=l183 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 580 2860 0 0 {name=l184 sig_type=std_logic lab=p2on}
+C {lab_pin.sym} 620 2830 0 1 {name=l185 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 2860 0 1 {name=l186 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 860 2860 0 0 {name=C2_PB
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 880 2890 0 1 {name=l187 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 840 2860 0 0 {name=l188 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 880 2830 0 1 {name=l189 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 2860 0 1 {name=l190 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 2860 0 0 {name=C2_NA
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1140 2830 0 1 {name=l191 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1100 2860 0 0 {name=l192 sig_type=std_logic lab=p2on}
+C {lab_pin.sym} 1140 2890 0 1 {name=l193 sig_type=std_logic lab=c2_m}
+C {lab_pin.sym} 1140 2860 0 1 {name=l194 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 2860 0 0 {name=C2_NB
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 2830 0 1 {name=l195 sig_type=std_logic lab=c2_m}
+C {lab_pin.sym} 1360 2860 0 0 {name=l196 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 1400 2890 0 1 {name=l197 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 2860 0 1 {name=l198 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1640 2860 0 0 {name=C3_PA
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1660 2890 0 1 {name=l199 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 1620 2860 0 0 {name=l200 sig_type=std_logic lab=p2on}
+C {lab_pin.sym} 1660 2830 0 1 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1660 2860 0 1 {name=l202 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1900 2860 0 0 {name=C3_PB
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 2890 0 1 {name=l203 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 1880 2860 0 0 {name=l204 sig_type=std_logic lab=c3}
+C {lab_pin.sym} 1920 2830 0 1 {name=l205 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 2860 0 1 {name=l206 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 80 3020 0 0 {name=C3_NA
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 100 2990 0 1 {name=l207 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 60 3020 0 0 {name=l208 sig_type=std_logic lab=p2on}
+C {lab_pin.sym} 100 3050 0 1 {name=l209 sig_type=std_logic lab=c3_m}
+C {lab_pin.sym} 100 3020 0 1 {name=l210 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 3020 0 0 {name=C3_NB
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 360 2990 0 1 {name=l211 sig_type=std_logic lab=c3_m}
+C {lab_pin.sym} 320 3020 0 0 {name=l212 sig_type=std_logic lab=c3}
+C {lab_pin.sym} 360 3050 0 1 {name=l213 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 3020 0 1 {name=l214 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 3020 0 0 {name=GB_P
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 620 3050 0 1 {name=l215 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 580 3020 0 0 {name=l216 sig_type=std_logic lab=p2on}
+C {lab_pin.sym} 620 2990 0 1 {name=l217 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 3020 0 1 {name=l218 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 860 3020 0 0 {name=GB_N
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 880 2990 0 1 {name=l219 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 840 3020 0 0 {name=l220 sig_type=std_logic lab=p2on}
+C {lab_pin.sym} 880 3050 0 1 {name=l221 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 3020 0 1 {name=l222 sig_type=std_logic lab=vss}
