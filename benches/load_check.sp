@@ -26,11 +26,11 @@ xtie vgnd step sky130_fd_pr__res_generic_po w=50 l=1
 vstep step 0 pwl(0 0 40n 0 50n 1.8 70n 1.8 90n 0)
 
 * return path, on at both supplies and off
-xreturn_on vdd return_on 0 vgnd_return
+xreturn_on vdd return_on 0 0 vgnd_return
 vreturn_on return_on 0 0
-xreturn_low vdd_low return_low 0 vgnd_return
+xreturn_low vdd_low return_low 0 0 vgnd_return
 vreturn_low return_low 0 0
-xreturn_off vdd return_off vdd vgnd_return
+xreturn_off vdd return_off vdd 0 vgnd_return
 vreturn_off return_off 0 0
 
 .control

@@ -26,7 +26,7 @@ PROBES = {
     "code3": "v(code3)", "code2": "v(code2)", "code1": "v(code1)", "code0": "v(code0)",
     "p1_done": "v(xdut.xmodulator.xnonoverlap.p1_done)",
     "p3_det": "v(xdut.xmodulator.xnonoverlap.p3_det)",
-    "cout": "v(cout)", **{f"s{bit}": f"v(s{bit})" for bit in range(8)},
+    "cout": "v(xdomain.cout)", **{f"s{bit}": f"v(xdomain.s{bit})" for bit in range(8)},
 }
 
 
@@ -62,17 +62,14 @@ def deck(settings, vvp, wave_file):
         "xlogic clk rst_n trim_start wake_request phase3 sleep_global code3 code2 code1 code0",
         "+ trim_done vdd vss trim_sar_cosim vvp_file=trim_sar_vvp",
         "",
-        "* IP, gated adder and bench return",
+        "* IP and the gated domain",
         "xdut vdd vdd vss vgnd sleep_global code3 code2 code1 code0 phase3 censlew",
-        "xload vdd vgnd vss a7 a6 a5 a4 a3 a2 a1 a0 b7 b6 b5 b4 b3 b2 b1 b0 cin",
-        "+ s7 s6 s5 s4 s3 s2 s1 s0 cout gated_load",
-        "xdrive vdd vss va vb vc a7 a6 a5 a4 a3 a2 a1 a0 b7 b6 b5 b4 b3 b2 b1 b0 cin adder_drive",
+        "xdomain vdd vss vgnd sleep_global va vb vc gated_domain",
         f"vpattern_a pattern_a 0 {pwl(va)}",
         "rpattern_a pattern_a va 100",
         f"vpattern_b pattern_b 0 {pwl(vb)}",
         "rpattern_b pattern_b vb 100",
         "rpattern_c vdd vc 100",
-        "xreturn vdd vgnd sleep_global vgnd_return",
         ".ic v(vgnd)={vdd}",
         "",
         f".tran 0.1n {STOP_NS:.1f}n",

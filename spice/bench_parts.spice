@@ -1,10 +1,13 @@
 * Bench-only parts around the censlew gated load
 
 * vgnd_return: pulls vgnd back up to vdd through 1 kohm while sleep_global is low
-.subckt vgnd_return vdd vgnd sleep_global
+.subckt vgnd_return vdd vgnd sleep_global vss
+* A kit buffer drives the 100 um gate, so the return switch does not slow the
+* sleep_global edge that the IP and the trim logic see.
+xgate_drive sleep_global vss vss vdd vdd gate sky130_fd_sc_hd__buf_4
 * The 100 um switch measures 38.7 ohm at tt and 43.4 ohm at ss -40 C, with vdd at 1.62 V and
 * vgnd at 0 V, which keeps it under 5% of the 1 kohm.
-xswitch tap sleep_global vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
+xswitch tap gate vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 * 48.2 ohm/sq poly, l = 19.6 um for 1000.8 ohm at tt
 xreturn tap vgnd sky130_fd_pr__res_generic_po w=1 l=19.6
 .ends vgnd_return
@@ -47,7 +50,7 @@ xcin vc vss vss vdd vdd cin sky130_fd_sc_hd__buf_1
 xload vdd vgnd vss a7 a6 a5 a4 a3 a2 a1 a0 b7 b6 b5 b4 b3 b2 b1 b0 cin
 + s7 s6 s5 s4 s3 s2 s1 s0 cout gated_load
 xdrive vdd vss va vb vc a7 a6 a5 a4 a3 a2 a1 a0 b7 b6 b5 b4 b3 b2 b1 b0 cin adder_drive
-xreturn vdd vgnd sleep_global vgnd_return
+xreturn vdd vgnd sleep_global vss vgnd_return
 .ends gated_domain
 
 * sleep_drive: bench sleep_global through a kit buffer, for real edges

@@ -92,7 +92,7 @@ C {lab_pin.sym} 840 0 0 0 {name=l14 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 880 -30 0 1 {name=l15 sig_type=std_logic lab=vdd_pu}
 C {lab_pin.sym} 880 0 0 1 {name=l16 sig_type=std_logic lab=vdd_pu}
 T {Bias current} 0 140 0 0 0.4 0.4 {}
-T {RB (L = 290) sets the replica current, about 0.45 uA a unit} 0 170 0 0 0.3 0.3 {layer=4}
+T {RB (L = 225) sets the replica current, about 0.55 uA a unit} 0 170 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 80 270 0 0 {name=SW
 L=0.15
 W=0.42
@@ -112,7 +112,7 @@ C {lab_pin.sym} 60 270 0 0 {name=l18 sig_type=std_logic lab=bias_on}
 C {lab_pin.sym} 100 300 0 1 {name=l19 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 100 270 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 340 270 0 0 {name=RB
-L=290
+L=225
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 60 540 0 0 {name=l25 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 100 570 0 1 {name=l26 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 100 540 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 340 540 0 0 {name=RP
-L=36
+L=28
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 60 810 0 0 {name=l32 sig_type=std_logic lab=bias_on}
 C {lab_pin.sym} 100 780 0 1 {name=l33 sig_type=std_logic lab=vdd_pu}
 C {lab_pin.sym} 100 810 0 1 {name=l34 sig_type=std_logic lab=vdd_pu}
 T {Base leg} 0 950 0 0 0.4 0.4 {}
-T {Seven units} 0 980 0 0 0.3 0.3 {layer=4}
+T {Six units, chosen from the code sweep so that every corner lands inside the code range} 0 980 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 80 1080 0 0 {name=UB0
 L=2
 W=0.42
@@ -277,24 +277,6 @@ C {lab_pin.sym} 1400 1110 0 1 {name=l55 sig_type=std_logic lab=db}
 C {lab_pin.sym} 1360 1080 0 0 {name=l56 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1400 1050 0 1 {name=l57 sig_type=std_logic lab=vdd_pu}
 C {lab_pin.sym} 1400 1080 0 1 {name=l58 sig_type=std_logic lab=vdd_pu}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 1080 0 0 {name=UB6
-L=2
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.14 / W'" nrs="'0.14 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1660 1110 0 1 {name=l59 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1620 1080 0 0 {name=l60 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 1660 1050 0 1 {name=l61 sig_type=std_logic lab=vdd_pu}
-C {lab_pin.sym} 1660 1080 0 1 {name=l62 sig_type=std_logic lab=vdd_pu}
 T {Leg 1} 0 1220 0 0 0.4 0.4 {}
 T {One unit} 0 1250 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 80 1350 0 0 {name=U10

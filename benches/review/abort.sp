@@ -12,11 +12,8 @@ lboard board 0 0.5n
 
 vsleep sleep_source 0 pwl(0 0 20n 0 20.1n {vdd} {20n+tabort*1n} {vdd} {20.1n+tabort*1n} 0)
 xsleep sleep_source sleep_global vdd vss sleep_drive
-vlevel3 level3 0 {vdd*b3}
-vlevel2 level2 0 {vdd*b2}
-vlevel1 level1 0 {vdd*b1}
-vlevel0 level0 0 {vdd*b0}
-xcode level3 level2 level1 level0 code3 code2 code1 code0 vdd vss code_tie
+* reset code 1000
+xcode vdd vss vss vss code3 code2 code1 code0 vdd vss code_tie
 
 xdut vdd vdd vss vgnd sleep_global code3 code2 code1 code0 phase3 censlew
 xdomain vdd vss vgnd sleep_global vdd vss vdd gated_domain

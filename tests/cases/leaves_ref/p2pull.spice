@@ -5,9 +5,9 @@ XR1 vb vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 p
 XR2 vb vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR3 vb vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSW vb bias_on rb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRB rb vss vss sky130_fd_pr__res_high_po_0p35 l=290
+XRB rb vss vss sky130_fd_pr__res_high_po_0p35 l=225
 XSP vb en1 rp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRP rp vss vss sky130_fd_pr__res_high_po_0p35 l=36
+XRP rp vss vss sky130_fd_pr__res_high_po_0p35 l=28
 XP2ON_P p2on p2en_g vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP2ON_N p2on p2en_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XC3_PA g3 p2on vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -34,7 +34,6 @@ XUB2 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 
 XUB3 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUB4 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUB5 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUB6 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEB sl gb db vdd_pu sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XU10 d0 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XE0 sl g0 d0 vdd_pu sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,0 +1,76 @@
+# censlew
+
+Censlew is a wake-up controller for a footer power switch in SKY130. It gates a
+baseband domain on a duty-cycled radio SoC and wakes it in 40 ns or less while the
+always-on ground moves by 25 mV at most. The switch gate (Sleep_Local) rises in
+three phases: a fast phase 1 that stops just below the switch threshold, a weak
+phase 2 set by a 4-bit trimmed pull-up while VGND discharges at a near-constant
+current, and a strong phase 3 once the switch has left saturation. A
+SystemVerilog successive-approximation search sets the code so that the phase-3
+flag comes 25 ns after Sleep_Global. The technique follows the triple-phase sleep
+signal slew-rate modulation of Bala Krishna, Ravindar and Saxena ("A Low Noise
+Triple Phase Sleep Signal Slew Rate Modulation Used in MTCMOS Circuits",
+Section II).
+
+```
+ sleep_global ──►┌────────────┐ p1_g ────►┌────────┐
+                 │ nonoverlap │ p3_g ────►│ driver │─┐ P1, P3 (soft start),
+ p1t_b ─────────►│ NOR latches│ dis_on ──►└────────┘ │ two-stage discharge
+ p3t_b ─────────►│ break-     │ p2en_g ─►┌─────────┐ │
+                 │ before-make│ bias_on ►│ p2pull  │─┤ Sleep_Local
+ code[3:0] ─────────────────────────────►│ + bias  │ │ (switch gate)
+                 ┌─────────┐             └─────────┘ │
+        p1t_b ◄──│ p1sense │◄────────────────────────┤         VGND ◄── gated adder,
+                 └─────────┘                         ▼          │      100 pF to vdd
+                 ┌─────────┐ gate: Sleep_Local ┌────────────────┴┐
+        p3t_b ◄──│ p3sense │ source: VGND      │  switch_array   │ 20 x switch_unit
+                 └─────────┘                   └──────┬──────────┘
+ phase3 ◄── p3_det latch                              vss ── 1 ohm ── 0.5 nH ── board
+```
+
+## Results
+
+Every figure below comes from the schematic (xschem leaf cells with junction
+areas and estimated wire loads, hand-written SPICE above them); no layout has
+been extracted yet. They were printed by `signoff run signoff/censlew.toml` on
+2026-12-23 (the run recorded in doc/datasheet.md), at the corners tt (1.8 V,
+27 C), ss_n40C_1v62 and ff_85C_1v98.
+
+RESULTS_TABLE
+
+Rows that are not built yet (the real-number model, the logic bench around it,
+the flow of the trim logic and the drawn core) stand in signoff/pending.
+
+## Getting started
+
+Two commands set up a fresh machine and exercise the design:
+
+| command | what it does |
+|---|---|
+| `make wake` | installs the Python packages, netlists the schematics, compiles the trim logic, and runs one typical search and two requested wake-ups, printing their figures |
+| `make test` | runs the tests of the measurements, the leaf netlists against their references, and the trim logic in Icarus |
+
+The tools themselves (ngspice, xschem, Icarus, Yosys and the SKY130 PDK under
+`$PDK_ROOT`) are those of the machine. CI runs `.ci/run`, which installs what it
+uses, calls `make test`, builds everything from source and runs `signoff run` on
+each configuration in signoff/.
+
+## Sign-off
+
+The project needs the `signoff` command (`signoff help`). Its configuration is
+signoff/censlew.toml, which includes the locked limits in
+signoff/censlew.limits.toml. Only a last line of SIGNOFF PASS means signed off.
+Today the run ends in SIGNOFF OPEN, because the open items in signoff/pending
+are not built yet.
+
+## Layout of the sources
+
+| path | content |
+|---|---|
+| xschem/ | leaf cells: driver, p2pull, p1sense, p3sense, nonoverlap, switch_unit |
+| spice/ | modulator, switch_array and censlew levels, the gated adder load, bench parts and the co-simulation wrapper of the trim logic |
+| rtl/trim_sar.sv | the successive-approximation trim |
+| benches/ | trim (command bench), flag, cycle and standby decks, and the design-review decks under benches/review |
+| tools/ | measurements, deck assembly, the review runner and the plots |
+| tests/ | pytest and Icarus tests, their cases, and the planted fault |
+| doc/ | datasheet, design review table and failure notes |
