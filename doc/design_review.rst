@@ -1,0 +1,75 @@
+Design review of censlew
+========================
+
+The plan was read by reviewers who had no part in it, with the requirements and
+the plan alone, and each fault they could show was worked through with a failing
+case. A second reading of the plan added three cases (I1 to I3). The table keeps
+each finding, what was done about it and the run that covers it. Every run named
+here is on the schematic (xschem leaves, SPICE levels, no extraction) and was made
+on 2026-12-23. The review decks live in benches/review and run through
+tools/run_review.py, which writes build/review/DECK.csv.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and its result
+   * - R1
+     - Phase-2 legs at full gate drive hold several pC and settle in hundreds of ns, and enabling them dumps charge into Sleep_Local.
+     - high
+     - Units of W 0.42 um and L 2 um biased from a diode-connected replica fed by a res_high_po resistor, enables on the Sleep_Local side, and a preset of the bias node during phase 1.
+     - ``make review-p2-step``. 90% of the leg current comes 4.1 ns after the legs turn on at tt and 21.7 ns at ss_n40C_1v62 (the preset leaves the node short of its value), and 0.09 ns at ff_85C_1v98, where the preset overshoots. The charge beyond the settled current in the first 2 ns is -2.8 fC at tt, -10.9 fC at ss and +19.7 fC at ff, inside 20 fC. The 2 ns settling is still open. The trim absorbs the slow start, which the code sweep includes.
+   * - R2
+     - Stale sensor outputs set both latches at the start of the next wake-up.
+     - high
+     - Sensor outputs held inactive in sleep and through phase 1 by stacked enables, p3_det set only after p1_done.
+     - The trim bench checks p1_done and p3_det for the first 0.5 ns of all six wake-ups at every corner (figure latch_early_sets, 0 at every corner in the signoff run). The flag and cycle decks run one full cycle before the measured one.
+   * - R3
+     - The phase-3 start adds a large di/dt to the ground current and exceeds the bounce budget.
+     - high
+     - p3sense trips with VGND near 0.1 V, P3 starts from a small device and the strong device follows about 1 ns later.
+     - Trim bench figure vgnd_at_flag_mv is 103 to 111 mV at the three corners. The bounce row covers the whole wake-up including the phase-3 edge (worst 18.5 mV at ss_n40C_1v62 in the signoff run).
+   * - R4
+     - Sleep_Global dropped during phase 2 or 3 cuts the switch current within a fraction of a ns.
+     - high
+     - The search holds each trial for 16 cycles, and the discharge is two-stage with Sleep_Local falling at about 0.2 V/ns through the switch threshold.
+     - ``make review-abort`` at the reset code. Aborting at 27 ns gives at most 16.2 mV. Aborting at 15 ns, on the plateau, gives 25.5 mV at tt, above the 25 mV bounce limit, and 19.7 mV at ff with the domain capacitor high. Still open: the weak discharge stage is too fast near the plateau at tt. The worst bounce over the trials of the search (figure bounce_trials_mv) is 19.6 mV, because trials never abort.
+   * - R5
+     - P1 overshoots past the switch threshold because of the delay around the phase-1 loop.
+     - medium
+     - P1 is weak (hvt, L 0.3 um) and is turned off from the sensor through one gate, and the sensor output is buffered to keep its node small.
+     - ``make review-phase1-stop``. Sleep_Local when P1 turns off is 635 mV at tt, 653 mV at ss_n40C_1v62 and 627 mV at ff_85C_1v98, against a switch threshold (100 nA x W/L) of 554, 655 and 459 mV. The stop is not 100 mV below the threshold at any corner, and at ff it lies 168 mV above. Still open: the lvt sensor trips near 0.49 V in DC but about 0.14 V later while Sleep_Local rises, and lvt and nfet_01v8 thresholds lie closer than planned at ff.
+   * - R6
+     - The trim range and step must cover the corners and mismatch, and one step must stay under about 4 ns.
+     - medium
+     - Base leg of six units and a 225 kohm bias resistor, chosen from the code sweep.
+     - ``make review-code-sweep``. The sweep put the 25 ns flag between codes 0 and 1 at ff_85C_1v98, 3 and 4 at tt, and 13 and 14 at ss_n40C_1v62. The coarsest step is 3.2 ns (ff, codes 0 to 1). In the signoff run the search found codes 0, 3 and 13 with trimmed flags of 27.8, 26.6 and 25.3 ns. The fast corner sits one code from the bottom of the range, so a slower-than-typical sample there reads late at code 0 and ends at about 28 ns.
+   * - R7
+     - The domain MIM capacitor high at ff, 1.98 V and 85 C puts every bounce term above the fast corner's.
+     - medium
+     - Bounce budget with a 5 mV margin at the worst instant, and the crossing is run.
+     - ``make review-crossing-trim`` at ff, 1.98 V, 85 C with the capacitors high. The search found code 1, the trimmed flag is 25.2 ns, the wake-up 27.1 ns, the trimmed bounce 15.9 mV and the worst bounce over the trials 22.4 mV, all inside their limits.
+   * - R8
+     - While VDD ramps with sleep_global low, VGND couples Sleep_Local up through the switch overlap.
+     - medium, no row
+     - None needed in the circuit, because the switch stays in deep subthreshold.
+     - ``make review-power-up``. Peak Sleep_Local is 228 mV (1 us ramp) and 155 mV (100 us) at tt, and 284 mV and 220 mV at ss_n40C_1v62, below the switch threshold of 554 and 655 mV. The peak ground current is 124 uA at tt and 127 uA at ss with the 1 us ramp, most of it the charging of the domain capacitor.
+   * - I1
+     - A search started while the domain is awake begins its first trial with VGND still low, and the top bit is cleared wrongly.
+     - high
+     - Already handled: the logic holds sleep_global low for 120 cycles before the first trial of every search, after reset and after trim_start.
+     - The Icarus testbench (``make test-logic``) checks the 120-cycle wait before the first trial and restarts the search with trim_start while the domain is awake. The trim bench of the circuit starts from reset. A restart case of the circuit bench is not built, because it would double the bench's run time in CI.
+   * - I2
+     - Every row can pass on the schematic modulator while the requirement is for the extracted one.
+     - high
+     - Not built yet. The drawn core will get a configuration of kind analog, and every transistor bench will include its extracted netlist and fail when it is missing. The rule stands in the pending row for the layout.
+     - signoff/pending (censlew-layout). Every figure is labelled as from the schematic.
+   * - I3
+     - After the search the SoC has no defined way to wake and sleep the domain with the found code.
+     - high
+     - Fixed: trim_start, wake_request and trim_done. After trim_done sleep_global follows wake_request through one flop and the code is held.
+     - The trim bench runs two requested wake-ups after the search, with a different adder pattern in each, and requires the same code in both (function row, met at every corner). The Icarus testbench checks the handover and the held code.

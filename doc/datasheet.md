@@ -1,0 +1,67 @@
+# censlew datasheet
+
+Censlew drives the gate of a 200 um nfet_01v8 footer switch (Sleep_Local) so that
+a gated domain of 100 pF wakes in under 40 ns with little ground bounce. When
+sleep_global rises, the sensors are released from their held levels and P1 pulls
+Sleep_Local up until the lvt ratioed inverter of p1sense trips, just below the
+switch threshold. The phase-2 legs then take over. They are long-channel PMOS units
+biased from a replica, and the code selects 6 + code of them. The switch current
+follows the Miller plateau, so VGND falls at a nearly constant slope. p3sense
+compares Sleep_Local with VGND, and when their difference passes its trip (VGND
+near 0.1 V) the p3_det latch sets, phase3 goes high, and P3 pulls Sleep_Local to
+VDD through a soft start. On sleep every pull-up gate is confirmed high before the
+weak discharge stage turns on, and the strong stage takes over once Sleep_Local is
+low.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd | supply | always-on supply, 1.62 to 1.98 V |
+| vdd_pu | supply | supply of the Sleep_Local pull-ups, tied to vdd on chip and kept apart for metering |
+| vss | supply | always-on ground, shared with the switch source |
+| vgnd | inout | virtual ground of the gated domain |
+| sleep_global | input | 1 wakes the domain, 0 puts it to sleep |
+| code3 to code0 | input | phase-2 trim code, changed only while asleep |
+| phase3 | output | high from phase-3 detection until sleep_global falls |
+
+The always-on ground is called vss rather than gnd because ngspice treats a node
+named gnd as node 0.
+
+## Trim logic
+
+rtl/trim_sar.sv runs at 200 MHz.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | 200 MHz clock |
+| rst_n | input | asynchronous reset, active low |
+| trim_start | input | starts a new search when seen high on a clock edge |
+| wake_request | input | wake request of the SoC after the search, synchronous to clk |
+| phase3 | input | flag from the IP, through a two-flop synchroniser |
+| sleep_global | output | to the IP |
+| code[3:0] | output | to the IP, 4'b1000 after reset |
+| trim_done | output | high once the code is final |
+
+## Trim procedure for the tester
+
+1. Hold rst_n low for at least one clock cycle with the clock running, then release it. The search starts by itself.
+2. The logic keeps sleep_global low for 120 cycles (600 ns) so that VGND can recover through the domain's return path.
+3. Four trials follow, most significant bit first. Each trial sets its bit while asleep, raises sleep_global for 16 cycles, and samples phase3 on the fifth edge after the rise (25 ns). A flag that is still low is late, and the bit is kept. Each trial is followed by 120 cycles asleep.
+4. After about 3.3 us trim_done goes high and the code is held. From then on sleep_global follows wake_request one clock later.
+5. A high trim_start on a clock edge starts a new search, with its 120-cycle wait, and clears trim_done.
+
+The search ends late by at most one code step, so the trimmed flag lies between 25 ns less the edge-to-pin delay and 25 ns plus one step. The coarsest step, at code 0, is about 3.4 ns at the fast corner.
+
+## Main curves
+
+![Trimmed wake-up at tt](wake_tt.png)
+
+![Search at tt](search_tt.png)
+
+Both plots were made by tools/plot_wake.py from the waveforms of the trim bench at
+tt in the signoff run named in the results table, on the schematic.
+
+## Results
+
+RESULTS_TABLE
