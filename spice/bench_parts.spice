@@ -50,7 +50,9 @@ xcin vc vss vss vdd vdd cin sky130_fd_sc_hd__buf_1
 xload vdd vgnd vss a7 a6 a5 a4 a3 a2 a1 a0 b7 b6 b5 b4 b3 b2 b1 b0 cin
 + s7 s6 s5 s4 s3 s2 s1 s0 cout gated_load
 xdrive vdd vss va vb vc a7 a6 a5 a4 a3 a2 a1 a0 b7 b6 b5 b4 b3 b2 b1 b0 cin adder_drive
-xreturn vdd vgnd sleep_global vss vgnd_return
+* The return stands in for leakage between wake-ups and is not on the chip, so
+* its gate driver returns to the board (node 0) and not through the IP's ground.
+xreturn vdd vgnd sleep_global 0 vgnd_return
 .ends gated_domain
 
 * sleep_drive: bench sleep_global through a kit buffer, for real edges

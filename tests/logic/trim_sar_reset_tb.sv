@@ -20,6 +20,7 @@ module trim_sar_reset_tb;
 
   int passed = 0;
   int failed = 0;
+  int unknown_samples = 0;
 
   trim_sar dut (
       .clk(clk),
@@ -74,6 +75,7 @@ module trim_sar_reset_tb;
       #(ClockPeriod / 10);
       if (!outputs_known()) unknown++;
     end
+    unknown_samples += unknown;
     check(unknown == 0, $sformatf("%s: %0d unknown samples in %0d cycles", name, unknown, cycles));
   endtask
 
@@ -111,6 +113,7 @@ module trim_sar_reset_tb;
           $sformatf("search finished with code %b (want 1100)", code));
 
     if (passed == 0) failed++;
+    $display("reset_unknowns = %0d", unknown_samples);
     $display("%0d passed, %0d failed", passed, failed);
     $finish_and_return(failed == 0 ? 0 : 1);
   end
