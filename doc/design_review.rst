@@ -37,27 +37,27 @@ tools/run_review.py, which writes build/review/DECK.csv.
      - Sleep_Global dropped during phase 2 or 3 cuts the switch current within a fraction of a ns.
      - high
      - The search holds each trial for 16 cycles, and the discharge is two-stage with Sleep_Local falling at about 0.2 V/ns through the switch threshold.
-     - ``make review-abort`` at the reset code. Aborting at 27 ns gives at most 16.2 mV. Aborting at 15 ns, on the plateau, gives 25.5 mV at tt, above the 25 mV bounce limit, and 19.7 mV at ff with the domain capacitor high. Still open: the weak discharge stage is too fast near the plateau at tt. The worst bounce over the trials of the search (figure bounce_trials_mv) is 19.6 mV, because trials never abort.
+     - ``make review-abort`` at the reset code. Aborting at 27 ns gives at most 14.1 mV. Aborting at 15 ns, on the plateau, gives 20.1 mV at tt, 8.1 mV at ss_n40C_1v62, 7.8 mV at ff_85C_1v98 and 16.2 mV at ff with the domain capacitor high, inside the 25 mV limit. The first run showed 25.5 mV at tt, which came from the bench's own return driver (see the failure notes). The worst bounce over the trials of the search (figure bounce_trials_mv) is 19.6 mV, because trials never abort.
    * - R5
      - P1 overshoots past the switch threshold because of the delay around the phase-1 loop.
      - medium
      - P1 is weak (hvt, L 0.3 um) and is turned off from the sensor through one gate, and the sensor output is buffered to keep its node small.
-     - ``make review-phase1-stop``. Sleep_Local when P1 turns off is 635 mV at tt, 653 mV at ss_n40C_1v62 and 627 mV at ff_85C_1v98, against a switch threshold (100 nA x W/L) of 554, 655 and 459 mV. The stop is not 100 mV below the threshold at any corner, and at ff it lies 168 mV above. Still open: the lvt sensor trips near 0.49 V in DC but about 0.14 V later while Sleep_Local rises, and lvt and nfet_01v8 thresholds lie closer than planned at ff.
+     - ``make review-phase1-stop``. Sleep_Local when P1 turns off is 633 mV at tt, 653 mV at ss_n40C_1v62 and 626 mV at ff_85C_1v98 (593 mV at ss, 85 C, 1.62 V and 565 mV at ff, 85 C, 1.62 V, against 553 and 469 mV), against a switch threshold (100 nA x W/L) of 554, 655 and 459 mV. The stop is not 100 mV below the threshold at any corner, and at ff it lies 167 mV above. Still open: the lvt sensor trips near 0.49 V in DC but about 0.14 V later while Sleep_Local rises, and lvt and nfet_01v8 thresholds lie closer than planned at ff.
    * - R6
      - The trim range and step must cover the corners and mismatch, and one step must stay under about 4 ns.
      - medium
      - Base leg of six units and a 225 kohm bias resistor, chosen from the code sweep.
-     - ``make review-code-sweep``. The sweep put the 25 ns flag between codes 0 and 1 at ff_85C_1v98, 3 and 4 at tt, and 13 and 14 at ss_n40C_1v62. The coarsest step is 3.2 ns (ff, codes 0 to 1). In the signoff run the search found codes 0, 3 and 13 with trimmed flags of 27.8, 26.6 and 25.3 ns. The fast corner sits one code from the bottom of the range, so a slower-than-typical sample there reads late at code 0 and ends at about 28 ns.
+     - ``make review-code-sweep``. The sweep put the 25 ns flag between codes 0 and 1 at ff_85C_1v98, 3 and 4 at tt, and 13 and 14 at ss_n40C_1v62. The coarsest step is 3.3 ns (ff, codes 0 to 1). In the signoff run the search found codes 0, 3 and 13 with trimmed flags of 27.8, 26.6 and 25.3 ns. The fast corner sits one code from the bottom of the range, so a slower-than-typical sample there reads late at code 0 and ends at about 28 ns.
    * - R7
      - The domain MIM capacitor high at ff, 1.98 V and 85 C puts every bounce term above the fast corner's.
      - medium
      - Bounce budget with a 5 mV margin at the worst instant, and the crossing is run.
-     - ``make review-crossing-trim`` at ff, 1.98 V, 85 C with the capacitors high. The search found code 1, the trimmed flag is 25.2 ns, the wake-up 27.1 ns, the trimmed bounce 15.9 mV and the worst bounce over the trials 22.4 mV, all inside their limits.
+     - ``make review-crossing-trim`` at ff, 1.98 V, 85 C with the capacitors high. The search found code 1, the trimmed flag is 25.2 ns, the wake-up 27.1 ns, the trimmed bounce 15.5 mV and the worst bounce over the trials 22.4 mV, all inside their limits.
    * - R8
      - While VDD ramps with sleep_global low, VGND couples Sleep_Local up through the switch overlap.
      - medium, no row
      - None needed in the circuit, because the switch stays in deep subthreshold.
-     - ``make review-power-up``. Peak Sleep_Local is 228 mV (1 us ramp) and 155 mV (100 us) at tt, and 284 mV and 220 mV at ss_n40C_1v62, below the switch threshold of 554 and 655 mV. The peak ground current is 124 uA at tt and 127 uA at ss with the 1 us ramp, most of it the charging of the domain capacitor.
+     - ``make review-power-up``. Peak Sleep_Local is 228 mV (1 us ramp) and 155 mV (100 us) at tt, and 284 mV and 220 mV at ss_n40C_1v62, below the switch threshold of 554 and 655 mV. The peak ground current is 128 uA at tt and 135 uA at ss with the 1 us ramp, most of it the charging of the domain capacitor.
    * - I1
      - A search started while the domain is awake begins its first trial with VGND still low, and the top bit is cleared wrongly.
      - high
