@@ -35,7 +35,6 @@ def pwl(points):
 
 
 def deck(settings, vvp, wave_file):
-    vdd = settings["vdd"]
     wake = [(0, 0)]
     for rise, fall in WAKES_NS:
         wake += [(rise, 0), (rise + 0.1, "{vdd}"), (fall, "{vdd}"), (fall + 0.1, 0)]

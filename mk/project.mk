@@ -47,5 +47,5 @@ review-power-up: netlists
 
 # Trim search at the crossing with the domain capacitor high
 review-crossing-trim: netlists logic
-	SIGNOFF_CORNER=ff_85C_1v98_caphigh SIGNOFF_VDD=1.98 SIGNOFF_TEMP=85 \
+	SIGNOFF_CORNER=ff_85C_1v98_caphigh SIGNOFF_VDD=1.98 \
 	  SIGNOFF_DIR=$(abspath $(BUILD)/review/trim_ff_caphigh) $(PYTHON) benches/trim.py

@@ -20,9 +20,7 @@ def corner():
     """Corner settings from signoff's environment, or typical when run by hand."""
     return {
         "name": os.environ.get("SIGNOFF_CORNER", "tt"),
-        "process": os.environ.get("SIGNOFF_PROCESS", "tt"),
         "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
-        "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
         "header": os.environ.get("SIGNOFF_HEADER"),
         "netlist": os.environ.get("SIGNOFF_NETLIST"),
         "dir": Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/run" / "tt")),
