@@ -100,8 +100,7 @@ def main():
     start = time.monotonic()
     try:
         run_ngspice(deck_path, folder / "trim_ngspice.log", waves_path)
-        columns = [f"{name}" for name in PROBES.values()]
-        raw = measure.read_wrdata(waves_path, columns)
+        raw = measure.read_wrdata(waves_path, list(PROBES.values()))
         waves = {name: raw[probe] for name, probe in PROBES.items()}
         waves["time"] = raw["time"]
         figures, notes = summarise(waves, settings["vdd"], [w[0] * 1e-9 for w in WAKES_NS])

@@ -22,7 +22,7 @@ tools/run_review.py, which writes build/review/DECK.csv.
      - Phase-2 legs at full gate drive hold several pC and settle in hundreds of ns, and enabling them dumps charge into Sleep_Local.
      - high
      - Units of W 0.42 um and L 2 um biased from a diode-connected replica fed by a res_high_po resistor, enables on the Sleep_Local side, and a preset of the bias node during phase 1.
-     - ``make review-p2-step``. 90% of the leg current comes 4.1 ns after the legs turn on at tt and 21.7 ns at ss_n40C_1v62 (the preset leaves the node short of its value), and 0.09 ns at ff_85C_1v98, where the preset overshoots. The charge beyond the settled current in the first 2 ns is -2.8 fC at tt, -10.9 fC at ss and +19.7 fC at ff, inside 20 fC. The 2 ns settling is still open. The trim absorbs the slow start, which the code sweep includes.
+     - ``make review-p2-step``, with p2pull alone and Sleep_Local held at 0.8 V by a bench source in place of the switch gate. 90% of the leg current comes 4.1 ns after the legs turn on at tt and 21.7 ns at ss_n40C_1v62 (the preset leaves the node short of its value), and 0.09 ns at ff_85C_1v98, where the preset overshoots. The charge beyond the settled current in the first 2 ns is -2.8 fC at tt, -10.9 fC at ss and +19.7 fC at ff, inside 20 fC. The 2 ns settling is still open. The trim absorbs the slow start, which the code sweep includes.
    * - R2
      - Stale sensor outputs set both latches at the start of the next wake-up.
      - high

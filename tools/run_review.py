@@ -5,7 +5,6 @@ import argparse
 import csv
 import itertools
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,16 +18,14 @@ FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 def one_run(deck, corner, params, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    lines, _, _ = header(corner)
+    lines = header(corner)
     lines += [f".param {key}={value}" for key, value in params.items()]
     lines += [f".include {KIT_CELLS}"]
     body = deck.read_text().replace("$ROOT", str(ROOT)).splitlines()
-    text = "\n".join([body[0]] + lines + body[1:]) + "\n"
-    (folder / "run.sp").write_text(text)
     done = folder / "done"
     done.unlink(missing_ok=True)
-    text = text.replace(".endc", f"echo finished > {done}\n.endc")
-    (folder / "run.sp").write_text(text)
+    text = "\n".join([body[0]] + lines + body[1:]) + "\n"
+    (folder / "run.sp").write_text(text.replace(".endc", f"echo finished > {done}\n.endc"))
     try:
         run_ngspice(folder / "run.sp", folder / "run.log", done)
     except BenchError as error:

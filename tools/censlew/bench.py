@@ -34,7 +34,7 @@ def preamble(settings):
         lines.append(f".include {settings['header']}")
     else:
         from .corners import header
-        lines += header(settings["name"])[0]
+        lines += header(settings["name"])
     netlist = settings["netlist"] or str(ROOT / "build/xschem/leaves.spice")
     if not Path(netlist).is_file():
         raise BenchError(f"leaf netlist {netlist} is missing; run make netlists")

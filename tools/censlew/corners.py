@@ -33,4 +33,4 @@ def header(name):
               f".include {COMBINED}/rescap/res_{res}__cap_{cap}.spice",
               f".include {COMBINED}/rescap/res_{res}__cap_{cap}__lin.spice",
               f".temp {temp}", f".param vdd={vdd}"]
-    return lines, vdd, temp
+    return lines
