@@ -4,8 +4,8 @@
 
 test: test-measure
 
-test-measure:
-	python3 -m pytest -q tests/test_measure.py
+test-measure: deps
+	$(PYTHON) -m pytest -q tests/test_measure.py
 
 # The deck prints load_ok = 1 only when both adder sums read back right.
 load-check:

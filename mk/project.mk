@@ -1,15 +1,27 @@
 # Set-up, the typical wake-up and the recorded design runs
 
-PYTHON ?= python3
+HOST_PYTHON ?= python3
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
 PIP_PACKAGES := pytest matplotlib numpy
 
 .PHONY: deps wake
 all: netlists logic
 
-# Python packages for the measurements, their tests and the plots
-deps:
-	@$(PYTHON) -c "import pytest, matplotlib, numpy" 2>/dev/null || $(PYTHON) -m pip install -q $(PIP_PACKAGES)
+# Python packages for the measurements, their tests and the plots, in a
+# virtual environment, because a distribution's Python refuses pip (PEP 668).
+# Where its venv module lacks ensurepip, the distribution's python3-venv is
+# installed first (the machines run as root).
+deps: $(VENV)/ready
 	@mkdir -p $(HOME)/.xschem
+
+$(VENV)/ready:
+	@rm -rf $(VENV)
+	$(HOST_PYTHON) -m venv $(VENV) || { rm -rf $(VENV); \
+	  apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q python3-venv && \
+	  $(HOST_PYTHON) -m venv $(VENV); }
+	$(PYTHON) -m pip install -q $(PIP_PACKAGES)
+	@touch $@
 
 # One typical search and wake-up with its figures
 wake: deps netlists logic
@@ -24,7 +36,7 @@ test-figures: deps
 # Design-review runs, recorded in doc/design_review.rst
 REVIEW := $(PYTHON) tools/run_review.py
 CORNERS := tt ss_n40C_1v62 ff_85C_1v98
-CROSSINGS := ss_85C_1v62 ff_85C_1v62 ff_85C_1v98_caphigh
+CROSSINGS := ss_85C_1v62 ss_n40C_1v62_rclow ff_85C_1v62 ff_n40C_1v98 ff_85C_1v98_rchigh ff_85C_1v98_caphigh
 .PHONY: review review-p2-step review-abort review-phase1-stop review-code-sweep review-power-up review-crossing-trim
 
 review: review-p2-step review-abort review-phase1-stop review-code-sweep review-power-up review-crossing-trim

@@ -35,5 +35,5 @@ $(XSCHEM_BUILD)/leaves.spice $(LEAF_NETLISTS) &: $(LEAF_SOURCES)
 	cat $(LEAF_NETLISTS) > $(XSCHEM_BUILD)/leaves.spice.tmp
 	mv $(XSCHEM_BUILD)/leaves.spice.tmp $(XSCHEM_BUILD)/leaves.spice
 
-test-leaves: netlists
-	python3 -m pytest -q tests/test_leaves.py
+test-leaves: netlists deps
+	$(PYTHON) -m pytest -q tests/test_leaves.py

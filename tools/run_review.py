@@ -10,8 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from censlew.bench import KIT_CELLS, ROOT, BenchError, run_ngspice   # noqa: E402
-from censlew.corners import header                                  # noqa: E402
+from censlew.bench import ROOT, BenchError, run_ngspice   # noqa: E402
+from censlew.corners import header                       # noqa: E402
+from censlew.kit import KIT_CELLS                        # noqa: E402
 
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 

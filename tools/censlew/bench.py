@@ -5,9 +5,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .corners import CORNERS, header
+from .kit import KIT_CELLS
+
 ROOT = Path(__file__).resolve().parents[2]
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LEVELS = ["spice/modulator.spice", "spice/switch_array.spice", "spice/censlew.spice",
           "spice/gated_load.spice", "spice/bench_parts.spice", "spice/trim_cosim.spice"]
 
@@ -18,9 +19,16 @@ class BenchError(RuntimeError):
 
 def corner():
     """Corner settings from signoff's environment, or typical when run by hand."""
+    name = os.environ.get("SIGNOFF_CORNER", "tt")
+    if "SIGNOFF_VDD" in os.environ:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    elif name in CORNERS:
+        vdd = CORNERS[name][3]
+    else:
+        raise BenchError(f"unknown corner {name} and no SIGNOFF_VDD")
     return {
-        "name": os.environ.get("SIGNOFF_CORNER", "tt"),
-        "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
+        "name": name,
+        "vdd": vdd,
         "header": os.environ.get("SIGNOFF_HEADER"),
         "netlist": os.environ.get("SIGNOFF_NETLIST"),
         "dir": Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/run" / "tt")),
@@ -33,7 +41,6 @@ def preamble(settings):
     if settings["header"]:
         lines.append(f".include {settings['header']}")
     else:
-        from .corners import header
         lines += header(settings["name"])
     netlist = settings["netlist"] or str(ROOT / "build/xschem/leaves.spice")
     if not Path(netlist).is_file():

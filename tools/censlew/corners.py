@@ -1,8 +1,6 @@
 """Model headers for runs outside signoff, laid out as signoff lays its own."""
 
-from .bench import PDK_ROOT
-
-COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
+from .kit import COMBINED
 
 # name: process, resistor and capacitor corner, supply, temperature
 CORNERS = {
@@ -11,7 +9,10 @@ CORNERS = {
     "ff_85C_1v98": ("ff", "low", "low", 1.98, 85),
     # crossings run before the corners count as closed
     "ss_85C_1v62": ("ss", "high", "high", 1.62, 85),
+    "ss_n40C_1v62_rclow": ("ss", "low", "low", 1.62, -40),
     "ff_85C_1v62": ("ff", "low", "low", 1.62, 85),
+    "ff_n40C_1v98": ("ff", "low", "low", 1.98, -40),
+    "ff_85C_1v98_rchigh": ("ff", "high", "high", 1.98, 85),
     "ff_85C_1v98_caphigh": ("ff", "low", "high", 1.98, 85),
 }
 
