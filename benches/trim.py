@@ -92,10 +92,15 @@ def main():
     vvp = ROOT / "build/logic/trim_sar.vvp"
     if not vvp.is_file():
         fail(f"{vvp} is missing; run make logic")
+    # ngspice lowercases the string parameter that carries the model's path to
+    # d_cosim, so the deck names a lowercase link in the run folder instead.
+    link = folder / "trim_sar.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
     waves_path = folder / "trim_waves.txt"
     waves_path.unlink(missing_ok=True)
     deck_path = folder / "trim.sp"
-    deck_path.write_text(deck(settings, vvp, waves_path))
+    deck_path.write_text(deck(settings, link.name, waves_path.name))
 
     start = time.monotonic()
     try:

@@ -49,15 +49,18 @@ test-logic: lint-logic $(LOGIC_TESTS:%=$(LOGIC_BUILD)/%.vvp)
 	exit $$status
 
 # The deck finds cosim_paths.spice in the run directory, which carries the
-# absolute paths of the PDK, the wrapper and the compiled model.
+# absolute paths of the PDK and the wrapper. The compiled model is a link in
+# the run directory, because ngspice lowercases the string parameter that
+# carries its path to d_cosim.
 cosim-demo: $(LOGIC_BUILD)/trim_sar.vvp tests/logic/cosim_demo.sp spice/trim_cosim.spice
 	@mkdir -p $(LOGIC_BUILD)/cosim
 	@{ echo '* Paths for the trim_sar co-simulation'; \
 	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt'; \
 	  echo '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'; \
 	  echo '.include $(abspath spice/trim_cosim.spice)'; \
-	  echo '.param trim_sar_vvp="$(abspath $(LOGIC_BUILD)/trim_sar.vvp)"'; \
+	  echo '.param trim_sar_vvp="trim_sar.vvp"'; \
 	} > $(LOGIC_BUILD)/cosim/cosim_paths.spice
+	@ln -sf $(abspath $(LOGIC_BUILD)/trim_sar.vvp) $(LOGIC_BUILD)/cosim/trim_sar.vvp
 	@cd $(LOGIC_BUILD)/cosim && \
 	  { time $(NGSPICE) -b $(abspath tests/logic/cosim_demo.sp) > cosim_demo.log 2>&1; } 2> cosim_time.log; \
 	  rc=$$?; \
@@ -70,3 +73,10 @@ cosim-demo: $(LOGIC_BUILD)/trim_sar.vvp tests/logic/cosim_demo.sp spice/trim_cos
 	  if [ $$rc -ne 0 ] || ! grep -q '^function_ok = 1$$' cosim_demo.log; then \
 	    echo "cosim-demo: FAILED (see $(LOGIC_BUILD)/cosim/cosim_demo.log)"; exit 1; \
 	  fi
+
+# The co-simulation must also run from a folder whose name has capitals.
+.PHONY: test-cosim-capitals
+test: test-cosim-capitals
+
+test-cosim-capitals:
+	$(MAKE) --no-print-directory cosim-demo BUILD=$(abspath $(BUILD))/Capitals_Check
