@@ -24,8 +24,8 @@ PROBES = {
     "sleep_global": "v(sleep_global)", "sleep_local": "v(xdut.sl)", "vgnd": "v(vgnd)",
     "vss": "v(vss)", "phase3": "v(phase3)", "trim_done": "v(trim_done)",
     "code3": "v(code3)", "code2": "v(code2)", "code1": "v(code1)", "code0": "v(code0)",
-    "p1_done": "v(xdut.xmodulator.xnonoverlap.p1_done)",
-    "p3_det": "v(xdut.xmodulator.xnonoverlap.p3_det)",
+    "p1_done": "v(xdut.xmodulator.p1_done)",
+    "p3_det": "v(xdut.xmodulator.p3_det)",
     "cout": "v(xdomain.cout)", **{f"s{bit}": f"v(xdomain.s{bit})" for bit in range(8)},
 }
 

@@ -57,7 +57,43 @@ review-code-sweep: netlists
 review-power-up: netlists
 	$(REVIEW) benches/review/power_up.sp --corners tt ss_n40C_1v62 --param tramp=1,100 --jobs 4
 
-# Trim search at the crossing with the domain capacitor high
-review-crossing-trim: netlists logic
-	SIGNOFF_CORNER=ff_85C_1v98_caphigh SIGNOFF_VDD=1.98 \
-	  SIGNOFF_DIR=$(abspath $(BUILD)/review/trim_ff_caphigh) $(PYTHON) benches/trim.py
+# Block benches and the trim search at every crossing
+CROSSING_BENCHES := benches/cycle.sp benches/standby.sp
+.PHONY: review-crossings
+review: review-crossings
+
+review-crossings: netlists
+	@for deck in $(CROSSING_BENCHES); do \
+	  $(REVIEW) $$deck --corners $(CORNERS) $(CROSSINGS) --jobs 3 || exit 1; \
+	done
+
+review-crossing-trim: netlists logic deps
+	@mkdir -p $(BUILD)/review/trim
+	@printf '%s\n' $(CROSSINGS) | xargs -P 3 -I{} sh -c \
+	  'SIGNOFF_CORNER={} SIGNOFF_DIR=$(abspath $(BUILD)/review/trim/{}) $(PYTHON) benches/trim.py > $(BUILD)/review/trim/{}.log 2>&1'; \
+	$(PYTHON) tools/collect_figures.py --out $(BUILD)/review/trim.csv \
+	  --names function_ok,code,t_flag_ns,t_wake_ns,bounce_mv,bounce_trials_mv \
+	  $(foreach crossing,$(CROSSINGS),$(crossing)=$(BUILD)/review/trim/$(crossing).log)
+
+# Mismatch: fixed-seed samples through signoff sim, BENCH:CORNER:SAMPLES
+MISMATCH_RUNS := trim:tt:10 trim:ss_n40C_1v62:5 trim:ff_85C_1v98:5 \
+  $(foreach bench,cycle flag,$(foreach corner,$(CORNERS),$(bench):$(corner):10))
+MISMATCH_FIGURES_trim := function_ok,code,t_flag_ns,t_wake_ns,bounce_mv
+MISMATCH_FIGURES_cycle := energy_pj,i_overlap_ua
+MISMATCH_FIGURES_flag := t_flag_ns,sl_p1_off_mv
+SIGNOFF_CONFIG ?= signoff/censlew.toml
+.PHONY: mismatch
+
+mismatch: netlists logic deps
+	@status=0; for run in $(MISMATCH_RUNS); do \
+	  IFS=: read -r bench corner samples <<< "$$run"; \
+	  out=$(BUILD)/mismatch/$$bench.$$corner; \
+	  echo "== $$bench at $$corner, $$samples samples"; \
+	  signoff sim $(SIGNOFF_CONFIG) $$bench --corner $$corner --samples $$samples -j 6 --out $$out \
+	    > $$out.log 2>&1 || status=1; \
+	  logs=""; for n in $$(seq 1 $$samples); do \
+	    logs="$$logs sample$$n=$$out/spec/$$bench/$${corner}_sample_$$n/run.log"; done; \
+	  names=$(MISMATCH_FIGURES_trim); \
+	  case $$bench in cycle) names=$(MISMATCH_FIGURES_cycle);; flag) names=$(MISMATCH_FIGURES_flag);; esac; \
+	  $(PYTHON) tools/collect_figures.py --out $(BUILD)/mismatch/$$bench.$$corner.csv --names $$names $$logs || status=1; \
+	done; exit $$status

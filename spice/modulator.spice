@@ -3,7 +3,8 @@
 .subckt modulator vdd vdd_pu vss vgnd sleep_global code3 code2 code1 code0 phase3 sl
 
 * sequencing
-xnonoverlap sleep_global p1t_b p3t_b p1_g p3_g p3b_g p2en_g dis_on en1 en3 bias_on phase3 vdd vss nonoverlap
+xnonoverlap sleep_global p1t_b p3t_b p1_g p3_g p3b_g p2en_g dis_on en1 en3 bias_on phase3 vdd vss p1_done p3_det
++ nonoverlap
 
 * sensors
 xp1sense sl en1 p1t_b vdd vss p1sense

@@ -4,17 +4,15 @@
 import argparse
 import csv
 import itertools
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from collect_figures import figures                     # noqa: E402
 from censlew.bench import ROOT, BenchError, run_ngspice   # noqa: E402
 from censlew.corners import header                       # noqa: E402
 from censlew.kit import KIT_CELLS                        # noqa: E402
-
-FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def one_run(deck, corner, params, folder):
@@ -31,12 +29,7 @@ def one_run(deck, corner, params, folder):
         run_ngspice(folder / "run.sp", folder / "run.log", done)
     except BenchError as error:
         return {"error": str(error).splitlines()[0]}
-    figures = {}
-    for line in (folder / "run.log").read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return figures(folder / "run.log")
 
 
 def main():

@@ -19,6 +19,8 @@ C {opin.sym} -500 200 0 0 {name=p11 lab=bias_on}
 C {opin.sym} -500 230 0 0 {name=p12 lab=phase3}
 C {iopin.sym} -500 260 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -500 290 0 0 {name=p14 lab=vss}
+C {opin.sym} -500 320 0 0 {name=p15 lab=p1_done}
+C {opin.sym} -500 350 0 0 {name=p16 lab=p3_det}
 T {nrd and nrs are 0.14/W, the model default, because the kit symbol default of 0.29/W adds diffusion resistance the sizes were not designed for.} -560 -300 0 0 0.3 0.3 {layer=4}
 T {Minimum-size static CMOS. Every PMOS is hvt because the standard PMOS leaks about 57 nA/um at the fast corner and 85 C.} 0 -220 0 0 0.3 0.3 {}
 T {Inputs} 0 -130 0 0 0.4 0.4 {}
