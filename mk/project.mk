@@ -33,8 +33,10 @@ test: test-figures
 test-figures: deps
 	$(PYTHON) -m pytest -q tests/test_trim_figures.py
 
-# Design-review runs, recorded in doc/design_review.rst
-REVIEW := $(PYTHON) tools/run_review.py
+# Design-review runs, recorded in doc/design_review.rst. CORE=extracted runs
+# them on the drawn core in place of the modulator level of the schematic.
+CORE ?= schematic
+REVIEW := $(PYTHON) tools/run_review.py --core $(CORE)
 CORNERS := tt ss_n40C_1v62 ff_85C_1v98
 CROSSINGS := ss_85C_1v62 ss_n40C_1v62_rclow ff_85C_1v62 ff_n40C_1v98 ff_85C_1v98_rchigh ff_85C_1v98_caphigh
 .PHONY: review review-p2-step review-abort review-phase1-stop review-code-sweep review-power-up review-crossing-trim
@@ -68,12 +70,12 @@ review-crossings: netlists
 	done
 
 review-crossing-trim: netlists logic deps
-	@mkdir -p $(BUILD)/review/trim
-	@printf '%s\n' $(CROSSINGS) | xargs -P 3 -I{} sh -c \
-	  'SIGNOFF_CORNER={} SIGNOFF_DIR=$(abspath $(BUILD)/review/trim/{}) $(PYTHON) benches/trim.py > $(BUILD)/review/trim/{}.log 2>&1'; \
-	$(PYTHON) tools/collect_figures.py --out $(BUILD)/review/trim.csv \
+	@mkdir -p $(BUILD)/review/$(CORE)/trim
+	@printf '%s\n' $(CROSSINGS) | xargs -P 3 -I{} sh -c 'CENSLEW_CORE=$(CORE) SIGNOFF_CORNER={} \
+	  SIGNOFF_DIR=$(abspath $(BUILD)/review/$(CORE)/trim/{}) $(PYTHON) benches/trim.py > $(BUILD)/review/$(CORE)/trim/{}.log 2>&1'; \
+	$(PYTHON) tools/collect_figures.py --out $(BUILD)/review/$(CORE)/trim.csv \
 	  --names function_ok,code,t_flag_ns,t_wake_ns,bounce_mv,bounce_trials_mv \
-	  $(foreach crossing,$(CROSSINGS),$(crossing)=$(BUILD)/review/trim/$(crossing).log)
+	  $(foreach crossing,$(CROSSINGS),$(crossing)=$(BUILD)/review/$(CORE)/trim/$(crossing).log)
 
 # Mismatch: fixed-seed samples through signoff sim, BENCH:CORNER:SAMPLES
 MISMATCH_RUNS := trim:tt:10 trim:ss_n40C_1v62:5 trim:ff_85C_1v98:5 \
@@ -82,18 +84,19 @@ MISMATCH_FIGURES_trim := function_ok,code,t_flag_ns,t_wake_ns,bounce_mv
 MISMATCH_FIGURES_cycle := energy_pj,i_overlap_ua
 MISMATCH_FIGURES_flag := t_flag_ns,sl_p1_off_mv
 SIGNOFF_CONFIG ?= signoff/censlew.toml
+SCHEMATIC_FLAG := $(if $(filter schematic,$(CORE)),--schematic)
 .PHONY: mismatch
 
 mismatch: netlists logic deps
 	@status=0; for run in $(MISMATCH_RUNS); do \
 	  IFS=: read -r bench corner samples <<< "$$run"; \
-	  out=$(BUILD)/mismatch/$$bench.$$corner; \
+	  out=$(BUILD)/mismatch/$(CORE)/$$bench.$$corner; mkdir -p $(BUILD)/mismatch/$(CORE); \
 	  echo "== $$bench at $$corner, $$samples samples"; \
-	  signoff sim $(SIGNOFF_CONFIG) $$bench --corner $$corner --samples $$samples -j 6 --out $$out \
+	  signoff sim $(SIGNOFF_CONFIG) $$bench --corner $$corner --samples $$samples -j 6 --out $$out $(SCHEMATIC_FLAG) \
 	    > $$out.log 2>&1 || status=1; \
 	  logs=""; for n in $$(seq 1 $$samples); do \
 	    logs="$$logs sample$$n=$$out/spec/$$bench/$${corner}_sample_$$n/run.log"; done; \
 	  names=$(MISMATCH_FIGURES_trim); \
 	  case $$bench in cycle) names=$(MISMATCH_FIGURES_cycle);; flag) names=$(MISMATCH_FIGURES_flag);; esac; \
-	  $(PYTHON) tools/collect_figures.py --out $(BUILD)/mismatch/$$bench.$$corner.csv --names $$names $$logs || status=1; \
+	  $(PYTHON) tools/collect_figures.py --out $$out.csv --names $$names $$logs || status=1; \
 	done; exit $$status

@@ -10,17 +10,22 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from collect_figures import figures                     # noqa: E402
-from censlew.bench import ROOT, BenchError, run_ngspice   # noqa: E402
+from censlew.bench import DRAWN_CORE, ROOT, BenchError, run_ngspice   # noqa: E402
 from censlew.corners import header                       # noqa: E402
 from censlew.kit import KIT_CELLS                        # noqa: E402
 
 
-def one_run(deck, corner, params, folder):
+def one_run(deck, corner, params, folder, core):
     folder.mkdir(parents=True, exist_ok=True)
     lines = header(corner)
     lines += [f".param {key}={value}" for key, value in params.items()]
     lines += [f".include {KIT_CELLS}"]
-    body = deck.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    text = deck.read_text()
+    if core == "extracted":
+        if not DRAWN_CORE.is_file():
+            return {"error": f"{DRAWN_CORE} is missing; run make layout and signoff extract"}
+        text = text.replace(".include $ROOT/spice/modulator.spice", f".include {DRAWN_CORE}")
+    body = text.replace("$ROOT", str(ROOT)).splitlines()
     done = folder / "done"
     done.unlink(missing_ok=True)
     text = "\n".join([body[0]] + lines + body[1:]) + "\n"
@@ -39,12 +44,14 @@ def main():
     parser.add_argument("--param", action="append", default=[],
                         help="NAME=V1,V2,... swept in every combination")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--core", choices=["schematic", "extracted"], default="schematic",
+                        help="the modulator level of the schematic, or the drawn core as extracted")
     args = parser.parse_args()
 
     sweeps = [(item.split("=")[0], item.split("=")[1].split(",")) for item in args.param]
     names = [name for name, _ in sweeps]
     combos = list(itertools.product(*[values for _, values in sweeps])) or [()]
-    base = ROOT / "build/review" / args.deck.stem
+    base = ROOT / "build/review" / args.core / args.deck.stem
     jobs = []
     for corner in args.corners:
         for combo in combos:
@@ -52,7 +59,7 @@ def main():
             tag = "_".join([corner] + [f"{k}{v}" for k, v in params.items()])
             jobs.append((corner, params, base / tag))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda job: one_run(args.deck, *job), jobs))
+        results = list(pool.map(lambda job: one_run(args.deck, *job, args.core), jobs))
 
     keys = sorted({key for result in results for key in result})
     table = base.with_suffix(".csv")

@@ -9,6 +9,8 @@ from .corners import CORNERS, header
 from .kit import KIT_CELLS
 
 ROOT = Path(__file__).resolve().parents[2]
+LEAVES = ROOT / "build/xschem/leaves.spice"
+DRAWN_CORE = ROOT / "build/extracted/modulator.spice"
 LEVELS = ["spice/modulator.spice", "spice/switch_array.spice", "spice/censlew.spice",
           "spice/gated_load.spice", "spice/bench_parts.spice", "spice/trim_cosim.spice"]
 
@@ -31,7 +33,8 @@ def corner():
         "vdd": vdd,
         "header": os.environ.get("SIGNOFF_HEADER"),
         "netlist": os.environ.get("SIGNOFF_NETLIST"),
-        "dir": Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/run" / "tt")),
+        "core": os.environ.get("CENSLEW_CORE", "schematic"),
+        "dir": Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/run" / name)),
     }
 
 
@@ -42,12 +45,24 @@ def preamble(settings):
         lines.append(f".include {settings['header']}")
     else:
         lines += header(settings["name"])
-    netlist = settings["netlist"] or str(ROOT / "build/xschem/leaves.spice")
-    if not Path(netlist).is_file():
-        raise BenchError(f"leaf netlist {netlist} is missing; run make netlists")
-    lines.append(f".include {netlist}")
+    if settings["netlist"]:
+        cells = [Path(settings["netlist"])]
+    elif settings["core"] == "extracted":
+        cells = [LEAVES, DRAWN_CORE]
+    elif settings["core"] == "schematic":
+        cells = [LEAVES]
+    else:
+        raise BenchError(f"unknown core {settings['core']}, expected schematic or extracted")
+    for path in cells:
+        if not path.is_file():
+            raise BenchError(f"cell netlist {path} is missing; run make netlists, or make layout and signoff extract")
+    lines += [f".include {path}" for path in cells]
     lines.append(f".include {KIT_CELLS}")
-    lines += [f".include {ROOT / level}" for level in LEVELS]
+
+    # The drawn core replaces the modulator level of the schematic.
+    drawn = any(".subckt modulator " in path.read_text().lower() for path in cells)
+    lines += [f".include {ROOT / level}" for level in LEVELS
+              if not (drawn and level == "spice/modulator.spice")]
     return lines
 
 
