@@ -31,7 +31,7 @@ wake: deps netlists logic
 test: test-figures
 
 test-figures: deps
-	$(PYTHON) -m pytest -q tests/test_trim_figures.py
+	$(PYTHON) -m pytest -q tests/test_trim_figures.py tests/test_collect_figures.py
 
 # Design-review runs, recorded in doc/design_review.rst. CORE=extracted runs
 # them on the drawn core in place of the modulator level of the schematic.
