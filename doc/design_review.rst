@@ -73,3 +73,18 @@ tools/run_review.py, which writes build/review/DECK.csv.
      - high
      - Fixed: trim_start, wake_request and trim_done. After trim_done sleep_global follows wake_request through one flop and the code is held.
      - The trim bench runs two requested wake-ups after the search, with a different adder pattern in each, and requires the same code in both (function row, met at every corner). The Icarus testbench checks the handover and the held code.
+   * - R14
+     - On a machine whose only Python is the distribution's, ``make deps`` stopped with "externally-managed-environment" (PEP 668), so neither README command could run.
+     - medium
+     - Every Python step runs from a virtual environment under build/venv, which ``make deps`` creates with the first python3 on PATH. Where that Python lacks its venv module's ensurepip, python3-venv is installed from the distribution first. The trim bench runs under the same interpreter.
+     - ``make deps``, ``make all`` and ``make test`` in a fresh clone under /tmp/Fresh_Clone/Censlew with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME (the distribution's Python 3.13) passed on 2026-12-24. ``make wake`` in the same clone printed function_ok = 1 and code 3 on the schematic.
+   * - R15
+     - tools/censlew/bench.py and corners.py imported each other for the kit's paths.
+     - low
+     - The kit's paths live in tools/censlew/kit.py, which imports nothing of ours.
+     - ``make test`` imports every module.
+   * - R20
+     - A fresh clone under a folder whose name has capitals stopped the trim bench with "Unable to open input file" and "mismatched XSPICE/co-simulator output counts: 6/0", because ngspice lowercases the string parameter that carries the compiled logic's path to d_cosim.
+     - high
+     - The trim bench and the co-simulation demo link the compiled logic into the run folder as trim_sar.vvp and hand d_cosim that lowercase relative name. The wave file is also named relative to the run folder. Include paths keep their case in ngspice and were left as they are.
+     - ``make test-cosim-capitals`` (part of ``make test``) runs the co-simulation demo with its build folder under build/Capitals_Check. The same demo with the absolute path restored failed there with "Unable to open input file". ``make wake`` in the clone under /tmp/Fresh_Clone/Censlew ran the whole search with function_ok = 1.
