@@ -1,15 +1,12 @@
-# Modulator core in Magic, drawn with the kit's device generators
-
-# Devices sit in rows, NMOS and resistors on the substrate, PMOS in one n-well
-# per row. Every net gets its own met2 track in the channel under a row (sources
-# and drains, strapped down on met1) or over it (gates, strapped up). A net that
-# reaches more than one half-channel is joined by a met3 trunk over the rows.
+# Modulator core, drawn with the kit's device generators
 
 # geometry, um
 set strap 0.26
 set track_pitch 0.6
 set trunk_pitch 0.8
 set track_half 0.15
+set track_gap 0.3
+set half [expr {$strap / 2.0}]
 set device_gap 0.6
 set kind_gap 1.2
 set resistor_pitch 1.2
@@ -20,8 +17,6 @@ set tap_height 1.0
 set resistor_lift 0.4
 
 set rows {}
-set block ""
-set row ""
 
 proc on_grid {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
@@ -32,25 +27,30 @@ proc paint_box {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# blocks and rows
-proc block {name ports nets} {
-    global block port_map
-    set block $name
-    array unset port_map
-    foreach port $ports net $nets { set port_map($port) $net }
+# leaf cells and rows
+proc leaf {name ports nets} {
+    global port_map
+    foreach port $ports net $nets { set port_map($name,$port) $net }
 }
 
+proc block {name} {
+    global block
+    set block $name
+}
+
+# Nets inside a leaf get the flattened schematic name (xp1sense_raw).
 proc net {name} {
     global block port_map
-    if {[info exists port_map($name)]} { return $port_map($name) }
+    if {[info exists port_map($block,$name)]} { return $port_map($block,$name) }
     return x${block}_$name
 }
 
-proc row {well} {
-    global rows row row_well row_items
+proc row {well {x 0.0}} {
+    global rows row row_well row_items row_x
     set row [llength $rows]
     lappend rows $row
     set row_well($row) $well
+    set row_x($row) $x
     set row_items($row) {}
 }
 
@@ -106,27 +106,37 @@ proc unit_array {kind w l source gate groups dummies} {
     }
 }
 
-# p2pull
-block p2pull {p2en_g bias_on en1 c3 c2 c1 c0 sl vdd vdd_pu vss} \
+# leaf ports, in .subckt order, and the modulator nets on them
+leaf driver {p1_g p3_g p3b_g dis_on sl vdd vdd_pu vss} {p1_g p3_g p3b_g dis_on sl vdd vdd_pu vss}
+leaf p2pull {p2en_g bias_on en1 c3 c2 c1 c0 sl vdd vdd_pu vss} \
     {p2en_g bias_on en1 code3 code2 code1 code0 sl vdd vdd_pu vss}
+leaf p1sense {sl en1 out vdd vss} {sl en1 p1t_b vdd vss}
+leaf p3sense {sl vgnd en3 out vdd vss} {sl vgnd en3 p3t_b vdd vss}
+leaf nonoverlap {sg p1t_b p3t_b p1_g p3_g p3b_g p2en_g dis_on en1 en3 bias_on phase3 vdd vss} \
+    {sleep_global p1t_b p3t_b p1_g p3_g p3b_g p2en_g dis_on en1 en3 bias_on phase3 vdd vss}
 
-row vdd_pu
-unit_array pfet_01v8 0.42 2 vdd_pu vb {vb 4 db 6 d0 1 d1 2 d2 4 d3 8} 1
+# Devices, one line each: name, kind, W, L, fingers, d g s b. Rows go from
+# the bottom up and each row's PMOS share one well net.
 
+# bias resistors
 row vss
+block p2pull
 device SW nfet_01v8 0.42 0.15 1 {vb bias_on rb vss}
 device SP nfet_01v8 0.42 0.15 1 {vb en1 rp vss}
 resistor RB res_high_po_0p35 0.35 225 9 {vss rb}
 resistor RP res_high_po_0p35 0.35 28 1 {vss rp}
 
+# phase-2 units, base leg and replica
+row vdd_pu
+unit_array pfet_01v8 0.42 2 vdd_pu vb {vb 4 db 6 d0 1 d1 2 d2 4 d3 8} 1
+
 # driver output stage and phase-2 enables
 row vdd_pu
-block driver {p1_g p3_g p3b_g dis_on sl vdd vdd_pu vss} {p1_g p3_g p3b_g dis_on sl vdd vdd_pu vss}
+block driver
 device P3B pfet_01v8_hvt 20 0.15 2 {sl p3b_g vdd_pu vdd_pu}
 device P3A pfet_01v8_hvt 0.42 0.15 1 {sl p3_g vdd_pu vdd_pu}
 device P1 pfet_01v8_hvt 0.42 0.3 1 {sl p1_g vdd_pu vdd_pu}
-block p2pull {p2en_g bias_on en1 c3 c2 c1 c0 sl vdd vdd_pu vss} \
-    {p2en_g bias_on en1 code3 code2 code1 code0 sl vdd vdd_pu vss}
+block p2pull
 device EB pfet_01v8_hvt 0.42 0.15 1 {sl gb db vdd_pu}
 device E0 pfet_01v8_hvt 0.42 0.15 1 {sl g0 d0 vdd_pu}
 device E1 pfet_01v8_hvt 0.42 0.15 1 {sl g1 d1 vdd_pu}
@@ -134,8 +144,9 @@ device E2 pfet_01v8_hvt 0.42 0.15 1 {sl g2 d2 vdd_pu}
 device E3 pfet_01v8_hvt 0.42 0.15 1 {sl g3 d3 vdd_pu}
 device PARK pfet_01v8_hvt 0.84 0.15 1 {vb bias_on vdd_pu vdd_pu}
 
+# NMOS of the driver, the code gates and nonoverlap
 row vss
-block driver {p1_g p3_g p3b_g dis_on sl vdd vdd_pu vss} {p1_g p3_g p3b_g dis_on sl vdd vdd_pu vss}
+block driver
 device N2 nfet_01v8 4 0.15 1 {sl n2g vss vss}
 device N1 nfet_01v8 0.42 1 1 {sl dis_on vss vss}
 device SK_N nfet_01v8 1 0.15 1 {sllo sl vss vss}
@@ -148,32 +159,7 @@ device D1_N nfet_01v8 0.42 1 1 {d1 p3on vss vss}
 device D2_N nfet_01v8 0.42 1 1 {d2 d1 vss vss}
 device D3_NA nfet_01v8 0.42 0.15 1 {p3b_g p3on d3_m vss}
 device D3_NB nfet_01v8 0.42 0.15 1 {d3_m d2 vss vss}
-
-row vdd
-device SK_P pfet_01v8_hvt 0.42 0.15 1 {sllo sl vdd vdd}
-device SK3_P pfet_01v8_hvt 0.84 0.15 1 {slhi sllo vdd vdd}
-device SK2_P pfet_01v8_hvt 0.84 0.15 1 {dis_b dis_on vdd vdd}
-device N2G_PA pfet_01v8_hvt 1.68 0.15 1 {n2g_m dis_b vdd vdd}
-device N2G_PB pfet_01v8_hvt 1.68 0.15 1 {n2g slhi n2g_m vdd}
-device D0_P pfet_01v8_hvt 0.84 0.15 1 {p3on p3_g vdd vdd}
-device D1_P pfet_01v8_hvt 0.42 1 1 {d1 p3on vdd vdd}
-device D2_P pfet_01v8_hvt 0.42 1 1 {d2 d1 vdd vdd}
-device D3_PA pfet_01v8_hvt 0.84 0.15 1 {p3b_g p3on vdd vdd}
-device D3_PB pfet_01v8_hvt 0.84 0.15 1 {p3b_g d2 vdd vdd}
-block p2pull {p2en_g bias_on en1 c3 c2 c1 c0 sl vdd vdd_pu vss} \
-    {p2en_g bias_on en1 code3 code2 code1 code0 sl vdd vdd_pu vss}
-device P2ON_P pfet_01v8_hvt 0.84 0.15 1 {p2on p2en_g vdd vdd}
-device GB_P pfet_01v8_hvt 0.84 0.15 1 {gb p2on vdd vdd}
-device C0_PA pfet_01v8_hvt 0.84 0.15 1 {g0 p2on vdd vdd}
-device C0_PB pfet_01v8_hvt 0.84 0.15 1 {g0 c0 vdd vdd}
-device C1_PA pfet_01v8_hvt 0.84 0.15 1 {g1 p2on vdd vdd}
-device C1_PB pfet_01v8_hvt 0.84 0.15 1 {g1 c1 vdd vdd}
-device C2_PA pfet_01v8_hvt 0.84 0.15 1 {g2 p2on vdd vdd}
-device C2_PB pfet_01v8_hvt 0.84 0.15 1 {g2 c2 vdd vdd}
-device C3_PA pfet_01v8_hvt 0.84 0.15 1 {g3 p2on vdd vdd}
-device C3_PB pfet_01v8_hvt 0.84 0.15 1 {g3 c3 vdd vdd}
-
-row vss
+block p2pull
 device P2ON_N nfet_01v8 0.42 0.15 1 {p2on p2en_g vss vss}
 device GB_N nfet_01v8 0.42 0.15 1 {gb p2on vss vss}
 device C0_NA nfet_01v8 0.42 0.15 1 {g0 p2on c0_m vss}
@@ -184,50 +170,7 @@ device C2_NA nfet_01v8 0.42 0.15 1 {g2 p2on c2_m vss}
 device C2_NB nfet_01v8 0.42 0.15 1 {c2_m c2 vss vss}
 device C3_NA nfet_01v8 0.42 0.15 1 {g3 p2on c3_m vss}
 device C3_NB nfet_01v8 0.42 0.15 1 {c3_m c3 vss vss}
-
-# nonoverlap
-block nonoverlap {sg p1t_b p3t_b p1_g p3_g p3b_g p2en_g dis_on en1 en3 bias_on phase3 vdd vss} \
-    {sleep_global p1t_b p3t_b p1_g p3_g p3b_g p2en_g dis_on en1 en3 bias_on phase3 vdd vss}
-
-row vdd
-device I0_P pfet_01v8_hvt 0.84 0.15 1 {sgb sg vdd vdd}
-device S1_P pfet_01v8_hvt 2 0.15 1 {p1_set p1t_b vdd vdd}
-device L1A_PA pfet_01v8_hvt 1.68 0.15 1 {l1a_m sgb vdd vdd}
-device L1A_PB pfet_01v8_hvt 1.68 0.15 1 {p1_done p1_done_b l1a_m vdd}
-device L1B_PA pfet_01v8_hvt 1.68 0.15 1 {l1b_m p1_set vdd vdd}
-device L1B_PB pfet_01v8_hvt 1.68 0.15 1 {p1_done_b p1_done l1b_m vdd}
-device S3_PA pfet_01v8_hvt 1.68 0.15 1 {s3_m p1_done_b vdd vdd}
-device S3_PB pfet_01v8_hvt 1.68 0.15 1 {p3_set p3t_b s3_m vdd}
-device L3A_PA pfet_01v8_hvt 1.68 0.15 1 {l3a_m sgb vdd vdd}
-device L3A_PB pfet_01v8_hvt 1.68 0.15 1 {p3_det p3_det_b l3a_m vdd}
-device L3B_PA pfet_01v8_hvt 1.68 0.15 1 {l3b_m p3_set vdd vdd}
-device L3B_PB pfet_01v8_hvt 1.68 0.15 1 {p3_det_b p3_det l3b_m vdd}
-device PA_PA pfet_01v8_hvt 0.84 0.15 1 {pu_any p1_g vdd vdd}
-device PA_PB pfet_01v8_hvt 0.84 0.15 1 {pu_any p3_g vdd vdd}
-device PA_PC pfet_01v8_hvt 0.84 0.15 1 {pu_any p3b_g vdd vdd}
-device PA_PD pfet_01v8_hvt 0.84 0.15 1 {pu_any p2en_g vdd vdd}
-device DR_PA pfet_01v8_hvt 1.68 0.15 1 {dr_m sg vdd vdd}
-device DR_PB pfet_01v8_hvt 1.68 0.15 1 {dis_on pu_any dr_m vdd}
-device OK_PA pfet_01v8_hvt 1.68 0.15 1 {ok_m sgb vdd vdd}
-device OK_PB pfet_01v8_hvt 1.68 0.15 1 {pu_ok dis_on ok_m vdd}
-device G1_PA pfet_01v8_hvt 0.84 0.15 1 {p1_g pu_ok vdd vdd}
-device G1_PB pfet_01v8_hvt 0.84 0.15 1 {p1_g p1t_b vdd vdd}
-device G1_PC pfet_01v8_hvt 0.84 0.15 1 {p1_g p1_done_b vdd vdd}
-device G2_PA pfet_01v8_hvt 0.84 0.15 1 {p2en_g pu_ok vdd vdd}
-device G2_PB pfet_01v8_hvt 0.84 0.15 1 {p2en_g p1_done vdd vdd}
-device G2_PC pfet_01v8_hvt 0.84 0.15 1 {p2en_g p3_det_b vdd vdd}
-device G3_PA pfet_01v8_hvt 0.84 0.15 1 {p3_g pu_ok vdd vdd}
-device G3_PB pfet_01v8_hvt 0.84 0.15 1 {p3_g p3_det vdd vdd}
-device E1_PA pfet_01v8_hvt 1.68 0.15 1 {e1_m sgb vdd vdd}
-device E1_PB pfet_01v8_hvt 1.68 0.15 1 {en1 p1_done e1_m vdd}
-device E3_PA pfet_01v8_hvt 2 0.15 1 {e3_m1 sgb vdd vdd}
-device E3_PB pfet_01v8_hvt 2 0.15 1 {e3_m2 p1_done_b e3_m1 vdd}
-device E3_PC pfet_01v8_hvt 2 0.15 1 {en3 p3_det e3_m2 vdd}
-device EB_PA pfet_01v8_hvt 1.68 0.15 1 {eb_m sgb vdd vdd}
-device EB_PB pfet_01v8_hvt 1.68 0.15 1 {bias_on p3_det eb_m vdd}
-device O1_P pfet_01v8_hvt 1.68 0.15 1 {phase3 p3_det_b vdd vdd}
-
-row vss
+block nonoverlap
 device I0_N nfet_01v8 0.42 0.15 1 {sgb sg vss vss}
 device S1_N nfet_01v8 0.42 0.15 1 {p1_set p1t_b vss vss}
 device L1A_NA nfet_01v8 0.42 0.15 1 {p1_done sgb vss vss}
@@ -265,25 +208,87 @@ device EB_NA nfet_01v8 0.42 0.15 1 {bias_on sgb vss vss}
 device EB_NB nfet_01v8 0.42 0.15 1 {bias_on p3_det vss vss}
 device O1_N nfet_01v8 0.84 0.15 1 {phase3 p3_det_b vss vss}
 
-# sensors, kept away from P3B and N2
-row vss
-block p1sense {sl en1 out vdd vss} {sl en1 p1t_b vdd vss}
+# their PMOS
+row vdd
+block driver
+device SK_P pfet_01v8_hvt 0.42 0.15 1 {sllo sl vdd vdd}
+device SK3_P pfet_01v8_hvt 0.84 0.15 1 {slhi sllo vdd vdd}
+device SK2_P pfet_01v8_hvt 0.84 0.15 1 {dis_b dis_on vdd vdd}
+device N2G_PA pfet_01v8_hvt 1.68 0.15 1 {n2g_m dis_b vdd vdd}
+device N2G_PB pfet_01v8_hvt 1.68 0.15 1 {n2g slhi n2g_m vdd}
+device D0_P pfet_01v8_hvt 0.84 0.15 1 {p3on p3_g vdd vdd}
+device D1_P pfet_01v8_hvt 0.42 1 1 {d1 p3on vdd vdd}
+device D2_P pfet_01v8_hvt 0.42 1 1 {d2 d1 vdd vdd}
+device D3_PA pfet_01v8_hvt 0.84 0.15 1 {p3b_g p3on vdd vdd}
+device D3_PB pfet_01v8_hvt 0.84 0.15 1 {p3b_g d2 vdd vdd}
+block p2pull
+device P2ON_P pfet_01v8_hvt 0.84 0.15 1 {p2on p2en_g vdd vdd}
+device GB_P pfet_01v8_hvt 0.84 0.15 1 {gb p2on vdd vdd}
+device C0_PA pfet_01v8_hvt 0.84 0.15 1 {g0 p2on vdd vdd}
+device C0_PB pfet_01v8_hvt 0.84 0.15 1 {g0 c0 vdd vdd}
+device C1_PA pfet_01v8_hvt 0.84 0.15 1 {g1 p2on vdd vdd}
+device C1_PB pfet_01v8_hvt 0.84 0.15 1 {g1 c1 vdd vdd}
+device C2_PA pfet_01v8_hvt 0.84 0.15 1 {g2 p2on vdd vdd}
+device C2_PB pfet_01v8_hvt 0.84 0.15 1 {g2 c2 vdd vdd}
+device C3_PA pfet_01v8_hvt 0.84 0.15 1 {g3 p2on vdd vdd}
+device C3_PB pfet_01v8_hvt 0.84 0.15 1 {g3 c3 vdd vdd}
+block nonoverlap
+device I0_P pfet_01v8_hvt 0.84 0.15 1 {sgb sg vdd vdd}
+device S1_P pfet_01v8_hvt 2 0.15 1 {p1_set p1t_b vdd vdd}
+device L1A_PA pfet_01v8_hvt 1.68 0.15 1 {l1a_m sgb vdd vdd}
+device L1A_PB pfet_01v8_hvt 1.68 0.15 1 {p1_done p1_done_b l1a_m vdd}
+device L1B_PA pfet_01v8_hvt 1.68 0.15 1 {l1b_m p1_set vdd vdd}
+device L1B_PB pfet_01v8_hvt 1.68 0.15 1 {p1_done_b p1_done l1b_m vdd}
+device S3_PA pfet_01v8_hvt 1.68 0.15 1 {s3_m p1_done_b vdd vdd}
+device S3_PB pfet_01v8_hvt 1.68 0.15 1 {p3_set p3t_b s3_m vdd}
+device L3A_PA pfet_01v8_hvt 1.68 0.15 1 {l3a_m sgb vdd vdd}
+device L3A_PB pfet_01v8_hvt 1.68 0.15 1 {p3_det p3_det_b l3a_m vdd}
+device L3B_PA pfet_01v8_hvt 1.68 0.15 1 {l3b_m p3_set vdd vdd}
+device L3B_PB pfet_01v8_hvt 1.68 0.15 1 {p3_det_b p3_det l3b_m vdd}
+device PA_PA pfet_01v8_hvt 0.84 0.15 1 {pu_any p1_g vdd vdd}
+device PA_PB pfet_01v8_hvt 0.84 0.15 1 {pu_any p3_g vdd vdd}
+device PA_PC pfet_01v8_hvt 0.84 0.15 1 {pu_any p3b_g vdd vdd}
+device PA_PD pfet_01v8_hvt 0.84 0.15 1 {pu_any p2en_g vdd vdd}
+device DR_PA pfet_01v8_hvt 1.68 0.15 1 {dr_m sg vdd vdd}
+device DR_PB pfet_01v8_hvt 1.68 0.15 1 {dis_on pu_any dr_m vdd}
+device OK_PA pfet_01v8_hvt 1.68 0.15 1 {ok_m sgb vdd vdd}
+device OK_PB pfet_01v8_hvt 1.68 0.15 1 {pu_ok dis_on ok_m vdd}
+device G1_PA pfet_01v8_hvt 0.84 0.15 1 {p1_g pu_ok vdd vdd}
+device G1_PB pfet_01v8_hvt 0.84 0.15 1 {p1_g p1t_b vdd vdd}
+device G1_PC pfet_01v8_hvt 0.84 0.15 1 {p1_g p1_done_b vdd vdd}
+device G2_PA pfet_01v8_hvt 0.84 0.15 1 {p2en_g pu_ok vdd vdd}
+device G2_PB pfet_01v8_hvt 0.84 0.15 1 {p2en_g p1_done vdd vdd}
+device G2_PC pfet_01v8_hvt 0.84 0.15 1 {p2en_g p3_det_b vdd vdd}
+device G3_PA pfet_01v8_hvt 0.84 0.15 1 {p3_g pu_ok vdd vdd}
+device G3_PB pfet_01v8_hvt 0.84 0.15 1 {p3_g p3_det vdd vdd}
+device E1_PA pfet_01v8_hvt 1.68 0.15 1 {e1_m sgb vdd vdd}
+device E1_PB pfet_01v8_hvt 1.68 0.15 1 {en1 p1_done e1_m vdd}
+device E3_PA pfet_01v8_hvt 2 0.15 1 {e3_m1 sgb vdd vdd}
+device E3_PB pfet_01v8_hvt 2 0.15 1 {e3_m2 p1_done_b e3_m1 vdd}
+device E3_PC pfet_01v8_hvt 2 0.15 1 {en3 p3_det e3_m2 vdd}
+device EB_PA pfet_01v8_hvt 1.68 0.15 1 {eb_m sgb vdd vdd}
+device EB_PB pfet_01v8_hvt 1.68 0.15 1 {bias_on p3_det eb_m vdd}
+device O1_P pfet_01v8_hvt 1.68 0.15 1 {phase3 p3_det_b vdd vdd}
+
+# sensors, at the far end from P3B and N2
+row vss 60
+block p1sense
 device SN nfet_01v8_lvt 8 0.5 2 {raw sl x vss}
 device EN nfet_01v8 1 0.15 1 {x en1 vss vss}
 device B1_N nfet_01v8 0.42 0.15 1 {rawb raw vss vss}
 device B2_N nfet_01v8 0.42 0.15 1 {out rawb vss vss}
-block p3sense {sl vgnd en3 out vdd vss} {sl vgnd en3 p3t_b vdd vss}
+block p3sense
 device SN nfet_01v8_lvt 0.42 0.15 1 {x sl vgnd vss}
 device EN nfet_01v8 1 0.15 1 {raw en3 x vss}
 device B1_N nfet_01v8 0.42 0.15 1 {rawb raw vss vss}
 device B2_N nfet_01v8 0.42 0.15 1 {out rawb vss vss}
 
-row vdd
-block p1sense {sl en1 out vdd vss} {sl en1 p1t_b vdd vss}
+row vdd 60
+block p1sense
 device LD pfet_01v8_hvt 0.55 8 1 {raw vss vdd vdd}
 device B1_P pfet_01v8_hvt 0.84 0.15 1 {rawb raw vdd vdd}
 device B2_P pfet_01v8_hvt 0.84 0.15 1 {out rawb vdd vdd}
-block p3sense {sl vgnd en3 out vdd vss} {sl vgnd en3 p3t_b vdd vss}
+block p3sense
 device LD pfet_01v8_hvt 0.42 1 1 {raw vss vdd vdd}
 device B1_P pfet_01v8_hvt 0.84 0.15 1 {rawb raw vdd vdd}
 device B2_P pfet_01v8_hvt 0.84 0.15 1 {out rawb vdd vdd}
@@ -303,12 +308,8 @@ proc mos_size {kind w l} {
     return [list [expr {$l + 0.58}] [expr {$w + 0.57}] 0.13]
 }
 
-set x_start 0.0
-set terminals {}
-set row_top_rel {}
-
 foreach r $rows {
-    set x $x_start
+    set x $row_x($r)
     set previous ""
     set height 0.0
     set placed($r) {}
@@ -327,6 +328,7 @@ foreach r $rows {
             set height [expr {max($height, $tall)}]
         } else {
             lassign $item type name kind w l nets segments
+            # contact heads of 2.08 um at both ends
             set tall [expr {$l + 4.16 + $resistor_lift}]
             lappend placed($r) [list res $name $kind $w $l $nets $x $segments $tall]
             set x [expr {$x + $segments * $resistor_pitch + $device_gap}]
@@ -343,7 +345,7 @@ foreach r $rows {
 foreach r $rows {
     set row_terms($r) {}
     set tap_y [expr {$tap_height / 2.0 + 0.2}]
-    foreach x [list [expr {$x_start - 0.5}] [expr {$row_end($r) + 0.5}]] {
+    foreach x [list [expr {$row_x($r) - 0.5}] [expr {$row_end($r) + 0.5}]] {
         lappend row_terms($r) [list $x $tap_y down $row_well($r)]
     }
     foreach item $placed($r) {
@@ -377,83 +379,35 @@ foreach r $rows {
 # Channels: channel c lies under row c. Its lower part holds the gate tracks
 # of row c-1, its upper part the source and drain tracks of row c.
 set channel_count [expr {[llength $rows] + 1}]
-for {set c 0} {$c < $channel_count} {incr c} {
-    set tracks($c,up) {}
-    set tracks($c,down) {}
-}
 foreach r $rows {
     foreach term $row_terms($r) {
         lassign $term x y direction net
         set c [expr {$direction eq "down" ? $r : $r + 1}]
-        if {$net ni $tracks($c,$direction)} { lappend tracks($c,$direction) $net }
-    }
-}
-
-# Supply tracks go last, next to the row over the channel, so that their
-# straps stay short and no supply runs beside a signal's strap for long.
-set supplies {vdd vdd_pu vss}
-foreach key [array names tracks] {
-    set signals {}
-    set rails {}
-    foreach net $tracks($key) {
-        if {$net in $supplies} { lappend rails $net } else { lappend signals $net }
-    }
-    set tracks($key) [concat $signals $rails]
-}
-
-set y 0.0
-for {set c 0} {$c < $channel_count} {incr c} {
-    set lower [llength $tracks($c,up)]
-    set upper [llength $tracks($c,down)]
-    set k 0
-    foreach net $tracks($c,up) {
-        set track_y($c,up,$net) [expr {$y + $channel_margin + $k * $track_pitch}]
-        incr k
-    }
-    set base [expr {$y + $channel_margin + $lower * $track_pitch + $channel_split}]
-    set k 0
-    foreach net $tracks($c,down) {
-        set track_y($c,down,$net) [expr {$base + $k * $track_pitch}]
-        incr k
-    }
-    set height [expr {2 * $channel_margin + ($lower + $upper) * $track_pitch + $channel_split}]
-    set y [expr {$y + max($height, $channel_min)}]
-    if {$c < [llength $rows]} {
-        set row_y($c) $y
-        set y [expr {$y + $row_height($c)}]
-    }
-}
-set top_y $y
-
-# Trunks for nets on more than one track, on met3 over the rows. Each goes as
-# near the median of its net's pads as the trunks already placed allow.
-foreach r $rows {
-    foreach term $row_terms($r) {
-        lassign $term x y direction net
-        set c [expr {$direction eq "down" ? $r : $r + 1}]
-        lappend track_x($c,$direction,$net) $x
+        set key $c,$direction,$net
+        if {![info exists track_x($key)]} { lappend net_keys($net) $key }
+        lappend track_x($key) $x
         lappend net_x($net) $x
     }
 }
-set trunk_nets {}
-foreach key [lsort [array names track_y]] {
-    lassign [split $key ,] c direction net
-    lappend net_tracks($net) $track_y($key)
-    lappend net_keys($net) $key
-}
-foreach net [lsort [array names net_tracks]] {
-    if {[llength $net_tracks($net)] > 1} { lappend trunk_nets $net }
+
+# Trunks for nets in more than one half-channel, on met3 over the rows. Each
+# goes as near the median of its net's pads as the trunks already placed
+# allow, long ones first.
+proc channel_span {net} {
+    global net_keys
+    set channels {}
+    foreach key $net_keys($net) { lappend channels [lindex [split $key ,] 0] }
+    set channels [lsort -integer $channels]
+    return [list [lindex $channels 0] [lindex $channels end]]
 }
 
 proc trunk_fits {net x} {
-    global trunk_x trunk_pitch net_tracks net_keys track_x
-    set ys [lsort -real $net_tracks($net)]
-    set low [expr {[lindex $ys 0] - 1.0}]
-    set high [expr {[lindex $ys end] + 1.0}]
+    global trunk_x trunk_pitch net_keys track_x
+    lassign [channel_span $net] low high
     foreach other [array names trunk_x] {
         if {abs($trunk_x($other) - $x) >= $trunk_pitch} continue
-        set other_ys [lsort -real $net_tracks($other)]
-        if {[lindex $other_ys 0] <= $high && [lindex $other_ys end] >= $low} { return 0 }
+        lassign [channel_span $other] other_low other_high
+        if {$other_low <= $high && $other_high >= $low} { return 0 }
     }
     # keep the via2 clear of the net's own via1s
     foreach key $net_keys($net) {
@@ -464,13 +418,15 @@ proc trunk_fits {net x} {
     return 1
 }
 
-# long trunks first, so that short ones fill in around them
+set trunk_nets {}
 set by_span {}
-foreach net $trunk_nets {
-    set ys [lsort -real $net_tracks($net)]
-    lappend by_span [list [expr {[lindex $ys end] - [lindex $ys 0]}] $net]
+foreach net [lsort [array names net_keys]] {
+    if {[llength $net_keys($net)] < 2} continue
+    lappend trunk_nets $net
+    lassign [channel_span $net] low high
+    lappend by_span [list [expr {$high - $low}] $net]
 }
-foreach item [lsort -real -decreasing -index 0 $by_span] {
+foreach item [lsort -integer -decreasing -index 0 $by_span] {
     set net [lindex $item 1]
     set xs [lsort -real $net_x($net)]
     set median [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $trunk_pitch) * $trunk_pitch}]
@@ -483,10 +439,74 @@ foreach item [lsort -real -decreasing -index 0 $by_span] {
     }
 }
 
+# Tracks: signals share a track where their spans leave room (left edge
+# first), and each supply gets its own track last, next to the row over the
+# channel, so that supply straps stay short.
+set supplies {vdd vdd_pu vss}
+for {set c 0} {$c < $channel_count} {incr c} {
+    foreach direction {up down} {
+        set spans {}
+        set rails {}
+        foreach key [array names track_x $c,$direction,*] {
+            set net [lindex [split $key ,] 2]
+            set xs $track_x($key)
+            if {[info exists trunk_x($net)]} { lappend xs $trunk_x($net) }
+            set xs [lsort -real $xs]
+            set span_left($key) [expr {[lindex $xs 0] - $half - 0.2}]
+            set span_right($key) [expr {[lindex $xs end] + $half + 0.2}]
+            if {$net in $supplies} {
+                lappend rails $key
+            } else {
+                lappend spans [list $span_left($key) $key]
+            }
+        }
+        set ends {}
+        foreach item [lsort -real -index 0 $spans] {
+            set key [lindex $item 1]
+            set slot 0
+            while {$slot < [llength $ends] && [lindex $ends $slot] + $track_gap > $span_left($key)} {
+                incr slot
+            }
+            if {$slot == [llength $ends]} {
+                lappend ends $span_right($key)
+            } else {
+                lset ends $slot $span_right($key)
+            }
+            set track_slot($key) $slot
+        }
+        set slot [llength $ends]
+        foreach key [lsort $rails] {
+            set track_slot($key) $slot
+            incr slot
+        }
+        set track_count($c,$direction) $slot
+    }
+}
+
+set y 0.0
+for {set c 0} {$c < $channel_count} {incr c} {
+    set lower $track_count($c,up)
+    set upper $track_count($c,down)
+    set base [expr {$y + $channel_margin + $lower * $track_pitch + $channel_split}]
+    foreach key [array names track_slot $c,*] {
+        if {[lindex [split $key ,] 1] eq "up"} {
+            set track_y($key) [expr {$y + $channel_margin + $track_slot($key) * $track_pitch}]
+        } else {
+            set track_y($key) [expr {$base + $track_slot($key) * $track_pitch}]
+        }
+        lappend net_tracks([lindex [split $key ,] 2]) $track_y($key)
+    }
+    set height [expr {2 * $channel_margin + ($lower + $upper) * $track_pitch + $channel_split}]
+    set y [expr {$y + max($height, $channel_min)}]
+    if {$c < [llength $rows]} {
+        set row_y($c) $y
+        set y [expr {$y + $row_height($c)}]
+    }
+}
+
 # Drawing
 load modulator
 select top cell
-set half [expr {$strap / 2.0}]
 
 proc strap_to {x y0 y1} {
     global half
@@ -500,7 +520,7 @@ proc via_at {x y} {
 
 foreach r $rows {
     set base $row_y($r)
-    set x0 [expr {$x_start - 1.0}]
+    set x0 [expr {$row_x($r) - 1.0}]
     set x1 [expr {$row_end($r) + 1.0}]
     set tap_y [expr {$base + $tap_height / 2.0}]
 
@@ -516,11 +536,12 @@ foreach r $rows {
     paint_box $tap [expr {$x0 - 0.12}] [expr {$tap_y - 0.205}] [expr {$x1 + 0.12}] [expr {$tap_y + 0.205}]
     paint_box $contact $x0 [expr {$tap_y - 0.085}] $x1 [expr {$tap_y + 0.085}]
     paint_box locali [expr {$x0 - 0.1}] [expr {$tap_y - 0.085}] [expr {$x1 + 0.1}] [expr {$tap_y + 0.085}]
-    foreach x [list [expr {$x_start - 0.5}] [expr {$row_end($r) + 0.5}]] {
+    foreach x [list [expr {$row_x($r) - 0.5}] [expr {$row_end($r) + 0.5}]] {
         paint_box viali [expr {$x - 0.085}] [expr {$tap_y - 0.085}] [expr {$x + 0.085}] [expr {$tap_y + 0.085}]
     }
 
-    # devices
+    # Devices. gencell with a name already in the cell edits that instance in
+    # place, so every name carries its row and leaf.
     foreach item $placed($r) {
         if {[lindex $item 0] eq "mos"} {
             lassign $item type name kind w l nets x
@@ -573,16 +594,10 @@ foreach r $rows {
     }
 }
 foreach key [array names track_x] {
-    lassign [split $key ,] c direction net
-    set xs $track_x($key)
-    if {[info exists trunk_x($net)]} {
-        lappend xs $trunk_x($net)
-        via2_at $trunk_x($net) $track_y($key)
-    }
-    set xs [lsort -real $xs]
-    set ty $track_y($key)
-    paint_box metal2 [expr {[lindex $xs 0] - $half - 0.2}] [expr {$ty - $track_half}] \
-        [expr {[lindex $xs end] + $half + 0.2}] [expr {$ty + $track_half}]
+    set net [lindex [split $key ,] 2]
+    if {[info exists trunk_x($net)]} { via2_at $trunk_x($net) $track_y($key) }
+    paint_box metal2 $span_left($key) [expr {$track_y($key) - $track_half}] \
+        $span_right($key) [expr {$track_y($key) + $track_half}]
 }
 foreach net $trunk_nets {
     set ys [lsort -real $net_tracks($net)]

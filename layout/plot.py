@@ -15,4 +15,6 @@ view.load_layout(gds, True)
 view.load_layer_props(layers)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 700, 1000)
+box = view.active_cellview().layout().top_cell().dbbox()
+width = 900
+view.save_image(png, width, int(width * box.height() / box.width()))

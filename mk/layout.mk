@@ -9,8 +9,8 @@ all: layout
 
 layout: $(LAYOUT_BUILD)/modulator.gds $(LAYOUT_BUILD)/modulator.spice
 
-# Magic keeps going after a Tcl error in a batch script, so the recipe removes
-# the old GDS first and fails on any error line in the log.
+# Magic stops a batch script at a Tcl error but still exits 0, so the recipe
+# removes the old GDS first and fails on an error line in the log.
 $(LAYOUT_BUILD)/modulator.gds: layout/modulator.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
