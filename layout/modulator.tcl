@@ -112,8 +112,8 @@ leaf p2pull {p2en_g bias_on en1 c3 c2 c1 c0 sl vdd vdd_pu vss} \
     {p2en_g bias_on en1 code3 code2 code1 code0 sl vdd vdd_pu vss}
 leaf p1sense {sl en1 out vdd vss} {sl en1 p1t_b vdd vss}
 leaf p3sense {sl vgnd en3 out vdd vss} {sl vgnd en3 p3t_b vdd vss}
-leaf nonoverlap {sg p1t_b p3t_b p1_g p3_g p3b_g p2en_g dis_on en1 en3 bias_on phase3 vdd vss} \
-    {sleep_global p1t_b p3t_b p1_g p3_g p3b_g p2en_g dis_on en1 en3 bias_on phase3 vdd vss}
+leaf nonoverlap {sg p1t_b p3t_b p1_g p3_g p3b_g p2en_g dis_on en1 en3 bias_on phase3 vdd vss p1_done p3_det} \
+    {sleep_global p1t_b p3t_b p1_g p3_g p3b_g p2en_g dis_on en1 en3 bias_on phase3 vdd vss p1_done p3_det}
 
 # Devices, one line each: name, kind, W, L, fingers, d g s b. Rows go from
 # the bottom up and each row's PMOS share one well net.
@@ -295,7 +295,7 @@ device B2_P pfet_01v8_hvt 0.84 0.15 1 {out rawb vdd vdd}
 
 # ports in the order of .subckt modulator, then the probed inner nets
 set ports {vdd vdd_pu vss vgnd sleep_global code3 code2 code1 code0 phase3 sl}
-set probes {xnonoverlap_p1_done xnonoverlap_p3_det dis_on}
+set probes {p1_done p3_det dis_on}
 
 # Placement. Generator cells have no pad data, so the pads are found from the
 # generator's own offsets: the diffusion starts 0.13 um over the bbox for an

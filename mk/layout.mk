@@ -20,11 +20,10 @@ $(LAYOUT_BUILD)/modulator.gds: layout/modulator.tcl
 	  echo "layout: see $(@D)/magic.log"; rm -f $@; exit 1; \
 	fi
 
-# The modulator level over its leaves, without the estimated wire loads
+# The modulator level over its leaves
 $(LAYOUT_BUILD)/modulator.spice: $(BUILD)/xschem/leaves.spice spice/modulator.spice
 	@mkdir -p $(@D)
-	{ echo '* modulator over its leaf netlists, for LVS'; cat $(BUILD)/xschem/leaves.spice; \
-	  grep -v '^cw_' spice/modulator.spice; } > $@.tmp
+	{ echo '* modulator over its leaf netlists, for LVS'; cat $(BUILD)/xschem/leaves.spice spice/modulator.spice; } > $@.tmp
 	mv $@.tmp $@
 
 # Picture for the documents, from KLayout's Python module (PYTHON_EXE)

@@ -13,15 +13,4 @@ xp3sense sl vgnd en3 p3t_b vdd vss p3sense
 * pull-ups and discharge
 xdriver p1_g p3_g p3b_g dis_on sl vdd vdd_pu vss driver
 xp2pull p2en_g bias_on en1 code3 code2 code1 code0 sl vdd vdd_pu vss p2pull
-
-* estimated wire loads
-* About 40 um of met1 for each gate drive and 120 um for Sleep_Local across the core.
-cw_p1_g p1_g vss 4f
-cw_p3_g p3_g vss 4f
-cw_p3b_g p3b_g vss 6f
-cw_p2en_g p2en_g vss 4f
-cw_dis_on dis_on vss 4f
-cw_p1t_b p1t_b vss 3f
-cw_p3t_b p3t_b vss 3f
-cw_sl sl vss 12f
 .ends modulator
