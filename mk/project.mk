@@ -44,12 +44,20 @@ review: review-p2-step review-abort review-phase1-stop review-code-sweep review-
 review-p2-step: netlists
 	$(REVIEW) benches/review/p2_step.sp --corners $(CORNERS) --jobs 3
 
+# Abort every 0.5 ns through phase 1 and the start of phase 2, then every 2 ns
+# to the end of the wake-up, and print the worst bounce at each corner
+ABORT_TIMES := 0.5,1,1.5,2,2.5,3,3.5,4,4.5,5,5.5,6,6.5,7,7.5,8,10,12,14,16,18,20,22,24,26,28,30,32
+
 review-abort: netlists
-	$(REVIEW) benches/review/abort.sp --corners $(CORNERS) ff_85C_1v98_caphigh --param tabort=15,27 --jobs 4
+	$(REVIEW) benches/review/abort.sp --corners $(CORNERS) --param tabort=$(ABORT_TIMES) --jobs 3
+	@awk -F, 'NR == 1 { for (i = 1; i <= NF; i++) column[$$i] = i; next } \
+	  { bounce = $$column["bounce_abort_mv"]; if (!($$1 in worst) || bounce > worst[$$1]) { worst[$$1] = bounce; at[$$1] = $$2 } } \
+	  END { for (corner in worst) printf "%s: worst abort bounce %.1f mV at tabort %s ns\n", corner, worst[corner], at[corner] }' \
+	  $(BUILD)/review/abort.csv
 
 review-phase1-stop: netlists
-	$(REVIEW) benches/flag.sp --corners $(CORNERS) $(CROSSINGS) --jobs 4
-	$(REVIEW) benches/review/switch_threshold.sp --corners $(CORNERS) $(CROSSINGS) --jobs 4
+	$(REVIEW) benches/flag.sp --corners $(CORNERS) $(CROSSINGS) --jobs 3
+	$(REVIEW) benches/review/switch_threshold.sp --corners $(CORNERS) $(CROSSINGS) --jobs 3
 
 review-code-sweep: netlists
 	$(REVIEW) benches/review/code_sweep.sp --corners $(CORNERS) --param b3=0,1 --param b2=0,1 --param b1=0,1 --param b0=0,1 --jobs 4

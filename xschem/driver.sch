@@ -15,10 +15,10 @@ C {iopin.sym} -500 80 0 0 {name=p7 lab=vdd_pu}
 C {iopin.sym} -500 110 0 0 {name=p8 lab=vss}
 T {nrd and nrs are 0.14/W, the model default, because the kit symbol default of 0.29/W adds diffusion resistance the sizes were not designed for.} -560 -300 0 0 0.3 0.3 {layer=4}
 T {Phase-1 pull-up} 0 -130 0 0 0.4 0.4 {}
-T {Weak on purpose (0.42/0.3), about 0.13 V/ns into the switch gate so the sensor loop can stop it} 0 -100 0 0 0.3 0.3 {layer=4}
+T {P1 is only a switch and RP1 (about 8 kohm) sets the current. The poly resistor spreads far less over the corners than an hvt PMOS, so Sleep_Local rises at a similar rate everywhere and the stop level follows the sensor.} 0 -100 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 0 0 0 {name=P1
-L=0.3
-W=0.42
+L=0.15
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,7 +30,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 100 30 0 1 {name=l1 sig_type=std_logic lab=sl}
+C {lab_pin.sym} 100 30 0 1 {name=l1 sig_type=std_logic lab=p1r}
+C {sky130_fd_pr/res_high_po_0p35.sym} 340 0 0 0 {name=RP1
+L=8
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 340 -30 0 1 {name=l101 sig_type=std_logic lab=p1r}
+C {lab_pin.sym} 340 30 0 1 {name=l102 sig_type=std_logic lab=sl}
+C {lab_pin.sym} 320 0 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 60 0 0 0 {name=l2 sig_type=std_logic lab=p1_g}
 C {lab_pin.sym} 100 -30 0 1 {name=l3 sig_type=std_logic lab=vdd_pu}
 C {lab_pin.sym} 100 0 0 1 {name=l4 sig_type=std_logic lab=vdd_pu}
@@ -279,10 +287,10 @@ C {lab_pin.sym} 60 1350 0 0 {name=l54 sig_type=std_logic lab=dis_on}
 C {lab_pin.sym} 100 1380 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 1350 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {Low detector} 0 1490 0 0 0.4 0.4 {}
-T {SK is skewed (N 1, P 0.42) to detect Sleep_Local near ground} 0 1520 0 0 0.3 0.3 {layer=4}
+T {N2 pulls the gate down within 0.2 ns, so it must never take over while the switch still carries current. SK_N is an nfet_01v8 like the switch and SK_P is a long hvt device, which keeps the trip 50 to 175 mV below the switch threshold in DC at every corner.} 0 1520 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 1620 0 0 {name=SK_P
-L=0.15
-W=0.42
+L=8
+W=0.55
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -300,7 +308,7 @@ C {lab_pin.sym} 100 1590 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 1620 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 340 1620 0 0 {name=SK_N
 L=0.15
-W=1
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -12,9 +12,9 @@ C {iopin.sym} -500 -10 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -500 20 0 0 {name=p5 lab=vss}
 T {nrd and nrs are 0.14/W, the model default, because the kit symbol default of 0.29/W adds diffusion resistance the sizes were not designed for.} -560 -300 0 0 0.3 0.3 {layer=4}
 T {Load} 0 -130 0 0 0.4 0.4 {}
-T {Weak load (0.55/8), a few uA at the trip, so the sensor draws current only while phase 1 is pending} 0 -100 0 0 0.3 0.3 {layer=4}
+T {A few uA at the trip. The sensor draws it only while phase 1 is pending.} 0 -100 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 0 0 0 {name=LD
-L=8
+L=4
 W=0.55
 nf=1
 mult=1
@@ -32,11 +32,11 @@ C {lab_pin.sym} 60 0 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {Sensor} 0 140 0 0 0.4 0.4 {}
-T {Wide lvt device trips near 0.5 V in DC and answers within about 1 ns} 0 170 0 0 0.3 0.3 {layer=4}
+T {Short channel, because its threshold follows the switch over the corners far better than at L = 0.5. The trip while Sleep_Local rises is set by how fast SN can pull raw down, so SN is wide and split into eight fingers to keep the drain small.} 0 170 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 270 0 0 {name=SN
-L=0.5
-W=8
-nf=1
+L=0.15
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -72,10 +72,10 @@ C {lab_pin.sym} 60 540 0 0 {name=l10 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 100 570 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 540 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {Buffer} 0 680 0 0 0.4 0.4 {}
-T {Keeps the load on raw small} 0 710 0 0 0.3 0.3 {layer=4}
+T {B1 is skewed to trip high, so raw has less far to fall} 0 710 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 810 0 0 {name=B1_P
 L=0.15
-W=0.84
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -92,7 +92,7 @@ C {lab_pin.sym} 60 810 0 0 {name=l14 sig_type=std_logic lab=raw}
 C {lab_pin.sym} 100 780 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 810 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 340 810 0 0 {name=B1_N
-L=0.15
+L=0.5
 W=0.42
 nf=1
 mult=1
