@@ -135,7 +135,7 @@ row vdd_pu
 block driver
 device P3B pfet_01v8_hvt 20 0.15 2 {sl p3b_g vdd_pu vdd_pu}
 device P3A pfet_01v8_hvt 0.42 0.15 1 {sl p3_g vdd_pu vdd_pu}
-device P1 pfet_01v8_hvt 0.42 0.3 1 {sl p1_g vdd_pu vdd_pu}
+device P1 pfet_01v8_hvt 2 0.15 1 {p1r p1_g vdd_pu vdd_pu}
 block p2pull
 device EB pfet_01v8_hvt 0.42 0.15 1 {sl gb db vdd_pu}
 device E0 pfet_01v8_hvt 0.42 0.15 1 {sl g0 d0 vdd_pu}
@@ -149,7 +149,8 @@ row vss
 block driver
 device N2 nfet_01v8 4 0.15 1 {sl n2g vss vss}
 device N1 nfet_01v8 0.42 1 1 {sl dis_on vss vss}
-device SK_N nfet_01v8 1 0.15 1 {sllo sl vss vss}
+resistor RP1 res_high_po_0p35 0.35 8 1 {sl p1r}
+device SK_N nfet_01v8 8 0.15 2 {sllo sl vss vss}
 device SK3_N nfet_01v8 0.42 0.15 1 {slhi sllo vss vss}
 device SK2_N nfet_01v8 0.42 0.15 1 {dis_b dis_on vss vss}
 device N2G_NA nfet_01v8 0.42 0.15 1 {n2g dis_b vss vss}
@@ -211,7 +212,7 @@ device O1_N nfet_01v8 0.84 0.15 1 {phase3 p3_det_b vss vss}
 # their PMOS
 row vdd
 block driver
-device SK_P pfet_01v8_hvt 0.42 0.15 1 {sllo sl vdd vdd}
+device SK_P pfet_01v8_hvt 0.55 8 1 {sllo sl vdd vdd}
 device SK3_P pfet_01v8_hvt 0.84 0.15 1 {slhi sllo vdd vdd}
 device SK2_P pfet_01v8_hvt 0.84 0.15 1 {dis_b dis_on vdd vdd}
 device N2G_PA pfet_01v8_hvt 1.68 0.15 1 {n2g_m dis_b vdd vdd}
@@ -273,9 +274,9 @@ device O1_P pfet_01v8_hvt 1.68 0.15 1 {phase3 p3_det_b vdd vdd}
 # sensors, at the far end from P3B and N2
 row vss 60
 block p1sense
-device SN nfet_01v8_lvt 8 0.5 2 {raw sl x vss}
+device SN nfet_01v8_lvt 48 0.15 8 {raw sl x vss}
 device EN nfet_01v8 1 0.15 1 {x en1 vss vss}
-device B1_N nfet_01v8 0.42 0.15 1 {rawb raw vss vss}
+device B1_N nfet_01v8 0.42 0.5 1 {rawb raw vss vss}
 device B2_N nfet_01v8 0.42 0.15 1 {out rawb vss vss}
 block p3sense
 device SN nfet_01v8_lvt 0.42 0.15 1 {x sl vgnd vss}
@@ -285,8 +286,8 @@ device B2_N nfet_01v8 0.42 0.15 1 {out rawb vss vss}
 
 row vdd 60
 block p1sense
-device LD pfet_01v8_hvt 0.55 8 1 {raw vss vdd vdd}
-device B1_P pfet_01v8_hvt 0.84 0.15 1 {rawb raw vdd vdd}
+device LD pfet_01v8_hvt 0.55 4 1 {raw vss vdd vdd}
+device B1_P pfet_01v8_hvt 2 0.15 1 {rawb raw vdd vdd}
 device B2_P pfet_01v8_hvt 0.84 0.15 1 {out rawb vdd vdd}
 block p3sense
 device LD pfet_01v8_hvt 0.42 1 1 {raw vss vdd vdd}

@@ -55,7 +55,7 @@ review-abort: netlists
 	@awk -F, 'NR == 1 { for (i = 1; i <= NF; i++) column[$$i] = i; next } \
 	  { bounce = $$column["bounce_abort_mv"]; if (!($$1 in worst) || bounce > worst[$$1]) { worst[$$1] = bounce; at[$$1] = $$2 } } \
 	  END { for (corner in worst) printf "%s: worst abort bounce %.1f mV at tabort %s ns\n", corner, worst[corner], at[corner] }' \
-	  $(BUILD)/review/abort.csv
+	  $(BUILD)/review/$(CORE)/abort.csv
 
 review-phase1-stop: netlists
 	$(REVIEW) benches/flag.sp --corners $(CORNERS) $(CROSSINGS) --jobs 3
