@@ -34,3 +34,27 @@ An aborted wake-up at 15 ns at tt showed a 25.5 mV spike on the always-on ground
 
 ## Trim range at the corners
 With a base leg of seven units and a 290 kohm bias resistor the search ended at code 15 at the slow corner (flag 25.1 ns at the top of the range) and at code 2 at the fast corner, which left no range for mismatch at the slow end. The code sweep (`make review-code-sweep`) set the base leg to six units and the resistor to 225 kohm. The fast corner now lands between codes 0 and 1 and the slow corner between 13 and 14.
+
+## Low detector above the switch threshold
+A wake-up aborted near the end of phase 1 at ff_85C_1v98 put 49.5 to 62.9 mV on the always-on ground (`make review-abort` on the first circuit). The skewed inverter that hands the discharge over to N2 (N 1/0.15, P 0.42/0.15) tripped at 0.64 to 0.79 V in DC, above the switch threshold, so N2 cut a switch that still carried about 10 mA within 0.2 ns. SK_N is now 8/0.15 and SK_P an hvt 0.55/8, which puts the trip 49 to 175 mV below the switch threshold at every corner and crossing. The same change took the overlap figure from about 45 uA to about 3 uA on the schematic, because N2 no longer pulls Sleep_Local down sharply from 0.6 V and the drain capacitance of P3B no longer draws a displacement current from vdd_pu.
+
+## Phase-1 stop set by the sensor's speed
+The level of Sleep_Local when P1 turns off follows the rise rate, not the DC trip of p1sense. Halving the sensor load moved it by under 3 mV. A bare hvt P1 changes its rate about three times between ss and tt, so a size that is fast enough at ss overshoots badly at tt and ff. P1 now drives Sleep_Local through a kit poly resistor (8 kohm), so the rate and the stop change little over the corners. The stop still lies 56 to 124 mV above the switch threshold (see the design review, R13).
+
+## Two sign-off simulations of one bench at once
+Two `signoff sim` runs of the same bench in one work tree fail with "another run is using build/signoff/censlew.sim.cycle". Each run gets its own `--out` folder.
+
+## Generator instances with the same name
+p1sense and p3sense both have a device SN in the same row. `magic::gencell` with a name already in use edits that instance instead of placing a new one, so the straps landed off the pads and DRC reported met1.2 errors. Instance names in the layout script carry the row and the leaf.
+
+## Layout rules met on the first draw
+A P3B drawn as one 20 um finger put p-diffusion more than 15 um from the row's n-tap (LU.3). It is drawn as two 10 um fingers. The poly resistors sat too close to the row's tap (poly.9) and are lifted by 0.4 um. The tap straps started at the mcon centre (met1.4) and now start 0.2 um above it.
+
+## Wiring far above the wire-load estimates
+The first layout had one met2 track per net across each whole row and met1 trunks at the left edge, which gave 65 fF on Sleep_Local, 71 fF on p3_g and 1538 fF of wiring in all, five to ten times the estimated wire loads of the schematic. Packed tracks and met3 trunks placed near each net's pads brought the total to about 890 fF. The estimated wire loads are gone from the modulator level, and every row is judged on the extracted core.
+
+## Overlap missed on the extracted core
+On the first extracted core the overlap was 61 uA at tt and 73 uA at ff_85C_1v98 (`signoff run signoff/modulator.toml`), although the schematic gave 45 uA. The peak was displacement current from vdd_pu into Sleep_Local when N2 turned on (about 2.4 V/ns at ff, against about 22 fF of effective coupling in the layout). Five layout variants moved it between 64 and 86 uA. The cause was the hand-over to N2 above the switch threshold, fixed with the low detector above.
+
+## A resistor in the first row broke the phase-2 array's wiring
+Adding the series resistor of P1 to the bias-resistor row left the vb track of the phase-2 array open (LVS found 87 nets against 83). The resistor was placed in the driver's NMOS row instead, and LVS matched again.
