@@ -57,4 +57,4 @@ The first layout had one met2 track per net across each whole row and met1 trunk
 On the first extracted core the overlap was 61 uA at tt and 73 uA at ff_85C_1v98 (`signoff run signoff/modulator.toml`), although the schematic gave 45 uA. The peak was displacement current from vdd_pu into Sleep_Local when N2 turned on (about 2.4 V/ns at ff, against about 22 fF of effective coupling in the layout). Five layout variants moved it between 64 and 86 uA. The cause was the hand-over to N2 above the switch threshold, fixed with the low detector above.
 
 ## A resistor in the first row broke the phase-2 array's wiring
-Adding the series resistor of P1 to the bias-resistor row left the vb track of the phase-2 array open (LVS found 87 nets against 83). The resistor was placed in the driver's NMOS row instead, and LVS matched again.
+Adding the series resistor of P1 to the bias-resistor row left the vb track of the phase-2 array open (LVS found 87 nets against 83). The resistor was placed in the driver's NMOS row instead, and LVS matched again. The fault inside the script's track packing that opened the track was not traced, so LVS stays the guard for every change of the device lines.
