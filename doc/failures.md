@@ -54,7 +54,7 @@ A P3B drawn as one 20 um finger put p-diffusion more than 15 um from the row's n
 The first layout had one met2 track per net across each whole row and met1 trunks at the left edge, which gave 65 fF on Sleep_Local, 71 fF on p3_g and 1538 fF of wiring in all, five to ten times the estimated wire loads of the schematic. Packed tracks and met3 trunks placed near each net's pads brought the total to about 890 fF. The estimated wire loads are gone from the modulator level, and every row is judged on the extracted core.
 
 ## Overlap missed on the extracted core
-On the first extracted core the overlap was 61 uA at tt and 73 uA at ff_85C_1v98 (`signoff run signoff/modulator.toml`), although the schematic gave 45 uA. The peak was displacement current from vdd_pu into Sleep_Local when N2 turned on (about 2.4 V/ns at ff, against about 22 fF of effective coupling in the layout). Five layout variants moved it between 64 and 86 uA. The cause was the hand-over to N2 above the switch threshold, fixed with the low detector above.
+On the first extracted core the overlap was 61 uA at tt and 73 uA at ff_85C_1v98 (`signoff run signoff/modulator.toml`), although the schematic gave 45 uA. The peak was displacement current from vdd_pu into Sleep_Local when N2 turned on (about 2.4 V/ns at ff, against about 22 fF of effective coupling in the layout). Five layout variants moved it between 64 and 86 uA. The cause was the hand-over to N2 above the switch threshold. With the low detector above, the same configuration gave 3.6 to 6.3 uA over the three corners on the extracted core (`signoff run signoff/modulator.toml`, 2026-12-24, SIGNOFF PASS).
 
 ## A resistor in the first row broke the phase-2 array's wiring
 Adding the series resistor of P1 to the bias-resistor row left the vb track of the phase-2 array open (LVS found 87 nets against 83). The resistor was placed in the driver's NMOS row instead, and LVS matched again. The fault inside the script's track packing that opened the track was not traced, so LVS stays the guard for every change of the device lines.
