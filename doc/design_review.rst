@@ -88,3 +88,18 @@ tools/run_review.py, which writes build/review/DECK.csv.
      - high
      - The trim bench and the co-simulation demo link the compiled logic into the run folder as trim_sar.vvp and hand d_cosim that lowercase relative name. The wave file is also named relative to the run folder. Include paths keep their case in ngspice and were left as they are.
      - ``make test-cosim-capitals`` (part of ``make test``) runs the co-simulation demo with its build folder under build/Capitals_Check. The same demo with the absolute path restored failed there with "Unable to open input file". ``make wake`` in the clone under /tmp/Fresh_Clone/Censlew ran the whole search with function_ok = 1.
+   * - R9
+     - A wake-up aborted near the end of phase 1 at ff_85C_1v98 with the reset code put 57 to 109 mV on the always-on ground. The low detector that releases the strong discharge N2 tripped at 0.64 to 0.79 V, above the switch threshold, so N2 pulled Sleep_Local from 0.78 V to 0.04 V in about 0.2 ns while the switch carried about 10 mA.
+     - high
+     - The low detector is skewed further (SK_N 8/0.15, SK_P hvt 0.55/8). Its DC trip lies 93 mV below the switch threshold at tt, 175 mV at ss_n40C_1v62 and 49 mV at ff_85C_1v98, and 60 to 145 mV below at the crossings, so the weak N1 carries Sleep_Local through the threshold before N2 turns on.
+     - ``make review-abort`` sweeps the abort time every 0.5 ns through the first 8 ns and every 2 ns up to 32 ns at the three corners, at the reset code, on the schematic. The worst bounce is 14.1 mV at tt (abort at 24 ns), 10.6 mV at ss_n40C_1v62 (32 ns) and 16.0 mV at ff_85C_1v98 (18 ns). In the first 8 ns it is at most 7.2, 3.8 and 11.2 mV. Sleep_Local ends below 0.1 mV in every case. The first circuit gave 49.5 and 62.9 mV for aborts at 4 and 5 ns at ff in the same deck.
+   * - R10
+     - The overlap on deactivation was 44.8 uA at tt and 42.6 uA at ff_85C_1v98 against 50 uA. Read from the cycle bench's waveforms, the peak came about 9 ns after sleep_global fell, when N2 pulled Sleep_Local from 0.64 V to 0.09 V in 0.2 ns. It was displacement current from vdd_pu through the drain capacitance of P3B, not conduction while p3b_g sat near mid-supply. On the first extracted core it rose to 61 uA at tt and 73 uA at ff.
+     - medium
+     - The fix of R9. With the hand-over to N2 below the switch threshold, Sleep_Local no longer falls sharply from 0.6 V.
+     - The cycle bench on the schematic (``signoff sim signoff/censlew.toml cycle --samples 0``) gives 3.2 uA at tt, 2.3 uA at ss_n40C_1v62 and 3.0 uA at ff_85C_1v98. ``signoff run signoff/modulator.toml`` on the extracted core (core_cycle) gives 3.6 to 6.3 uA over the three corners, against a target of 25 uA. The crossings and mismatch samples are in the corner tables.
+   * - R13
+     - Phase 1 took about 5.5 ns at tt with the weak P1, and P1 still turned off 80 to 170 mV above the switch threshold at tt and ff, because the lvt sensor answers about 0.14 V late while Sleep_Local rises.
+     - medium
+     - P1 is an hvt 2/0.15 device behind a kit poly resistor of about 8 kohm, so its rate changes little over the corners, and p1sense uses a short-channel lvt sensor (48/0.15, eight fingers) with a higher-tripping first buffer. Three attempts are recorded: a faster sensor with a stronger plain P1 (the rate then changed about three times between ss and tt), the resistor-set P1 (kept), and a slow finish near the stop with 30 to 80 kohm (the stop reached 50 mV below the threshold only with phase 1 near 10 ns). The stop target is not met and stays in the pending list. A tap on the P1 resistor feeding the sensor, which would lead Sleep_Local by the I·R drop, was not tried.
+     - ``make review-phase1-stop`` on the schematic. Sleep_global to P1 off is 2.43 ns at tt and 3.88 ns at ss_n40C_1v62 (met), overshoot at most 0.8 mV (met). P1 turns off 102 mV above the switch threshold at tt, 96 mV at ss_n40C_1v62 and 93 mV at ff_85C_1v98, and 56 to 124 mV above at the crossings (not met, target 50 mV below).
