@@ -25,18 +25,23 @@ xdomain vdd vss vgnd sleep_global vdd vss vdd gated_domain
 .tran 0.1n 90n
 .control
 set num_threads=1
-save v(vdd) v(sleep_global) v(phase3) v(vss) v(vgnd) v(xdut.sl)
+save v(vdd) v(sleep_global) v(phase3) v(vss) v(vgnd) v(xdut.sl) v(xdut.xmodulator.p2en_g) v(level3) v(level2) v(level1) v(level0)
 run
 let half = 0.5 * v(vdd)[0]
 let sl_done = 0.99 * v(vdd)[0]
 meas tran flag_s trig v(sleep_global) val=$&half rise=1 targ v(phase3) val=$&half rise=1
 meas tran peak max v(vss)
+meas tran p2_start_s trig v(sleep_global) val=$&half rise=1 targ v(xdut.xmodulator.p2en_g) val=$&half fall=1
 meas tran vgnd_done when v(vgnd)=0.018 fall=last
 meas tran sl_done_s when v(xdut.sl)=$&sl_done rise=last
 let t_flag_ns = flag_s * 1e9
 let t_done = (vgnd_done gt sl_done_s) * vgnd_done + (vgnd_done le sl_done_s) * sl_done_s
 let t_wake_ns = (t_done - 20.05e-9) * 1e9
 let bounce_mv = peak * 1e3
-print t_flag_ns t_wake_ns bounce_mv
+
+* phase 2 starts when the legs turn on, so t_p2_ns is the length of phase 1
+let t_p2_ns = p2_start_s * 1e9
+let code = 8 * (v(level3)[0] gt half) + 4 * (v(level2)[0] gt half) + 2 * (v(level1)[0] gt half) + (v(level0)[0] gt half)
+print code t_flag_ns t_wake_ns bounce_mv t_p2_ns
 .endc
 .end
