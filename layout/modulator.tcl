@@ -118,17 +118,28 @@ leaf nonoverlap {sg p1t_b p3t_b p1_g p3_g p3b_g p2en_g dis_on en1 en3 bias_on ph
 # Devices, one line each: name, kind, W, L, fingers, d g s b. Rows go from
 # the bottom up and each row's PMOS share one well net.
 
-# bias resistors
+# bias branches, their resistors and the NMOS mirror side by side
 row vss
 block p2pull
-device SW nfet_01v8 0.42 0.15 1 {vb bias_on rb vss}
-device SP nfet_01v8 0.42 0.15 1 {vb en1 rp vss}
-resistor RB res_high_po_0p35 0.35 225 9 {vss rb}
-resistor RP res_high_po_0p35 0.35 28 1 {vss rp}
+device SB nfet_01v8 2 0.15 1 {pb bias_on rb0 vss}
+resistor RB res_high_po_0p35 0.35 112 4 {rb0 vss}
+resistor RA res_high_po_0p35 0.35 112 4 {ra0 na}
+device NA nfet_01v8 4 0.5 1 {na na vss vss}
+device NAM nfet_01v8 4 0.5 1 {vb na vss vss}
+device PARK nfet_01v8 0.42 0.15 1 {vb bias_off vss vss}
+device BI_N nfet_01v8 0.42 0.15 1 {bias_off bias_on vss vss}
+
+# the PMOS of the bias branches, with the mirror pair side by side
+row vdd
+block p2pull
+device SA pfet_01v8_hvt 4 0.15 1 {ra0 bias_off vdd vdd}
+device PB pfet_01v8 0.42 1 1 {pb pb vdd vdd}
+device PBM pfet_01v8 0.42 1 1 {vb pb vdd vdd}
+device BI_P pfet_01v8_hvt 0.84 0.15 1 {bias_off bias_on vdd vdd}
 
 # phase-2 units, base leg and replica
 row vdd_pu
-unit_array pfet_01v8 0.42 2 vdd_pu vb {vb 4 db 6 d0 1 d1 2 d2 4 d3 8} 1
+unit_array pfet_01v8 0.42 0.5 vdd_pu vb {dr 8 db 6 d0 1 d1 2 d2 4 d3 8} 1
 
 # driver output stage and phase-2 enables
 row vdd_pu
@@ -142,7 +153,7 @@ device E0 pfet_01v8_hvt 0.42 0.15 1 {sl g0 d0 vdd_pu}
 device E1 pfet_01v8_hvt 0.42 0.15 1 {sl g1 d1 vdd_pu}
 device E2 pfet_01v8_hvt 0.42 0.15 1 {sl g2 d2 vdd_pu}
 device E3 pfet_01v8_hvt 0.42 0.15 1 {sl g3 d3 vdd_pu}
-device PARK pfet_01v8_hvt 0.84 0.15 1 {vb bias_on vdd_pu vdd_pu}
+device ER pfet_01v8_hvt 0.42 0.15 1 {vb bias_off dr vdd_pu}
 
 # NMOS of the driver, the code gates and nonoverlap
 row vss
