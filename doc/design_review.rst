@@ -103,3 +103,18 @@ tools/run_review.py, which writes build/review/DECK.csv.
      - medium
      - P1 is an hvt 2/0.15 device behind a kit poly resistor of about 8 kohm, so its rate changes little over the corners, and p1sense uses a short-channel lvt sensor (48/0.15, eight fingers) with a higher-tripping first buffer. Three attempts are recorded: a faster sensor with a stronger plain P1 (the rate then changed about three times between ss and tt), the resistor-set P1 (kept), and a slow finish near the stop with 30 to 80 kohm (the stop reached 50 mV below the threshold only with phase 1 near 10 ns). The stop target is not met and stays in the pending list. A tap on the P1 resistor feeding the sensor, which would lead Sleep_Local by the I·R drop, was not tried.
      - ``make review-phase1-stop`` on the schematic. Sleep_global to P1 off is 2.43 ns at tt and 3.88 ns at ss_n40C_1v62 (met), overshoot at most 0.8 mV (met). P1 turns off 102 mV above the switch threshold at tt, 96 mV at ss_n40C_1v62 and 93 mV at ff_85C_1v98, and 56 to 124 mV above at the crossings (not met, target 50 mV below).
+   * - R12
+     - The phase-2 leg current reached 90% of its value 4.1 ns after the legs turned on at tt and 21.7 ns at ss_n40C_1v62, against 2 ns. Read from the runs of the new bias, the old ss figure hid a preset that dragged the bias node to 0.18 V over the 11 ns of phase 1 at ss, so the ss legs started overdriven and the current was front-loaded.
+     - medium
+     - A new bias without a loop of its own. Two resistor branches, IA = (VDD - Vgs)/R through a diode NMOS and IB = (VDD - Vsg)/R through a diode PMOS, are mirrored one to one and their difference feeds a replica of eight units, so VDD cancels. The bias node is parked at ground in sleep and starts from below. The units are 0.42/0.5 (at L 2 the node took about 10 ns), and the replica sits behind the same kind of hvt enable as the legs, so replica and legs match within 1.3%.
+     - ``make review-p2-step`` at code 8 with Sleep_Local held at 0.8 V, on the schematic. 90% of the leg current comes 0.13 ns after the legs turn on at tt, 0.23 ns at ss_n40C_1v62 and 0.09 ns at ff_85C_1v98, and the current stays within 10% after 1.08, 1.38 and 0.94 ns. The injected charge is 4.7, 2.5 and 6.1 fC, inside 20 fC. With the faster phase 1 of R13 not yet in, the trim bench at ss_n40C_1v62 gave a bounce of 17.7 mV.
+   * - R16
+     - The planted fault edited xschem/nonoverlap.sch alone. Once the benches simulate the extracted core, that edit changes no simulated device and the fault is not caught.
+     - high
+     - The patch (phase-1 enable held) edits the leaf schematic and the layout script together, so LVS still matches and the extracted core carries the slip. Its build remakes the netlists and the layout.
+     - The faults check of ``signoff run signoff/censlew.toml``, on the energy row at tt on the extracted core.
+   * - R19
+     - A bias with a loop of its own could stay at zero current, with no phase 2 and no wake-up, and no locked row checks a start-up.
+     - medium
+     - Not needed. The bias of R12 is two resistor-fed branches and one-to-one mirrors, with no loop, so it needs no start-up circuit and no start-up run. The censlew-startup row was not added.
+     - The bias nodes start from the parked levels at every wake-up of every bench, and the trim bench's function row covers every corner.
