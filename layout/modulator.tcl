@@ -266,7 +266,7 @@ device DR_PB pfet_01v8_hvt 1.68 0.15 1 {dis_on pu_any dr_m vdd}
 device OK_PA pfet_01v8_hvt 1.68 0.15 1 {ok_m sgb vdd vdd}
 device OK_PB pfet_01v8_hvt 1.68 0.15 1 {pu_ok dis_on ok_m vdd}
 device G1_PA pfet_01v8_hvt 0.84 0.15 1 {p1_g pu_ok vdd vdd}
-device G1_PB pfet_01v8_hvt 0.84 0.15 1 {p1_g p1t_b vdd vdd}
+device G1_PB pfet_01v8_hvt 3.36 0.15 2 {p1_g p1t_b vdd vdd}
 device G1_PC pfet_01v8_hvt 0.84 0.15 1 {p1_g p1_done_b vdd vdd}
 device G2_PA pfet_01v8_hvt 0.84 0.15 1 {p2en_g pu_ok vdd vdd}
 device G2_PB pfet_01v8_hvt 0.84 0.15 1 {p2en_g p1_done vdd vdd}
@@ -288,7 +288,7 @@ block p1sense
 device SN nfet_01v8_lvt 48 0.15 8 {raw sl x vss}
 device EN nfet_01v8 1 0.15 1 {x en1 vss vss}
 device B1_N nfet_01v8 0.42 0.5 1 {rawb raw vss vss}
-device B2_N nfet_01v8 0.42 0.15 1 {out rawb vss vss}
+device B2_N nfet_01v8 1.68 0.15 1 {out rawb vss vss}
 block p3sense
 device SN nfet_01v8_lvt 0.42 0.15 1 {x sl vgnd vss}
 device EN nfet_01v8 1 0.15 1 {raw en3 x vss}

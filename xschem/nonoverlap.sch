@@ -754,7 +754,7 @@ C {lab_pin.sym} 1880 1240 0 0 {name=l158 sig_type=std_logic lab=dis_on}
 C {lab_pin.sym} 1920 1270 0 1 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 1240 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {Gate drives} 0 1380 0 0 0.4 0.4 {}
-T {G1, G2 and G3 drive P1, the phase-2 legs and P3} 0 1410 0 0 0.3 0.3 {layer=4}
+T {G1, G2 and G3 drive P1, the phase-2 legs and P3. G1_PB is wide because it turns P1 off through the long p1_g wire, and every 0.1 ns of that delay lets Sleep_Local climb about 15 mV past the trip.} 0 1410 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 1510 0 0 {name=G1_PA
 L=0.15
 W=0.84
@@ -775,7 +775,7 @@ C {lab_pin.sym} 100 1480 0 1 {name=l163 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 1510 0 1 {name=l164 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 340 1510 0 0 {name=G1_PB
 L=0.15
-W=0.84
+W=3.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

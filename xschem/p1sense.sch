@@ -72,7 +72,7 @@ C {lab_pin.sym} 60 540 0 0 {name=l10 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 100 570 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 540 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {Buffer} 0 680 0 0 0.4 0.4 {}
-T {B1 is skewed to trip high, so raw has less far to fall} 0 710 0 0 0.3 0.3 {layer=4}
+T {B1 is skewed to trip high, so raw has less far to fall. B2_N is wide because it pulls the output's wire to the G1 gate down, which sets most of the loop delay on the drawn core.} 0 710 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 810 0 0 {name=B1_P
 L=0.15
 W=2
@@ -129,7 +129,7 @@ C {lab_pin.sym} 620 780 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 810 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 860 810 0 0 {name=B2_N
 L=0.15
-W=0.42
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
