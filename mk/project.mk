@@ -62,7 +62,7 @@ review-phase1-stop: netlists
 	$(REVIEW) benches/review/switch_threshold.sp --corners $(CORNERS) $(CROSSINGS) --jobs 3
 
 review-code-sweep: netlists
-	$(REVIEW) benches/review/code_sweep.sp --corners $(CORNERS) --param b3=0,1 --param b2=0,1 --param b1=0,1 --param b0=0,1 --jobs 3
+	$(REVIEW) benches/review/code_sweep.sp --corners $(CORNERS) $(CROSSINGS) --param b3=0,1 --param b2=0,1 --param b1=0,1 --param b0=0,1 --jobs 3
 
 review-power-up: netlists
 	$(REVIEW) benches/review/power_up.sp --corners tt ss_n40C_1v62 --param tramp=1,100 --jobs 4

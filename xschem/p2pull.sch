@@ -235,7 +235,7 @@ C {lab_pin.sym} 320 810 0 0 {name=l54 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 360 840 0 1 {name=l55 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 360 810 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {Replica} 0 950 0 0 0.4 0.4 {}
-T {Eight diode-connected units behind an enable like those of the legs, so the replica drain sits where a leg drain does. About 0.75 uA a unit at tt.} 0 980 0 0 0.3 0.3 {layer=4}
+T {Ten diode-connected units behind an enable like those of the legs, so the replica drain sits where a leg drain does. About 0.6 uA a unit at tt. The count sets the unit current, and with ten the search ends at code 6 at tt and between codes 3 and 12 at every corner and crossing of the code sweep.} 0 980 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 80 1080 0 0 {name=R0
 L=0.5
 W=0.42
@@ -380,7 +380,43 @@ C {lab_pin.sym} 1920 1050 0 1 {name=l85 sig_type=std_logic lab=vdd_pu}
 C {lab_pin.sym} 1880 1080 0 0 {name=l86 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1920 1110 0 1 {name=l87 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 1920 1080 0 1 {name=l88 sig_type=std_logic lab=vdd_pu}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2160 1080 0 0 {name=ER
+C {sky130_fd_pr/pfet_01v8.sym} 2160 1080 0 0 {name=R8
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2180 1050 0 1 {name=l281 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 2140 1080 0 0 {name=l282 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 2180 1110 0 1 {name=l283 sig_type=std_logic lab=dr}
+C {lab_pin.sym} 2180 1080 0 1 {name=l284 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 2420 1080 0 0 {name=R9
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2440 1050 0 1 {name=l285 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 2400 1080 0 0 {name=l286 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 2440 1110 0 1 {name=l287 sig_type=std_logic lab=dr}
+C {lab_pin.sym} 2440 1080 0 1 {name=l288 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2680 1080 0 0 {name=ER
 L=0.15
 W=0.42
 nf=1
@@ -394,10 +430,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2180 1050 0 1 {name=l89 sig_type=std_logic lab=dr}
-C {lab_pin.sym} 2140 1080 0 0 {name=l90 sig_type=std_logic lab=bias_off}
-C {lab_pin.sym} 2180 1110 0 1 {name=l91 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 2180 1080 0 1 {name=l92 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 2700 1050 0 1 {name=l89 sig_type=std_logic lab=dr}
+C {lab_pin.sym} 2660 1080 0 0 {name=l90 sig_type=std_logic lab=bias_off}
+C {lab_pin.sym} 2700 1110 0 1 {name=l91 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 2700 1080 0 1 {name=l92 sig_type=std_logic lab=vdd_pu}
 T {Park} 0 1220 0 0 0.4 0.4 {}
 T {Holds vb at ground while the bias is off, so the replica starts from below and settles in about 1 ns. The units are then on in sleep and only the hvt enables stop their leakage.} 0 1250 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 80 1350 0 0 {name=PARK
