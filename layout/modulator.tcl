@@ -139,7 +139,7 @@ device BI_P pfet_01v8_hvt 0.84 0.15 1 {bias_off bias_on vdd vdd}
 
 # phase-2 units, base leg and replica
 row vdd_pu
-unit_array pfet_01v8 0.42 0.5 vdd_pu vb {dr 8 db 6 d0 1 d1 2 d2 4 d3 8} 1
+unit_array pfet_01v8 0.42 0.5 vdd_pu vb {dr 10 db 6 d0 1 d1 2 d2 4 d3 8} 1
 
 # driver output stage and phase-2 enables
 row vdd_pu
