@@ -118,3 +118,8 @@ tools/run_review.py, which writes build/review/DECK.csv.
      - medium
      - Not needed. The bias of R12 is two resistor-fed branches and one-to-one mirrors, with no loop, so it needs no start-up circuit and no start-up run. The censlew-startup row was not added.
      - The bias nodes start from the parked levels at every wake-up of every bench, and the trim bench's function row covers every corner.
+   * - R11
+     - The search ended at code 0 at ff_85C_1v98 with a 3.4 ns step to code 1, at code 3 at tt and at 13 at ss_n40C_1v62, and codes 13 to 15 gave 24 to 28 mV of bounce at tt and ff. The bias current (VDD - Vsg)/R with R high at ss compounded the slow corner.
+     - medium
+     - Three attempts. The supply-cancelling bias of R12 with a base leg of seven units and a replica of ten, one enable per unit, left ss_n40C_1v62 at code 15 (flag 31.1 ns) and raised the overlap to 56 uA through the enables' drain junctions on Sleep_Local. A base leg of six, a replica of eight and one enable per leg put tt at code 7, ff at 2 and ss at 15, with phase 1 still slow (11.3 ns at ss). After the faster phase 1 of R13, tt fell to code 4, and a replica of ten units (unit current 20% lower) moved every corner up by about two codes (kept). The remaining spread comes mostly from the resistor corner, since the bias is (Vsg - Vgs)/R.
+     - ``make review-code-sweep`` over all 16 codes at the three corners and six crossings on the schematic, read by the logic's rule (a bit is kept while the flag is late). The searches end at code 6 at tt, 10 or 11 at ss_n40C_1v62, 5 at ff_85C_1v98 and 3 to 12 at the crossings. The largest step a search can reach is 1.80 ns (ff_n40C_1v98, codes 4 to 5), or 2.70 ns between two codes that the ff_n40C_1v98 search tries if it ends at code 3. The bounce is at most 20.0 mV over every code at every corner and crossing. The trim bench on the schematic ended at code 6 (flag 25.93 ns, bounce 11.0 mV) at tt, 11 (25.05 ns, 12.8 mV) at ss_n40C_1v62 and 5 (24.89 ns, 16.8 mV) at ff_85C_1v98. The drawn core moves these, see R17.

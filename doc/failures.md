@@ -58,3 +58,21 @@ On the first extracted core the overlap was 61 uA at tt and 73 uA at ff_85C_1v98
 
 ## A resistor in the first row broke the phase-2 array's wiring
 Adding the series resistor of P1 to the bias-resistor row left the vb track of the phase-2 array open (LVS found 87 nets against 83). The resistor was placed in the driver's NMOS row instead, and LVS matched again. The fault inside the script's track packing that opened the track was not traced, so LVS stays the guard for every change of the device lines.
+
+## One enable per phase-2 unit
+With one hvt enable per unit, 29 enable drains sat on Sleep_Local, each a junction to the vdd_pu well, and the overlap on deactivation rose to 56.1 uA at tt because Sleep_Local's fall drew displacement current through them. One minimum enable per leg brought it back to 33.9 uA on the schematic of that time.
+
+## Bias branch too slow at wake-up
+In the first supply-cancelling bias the diode NMOS was 4/1 and the mirrors L 2, so the branch nodes took about 4 ns to come up and vb overshot. NA is now 4/0.5 and PB 0.42/1, with the branches at about 9 and 3.6 uA.
+
+## NMOS switch in the replica's diode path
+A switch between the replica drain and vb had about 0.8 V of gate drive over a 0.8 V source at ss_85C_1v62, so its drain sat 0.6 V high and vb did not settle. The replica's own hvt enable (ER) now does the switching.
+
+## Replica and legs at different drain voltages
+With 0.42/0.5 units the legs carried 13% less current per unit than the replica at ss and 5% more at ff, because the replica's drain sat at its gate while the legs' drains sat near Sleep_Local behind their enables. The replica now sits behind the same kind of hvt enable, and the two match within 1.3%.
+
+## Trim centre moved by the faster phase 1
+After the driver change every flag came earlier at the same code, and the search at tt ended at code 4. A replica of ten units in place of eight lowers the unit current by a fifth and moves every corner up by about two codes (tt ends at code 6).
+
+## Reading a review sweep while it runs
+tools/run_review.py reuses its run folders, and each run removes its finish marker only when it starts, so folders not yet reached still hold the last sweep's logs. Only the table written at the end of a sweep is read.
