@@ -7,12 +7,11 @@ set trunk_pitch 0.8
 set track_half 0.15
 set track_gap 0.3
 set half [expr {$strap / 2.0}]
-set device_gap 0.6
+set device_gap 0.35
 set kind_gap 1.2
 set resistor_pitch 1.2
-set channel_margin 0.6
-set channel_split 1.0
-set channel_min 2.0
+set channel_margin 0.45
+set channel_min 1.5
 set tap_height 1.0
 set resistor_lift 0.4
 
@@ -45,12 +44,12 @@ proc net {name} {
     return x${block}_$name
 }
 
-proc row {well {x 0.0}} {
-    global rows row row_well row_items row_x
+proc row {well {orientation upright}} {
+    global rows row row_well row_items row_flipped
     set row [llength $rows]
     lappend rows $row
     set row_well($row) $well
-    set row_x($row) $x
+    set row_flipped($row) [expr {$orientation eq "flipped"}]
     set row_items($row) {}
 }
 
@@ -64,9 +63,10 @@ proc device {name kind w l fingers nets} {
         error "$name: body $body does not fit row $row (well $row_well($row))"
     }
     set finger_w [expr {double($w) / $fingers}]
+    set cluster $block/[lindex [split $name _] 0]
     for {set k 0} {$k < $fingers} {incr k} {
         lappend row_items($row) [list mos ${block}_${name}_$k $kind $finger_w $l \
-            [list [net $s] [net $g] [net $d]]]
+            [list [net $s] [net $g] [net $d]] $cluster]
     }
 }
 
@@ -75,7 +75,7 @@ proc resistor {name kind w l segments nets} {
     global row row_items block
     lassign $nets a b
     lappend row_items($row) [list res ${block}_$name $kind $w [expr {double($l) / $segments}] \
-        [list [net $a] [net $b]] $segments]
+        [list [net $a] [net $b]] $segments $block/$name]
 }
 
 # Units of one size with their own drains, in a common-centroid row: half of
@@ -101,7 +101,7 @@ proc unit_array {kind w l source gate groups dummies} {
         set drain_net [net $drain]
         set gate_net [expr {$drain eq $source ? [net $source] : [net $gate]}]
         lappend row_items($row) [list mos unit_$k $kind $w $l \
-            [list [net $source] $gate_net $drain_net]]
+            [list [net $source] $gate_net $drain_net] units]
         incr k
     }
 }
@@ -116,72 +116,35 @@ leaf nonoverlap {sg p1t_b p3t_b p1_g p3_g p3b_g p2en_g dis_on en1 en3 bias_on ph
     {sleep_global p1t_b p3t_b p1_g p3_g p3b_g p2en_g dis_on en1 en3 bias_on phase3 vdd vss p1_done p3_det}
 
 # Devices, one line each: name, kind, W, L, fingers, d g s b. Rows go from
-# the bottom up and each row's PMOS share one well net.
+# the bottom up and each row's PMOS share one well net. A flipped row has its
+# tap on top and its gates facing the row below, so an NMOS row and the
+# flipped PMOS row over it share one channel for their gates.
 
-# bias branches, their resistors and the NMOS mirror side by side
+# sensors, at the far end from P3B and N2
 row vss
-block p2pull
-device SB nfet_01v8 2 0.15 1 {pb bias_on rb0 vss}
-resistor RB res_high_po_0p35 0.35 112 4 {rb0 vss}
-resistor RA res_high_po_0p35 0.35 112 4 {ra0 na}
-device NA nfet_01v8 4 0.5 1 {na na vss vss}
-device NAM nfet_01v8 4 0.5 1 {vb na vss vss}
-device PARK nfet_01v8 0.42 0.15 1 {vb bias_off vss vss}
-device BI_N nfet_01v8 0.42 0.15 1 {bias_off bias_on vss vss}
+block p1sense
+device SN nfet_01v8_lvt 48 0.15 8 {raw sl x vss}
+device EN nfet_01v8 1 0.15 1 {x en1 vss vss}
+device B1_N nfet_01v8 0.42 0.5 1 {rawb raw vss vss}
+device B2_N nfet_01v8 1.68 0.15 1 {out rawb vss vss}
+block p3sense
+device B2_N nfet_01v8 0.42 0.15 1 {out rawb vss vss}
+device B1_N nfet_01v8 0.42 0.15 1 {rawb raw vss vss}
+device EN nfet_01v8 1 0.15 1 {raw en3 x vss}
+device SN nfet_01v8_lvt 0.42 0.15 1 {x sl vgnd vss}
 
-# the PMOS of the bias branches, with the mirror pair side by side
-row vdd
-block p2pull
-device SA pfet_01v8_hvt 4 0.15 1 {ra0 bias_off vdd vdd}
-device PB pfet_01v8 0.42 1 1 {pb pb vdd vdd}
-device PBM pfet_01v8 0.42 1 1 {vb pb vdd vdd}
-device BI_P pfet_01v8_hvt 0.84 0.15 1 {bias_off bias_on vdd vdd}
+row vdd flipped
+block p1sense
+device LD pfet_01v8_hvt 0.55 4 1 {raw vss vdd vdd}
+device B1_P pfet_01v8_hvt 2 0.15 1 {rawb raw vdd vdd}
+device B2_P pfet_01v8_hvt 0.84 0.15 1 {out rawb vdd vdd}
+block p3sense
+device B2_P pfet_01v8_hvt 0.84 0.15 1 {out rawb vdd vdd}
+device B1_P pfet_01v8_hvt 0.84 0.15 1 {rawb raw vdd vdd}
+device LD pfet_01v8_hvt 0.42 1 1 {raw vss vdd vdd}
 
-# phase-2 units, base leg and replica
-row vdd_pu
-unit_array pfet_01v8 0.42 0.5 vdd_pu vb {dr 8 db 6 d0 1 d1 2 d2 4 d3 8} 1
-
-# driver output stage and phase-2 enables
-row vdd_pu
-block driver
-device P3B pfet_01v8_hvt 20 0.15 2 {sl p3b_g vdd_pu vdd_pu}
-device P3A pfet_01v8_hvt 0.42 0.15 1 {sl p3_g vdd_pu vdd_pu}
-device P1 pfet_01v8_hvt 2 0.15 1 {p1r p1_g vdd_pu vdd_pu}
-block p2pull
-device EB pfet_01v8_hvt 0.42 0.15 1 {sl gb db vdd_pu}
-device E0 pfet_01v8_hvt 0.42 0.15 1 {sl g0 d0 vdd_pu}
-device E1 pfet_01v8_hvt 0.42 0.15 1 {sl g1 d1 vdd_pu}
-device E2 pfet_01v8_hvt 0.42 0.15 1 {sl g2 d2 vdd_pu}
-device E3 pfet_01v8_hvt 0.42 0.15 1 {sl g3 d3 vdd_pu}
-device ER pfet_01v8_hvt 0.42 0.15 1 {vb bias_off dr vdd_pu}
-
-# NMOS of the driver, the code gates and nonoverlap
+# nonoverlap latches
 row vss
-block driver
-device N2 nfet_01v8 4 0.15 1 {sl n2g vss vss}
-device N1 nfet_01v8 0.42 1 1 {sl dis_on vss vss}
-resistor RP1 res_high_po_0p35 0.35 8 1 {sl p1r}
-device SK_N nfet_01v8 8 0.15 2 {sllo sl vss vss}
-device SK3_N nfet_01v8 0.42 0.15 1 {slhi sllo vss vss}
-device SK2_N nfet_01v8 0.42 0.15 1 {dis_b dis_on vss vss}
-device N2G_NA nfet_01v8 0.42 0.15 1 {n2g dis_b vss vss}
-device N2G_NB nfet_01v8 0.42 0.15 1 {n2g slhi vss vss}
-device D0_N nfet_01v8 0.42 0.15 1 {p3on p3_g vss vss}
-device D1_N nfet_01v8 0.42 1 1 {d1 p3on vss vss}
-device D2_N nfet_01v8 0.42 1 1 {d2 d1 vss vss}
-device D3_NA nfet_01v8 0.42 0.15 1 {p3b_g p3on d3_m vss}
-device D3_NB nfet_01v8 0.42 0.15 1 {d3_m d2 vss vss}
-block p2pull
-device P2ON_N nfet_01v8 0.42 0.15 1 {p2on p2en_g vss vss}
-device GB_N nfet_01v8 0.42 0.15 1 {gb p2on vss vss}
-device C0_NA nfet_01v8 0.42 0.15 1 {g0 p2on c0_m vss}
-device C0_NB nfet_01v8 0.42 0.15 1 {c0_m c0 vss vss}
-device C1_NA nfet_01v8 0.42 0.15 1 {g1 p2on c1_m vss}
-device C1_NB nfet_01v8 0.42 0.15 1 {c1_m c1 vss vss}
-device C2_NA nfet_01v8 0.42 0.15 1 {g2 p2on c2_m vss}
-device C2_NB nfet_01v8 0.42 0.15 1 {c2_m c2 vss vss}
-device C3_NA nfet_01v8 0.42 0.15 1 {g3 p2on c3_m vss}
-device C3_NB nfet_01v8 0.42 0.15 1 {c3_m c3 vss vss}
 block nonoverlap
 device I0_N nfet_01v8 0.42 0.15 1 {sgb sg vss vss}
 device S1_N nfet_01v8 0.42 0.15 1 {p1_set p1t_b vss vss}
@@ -195,6 +158,25 @@ device L3A_NA nfet_01v8 0.42 0.15 1 {p3_det sgb vss vss}
 device L3A_NB nfet_01v8 0.42 0.15 1 {p3_det p3_det_b vss vss}
 device L3B_NA nfet_01v8 0.42 0.15 1 {p3_det_b p3_set vss vss}
 device L3B_NB nfet_01v8 0.42 0.15 1 {p3_det_b p3_det vss vss}
+
+row vdd flipped
+block nonoverlap
+device I0_P pfet_01v8_hvt 0.84 0.15 1 {sgb sg vdd vdd}
+device S1_P pfet_01v8_hvt 2 0.15 1 {p1_set p1t_b vdd vdd}
+device L1A_PA pfet_01v8_hvt 1.68 0.15 1 {l1a_m sgb vdd vdd}
+device L1A_PB pfet_01v8_hvt 1.68 0.15 1 {p1_done p1_done_b l1a_m vdd}
+device L1B_PA pfet_01v8_hvt 1.68 0.15 1 {l1b_m p1_set vdd vdd}
+device L1B_PB pfet_01v8_hvt 1.68 0.15 1 {p1_done_b p1_done l1b_m vdd}
+device S3_PA pfet_01v8_hvt 1.68 0.15 1 {s3_m p1_done_b vdd vdd}
+device S3_PB pfet_01v8_hvt 1.68 0.15 1 {p3_set p3t_b s3_m vdd}
+device L3A_PA pfet_01v8_hvt 1.68 0.15 1 {l3a_m sgb vdd vdd}
+device L3A_PB pfet_01v8_hvt 1.68 0.15 1 {p3_det p3_det_b l3a_m vdd}
+device L3B_PA pfet_01v8_hvt 1.68 0.15 1 {l3b_m p3_set vdd vdd}
+device L3B_PB pfet_01v8_hvt 1.68 0.15 1 {p3_det_b p3_det l3b_m vdd}
+
+# nonoverlap gates
+row vss
+block nonoverlap
 device PA_NA nfet_01v8 0.64 0.15 1 {pu_any p1_g pa_m1 vss}
 device PA_NB nfet_01v8 0.64 0.15 1 {pa_m1 p3_g pa_m2 vss}
 device PA_NC nfet_01v8 0.64 0.15 1 {pa_m2 p3b_g pa_m3 vss}
@@ -220,43 +202,8 @@ device EB_NA nfet_01v8 0.42 0.15 1 {bias_on sgb vss vss}
 device EB_NB nfet_01v8 0.42 0.15 1 {bias_on p3_det vss vss}
 device O1_N nfet_01v8 0.84 0.15 1 {phase3 p3_det_b vss vss}
 
-# their PMOS
-row vdd
-block driver
-device SK_P pfet_01v8_hvt 0.55 8 1 {sllo sl vdd vdd}
-device SK3_P pfet_01v8_hvt 0.84 0.15 1 {slhi sllo vdd vdd}
-device SK2_P pfet_01v8_hvt 0.84 0.15 1 {dis_b dis_on vdd vdd}
-device N2G_PA pfet_01v8_hvt 1.68 0.15 1 {n2g_m dis_b vdd vdd}
-device N2G_PB pfet_01v8_hvt 1.68 0.15 1 {n2g slhi n2g_m vdd}
-device D0_P pfet_01v8_hvt 0.84 0.15 1 {p3on p3_g vdd vdd}
-device D1_P pfet_01v8_hvt 0.42 1 1 {d1 p3on vdd vdd}
-device D2_P pfet_01v8_hvt 0.42 1 1 {d2 d1 vdd vdd}
-device D3_PA pfet_01v8_hvt 0.84 0.15 1 {p3b_g p3on vdd vdd}
-device D3_PB pfet_01v8_hvt 0.84 0.15 1 {p3b_g d2 vdd vdd}
-block p2pull
-device P2ON_P pfet_01v8_hvt 0.84 0.15 1 {p2on p2en_g vdd vdd}
-device GB_P pfet_01v8_hvt 0.84 0.15 1 {gb p2on vdd vdd}
-device C0_PA pfet_01v8_hvt 0.84 0.15 1 {g0 p2on vdd vdd}
-device C0_PB pfet_01v8_hvt 0.84 0.15 1 {g0 c0 vdd vdd}
-device C1_PA pfet_01v8_hvt 0.84 0.15 1 {g1 p2on vdd vdd}
-device C1_PB pfet_01v8_hvt 0.84 0.15 1 {g1 c1 vdd vdd}
-device C2_PA pfet_01v8_hvt 0.84 0.15 1 {g2 p2on vdd vdd}
-device C2_PB pfet_01v8_hvt 0.84 0.15 1 {g2 c2 vdd vdd}
-device C3_PA pfet_01v8_hvt 0.84 0.15 1 {g3 p2on vdd vdd}
-device C3_PB pfet_01v8_hvt 0.84 0.15 1 {g3 c3 vdd vdd}
+row vdd flipped
 block nonoverlap
-device I0_P pfet_01v8_hvt 0.84 0.15 1 {sgb sg vdd vdd}
-device S1_P pfet_01v8_hvt 2 0.15 1 {p1_set p1t_b vdd vdd}
-device L1A_PA pfet_01v8_hvt 1.68 0.15 1 {l1a_m sgb vdd vdd}
-device L1A_PB pfet_01v8_hvt 1.68 0.15 1 {p1_done p1_done_b l1a_m vdd}
-device L1B_PA pfet_01v8_hvt 1.68 0.15 1 {l1b_m p1_set vdd vdd}
-device L1B_PB pfet_01v8_hvt 1.68 0.15 1 {p1_done_b p1_done l1b_m vdd}
-device S3_PA pfet_01v8_hvt 1.68 0.15 1 {s3_m p1_done_b vdd vdd}
-device S3_PB pfet_01v8_hvt 1.68 0.15 1 {p3_set p3t_b s3_m vdd}
-device L3A_PA pfet_01v8_hvt 1.68 0.15 1 {l3a_m sgb vdd vdd}
-device L3A_PB pfet_01v8_hvt 1.68 0.15 1 {p3_det p3_det_b l3a_m vdd}
-device L3B_PA pfet_01v8_hvt 1.68 0.15 1 {l3b_m p3_set vdd vdd}
-device L3B_PB pfet_01v8_hvt 1.68 0.15 1 {p3_det_b p3_det l3b_m vdd}
 device PA_PA pfet_01v8_hvt 0.84 0.15 1 {pu_any p1_g vdd vdd}
 device PA_PB pfet_01v8_hvt 0.84 0.15 1 {pu_any p3_g vdd vdd}
 device PA_PC pfet_01v8_hvt 0.84 0.15 1 {pu_any p3b_g vdd vdd}
@@ -282,37 +229,105 @@ device EB_PA pfet_01v8_hvt 1.68 0.15 1 {eb_m sgb vdd vdd}
 device EB_PB pfet_01v8_hvt 1.68 0.15 1 {bias_on p3_det eb_m vdd}
 device O1_P pfet_01v8_hvt 1.68 0.15 1 {phase3 p3_det_b vdd vdd}
 
-# sensors, at the far end from P3B and N2
-row vss 60
-block p1sense
-device SN nfet_01v8_lvt 48 0.15 8 {raw sl x vss}
-device EN nfet_01v8 1 0.15 1 {x en1 vss vss}
-device B1_N nfet_01v8 0.42 0.5 1 {rawb raw vss vss}
-device B2_N nfet_01v8 1.68 0.15 1 {out rawb vss vss}
-block p3sense
-device SN nfet_01v8_lvt 0.42 0.15 1 {x sl vgnd vss}
-device EN nfet_01v8 1 0.15 1 {raw en3 x vss}
-device B1_N nfet_01v8 0.42 0.15 1 {rawb raw vss vss}
-device B2_N nfet_01v8 0.42 0.15 1 {out rawb vss vss}
+# driver pre-drivers, low detector and discharge, and the phase-2 enable
+row vss
+block driver
+device D0_N nfet_01v8 0.42 0.15 1 {p3on p3_g vss vss}
+device D1_N nfet_01v8 0.42 1 1 {d1 p3on vss vss}
+device D2_N nfet_01v8 0.42 1 1 {d2 d1 vss vss}
+device D3_NA nfet_01v8 0.42 0.15 1 {p3b_g p3on d3_m vss}
+device D3_NB nfet_01v8 0.42 0.15 1 {d3_m d2 vss vss}
+device SK2_N nfet_01v8 0.42 0.15 1 {dis_b dis_on vss vss}
+device N1 nfet_01v8 0.42 1 1 {sl dis_on vss vss}
+device N2G_NA nfet_01v8 0.42 0.15 1 {n2g dis_b vss vss}
+device N2G_NB nfet_01v8 0.42 0.15 1 {n2g slhi vss vss}
+device SK3_N nfet_01v8 0.42 0.15 1 {slhi sllo vss vss}
+device SK_N nfet_01v8 8 0.15 4 {sllo sl vss vss}
+device N2 nfet_01v8 4 0.15 2 {sl n2g vss vss}
+block p2pull
+device P2ON_N nfet_01v8 0.42 0.15 1 {p2on p2en_g vss vss}
 
-row vdd 60
-block p1sense
-device LD pfet_01v8_hvt 0.55 4 1 {raw vss vdd vdd}
-device B1_P pfet_01v8_hvt 2 0.15 1 {rawb raw vdd vdd}
-device B2_P pfet_01v8_hvt 0.84 0.15 1 {out rawb vdd vdd}
-block p3sense
-device LD pfet_01v8_hvt 0.42 1 1 {raw vss vdd vdd}
-device B1_P pfet_01v8_hvt 0.84 0.15 1 {rawb raw vdd vdd}
-device B2_P pfet_01v8_hvt 0.84 0.15 1 {out rawb vdd vdd}
+row vdd flipped
+block driver
+device D0_P pfet_01v8_hvt 0.84 0.15 1 {p3on p3_g vdd vdd}
+device D1_P pfet_01v8_hvt 0.42 1 1 {d1 p3on vdd vdd}
+device D2_P pfet_01v8_hvt 0.42 1 1 {d2 d1 vdd vdd}
+device D3_PA pfet_01v8_hvt 0.84 0.15 1 {p3b_g p3on vdd vdd}
+device D3_PB pfet_01v8_hvt 0.84 0.15 1 {p3b_g d2 vdd vdd}
+device SK2_P pfet_01v8_hvt 0.84 0.15 1 {dis_b dis_on vdd vdd}
+device N2G_PA pfet_01v8_hvt 1.68 0.15 1 {n2g_m dis_b vdd vdd}
+device N2G_PB pfet_01v8_hvt 1.68 0.15 1 {n2g slhi n2g_m vdd}
+device SK3_P pfet_01v8_hvt 0.84 0.15 1 {slhi sllo vdd vdd}
+device SK_P pfet_01v8_hvt 0.55 8 1 {sllo sl vdd vdd}
+block p2pull
+device P2ON_P pfet_01v8_hvt 0.84 0.15 1 {p2on p2en_g vdd vdd}
 
-# ports in the order of .subckt modulator, then the probed inner nets
-set ports {vdd vdd_pu vss vgnd sleep_global code3 code2 code1 code0 phase3 sl}
-set probes {p1_done p3_det dis_on}
+# phase-2 units, base leg and replica
+row vdd_pu
+unit_array pfet_01v8 0.42 0.5 vdd_pu vb {dr 8 db 6 d0 1 d1 2 d2 4 d3 8} 1
+
+# driver output stage and phase-2 enables
+row vdd_pu
+block p2pull
+device ER pfet_01v8_hvt 0.42 0.15 1 {vb bias_off dr vdd_pu}
+device EB pfet_01v8_hvt 0.42 0.15 1 {sl gb db vdd_pu}
+device E0 pfet_01v8_hvt 0.42 0.15 1 {sl g0 d0 vdd_pu}
+device E1 pfet_01v8_hvt 0.42 0.15 1 {sl g1 d1 vdd_pu}
+device E2 pfet_01v8_hvt 0.42 0.15 1 {sl g2 d2 vdd_pu}
+device E3 pfet_01v8_hvt 0.42 0.15 1 {sl g3 d3 vdd_pu}
+block driver
+device P3A pfet_01v8_hvt 0.42 0.15 1 {sl p3_g vdd_pu vdd_pu}
+device P1 pfet_01v8_hvt 2 0.15 1 {p1r p1_g vdd_pu vdd_pu}
+device P3B pfet_01v8_hvt 20 0.15 4 {sl p3b_g vdd_pu vdd_pu}
+
+# code gates and the PMOS of the bias branches
+row vdd
+block p2pull
+device BI_P pfet_01v8_hvt 0.84 0.15 1 {bias_off bias_on vdd vdd}
+device SA pfet_01v8_hvt 4 0.15 2 {ra0 bias_off vdd vdd}
+device PB pfet_01v8 0.42 1 1 {pb pb vdd vdd}
+device PBM pfet_01v8 0.42 1 1 {vb pb vdd vdd}
+device GB_P pfet_01v8_hvt 0.84 0.15 1 {gb p2on vdd vdd}
+device C0_PA pfet_01v8_hvt 0.84 0.15 1 {g0 p2on vdd vdd}
+device C0_PB pfet_01v8_hvt 0.84 0.15 1 {g0 c0 vdd vdd}
+device C1_PA pfet_01v8_hvt 0.84 0.15 1 {g1 p2on vdd vdd}
+device C1_PB pfet_01v8_hvt 0.84 0.15 1 {g1 c1 vdd vdd}
+device C2_PA pfet_01v8_hvt 0.84 0.15 1 {g2 p2on vdd vdd}
+device C2_PB pfet_01v8_hvt 0.84 0.15 1 {g2 c2 vdd vdd}
+device C3_PA pfet_01v8_hvt 0.84 0.15 1 {g3 p2on vdd vdd}
+device C3_PB pfet_01v8_hvt 0.84 0.15 1 {g3 c3 vdd vdd}
+
+# their NMOS, facing down, and the NMOS mirror
+row vss flipped
+block p2pull
+device BI_N nfet_01v8 0.42 0.15 1 {bias_off bias_on vss vss}
+device PARK nfet_01v8 0.42 0.15 1 {vb bias_off vss vss}
+device NAM nfet_01v8 4 0.5 2 {vb na vss vss}
+device NA nfet_01v8 4 0.5 2 {na na vss vss}
+device SB nfet_01v8 2 0.15 1 {pb bias_on rb0 vss}
+device GB_N nfet_01v8 0.42 0.15 1 {gb p2on vss vss}
+device C0_NA nfet_01v8 0.42 0.15 1 {g0 p2on c0_m vss}
+device C0_NB nfet_01v8 0.42 0.15 1 {c0_m c0 vss vss}
+device C1_NA nfet_01v8 0.42 0.15 1 {g1 p2on c1_m vss}
+device C1_NB nfet_01v8 0.42 0.15 1 {c1_m c1 vss vss}
+device C2_NA nfet_01v8 0.42 0.15 1 {g2 p2on c2_m vss}
+device C2_NB nfet_01v8 0.42 0.15 1 {c2_m c2 vss vss}
+device C3_NA nfet_01v8 0.42 0.15 1 {g3 p2on c3_m vss}
+device C3_NB nfet_01v8 0.42 0.15 1 {c3_m c3 vss vss}
+
+# bias resistors, as straight segments, and the series resistor of P1
+row vss
+block p2pull
+resistor RA res_high_po_0p35 0.35 112 4 {ra0 na}
+resistor RB res_high_po_0p35 0.35 112 4 {rb0 vss}
+block driver
+resistor RP1 res_high_po_0p35 0.35 8 1 {sl p1r}
 
 # Placement. Generator cells have no pad data, so the pads are found from the
 # generator's own offsets: the diffusion starts 0.13 um over the bbox for an
 # NMOS and 0.31 um for a PMOS (its n-well), and source and drain pads sit
-# l/2 + 0.145 um either side of the centre.
+# l/2 + 0.145 um either side of the centre. With the gate contact at the
+# bottom the generator draws the exact mirror image.
 proc mos_size {kind w l} {
     if {[string match p* $kind]} {
         return [list [expr {$l + 0.94}] [expr {$w + 0.81}] 0.31]
@@ -320,46 +335,95 @@ proc mos_size {kind w l} {
     return [list [expr {$l + 0.58}] [expr {$w + 0.57}] 0.13]
 }
 
-foreach r $rows {
-    set x $row_x($r)
-    set previous ""
-    set height 0.0
-    set placed($r) {}
-    foreach item $row_items($r) {
-        set type [lindex $item 0]
-        set kind [lindex $item 2]
-        if {$previous ne "" && $previous ne $kind} {
-            set x [expr {$x + $kind_gap - $device_gap}]
-        }
-        set previous $kind
-        if {$type eq "mos"} {
-            lassign $item type name kind w l nets
-            lassign [mos_size $kind $w $l] width tall diff_offset
-            lappend placed($r) [list mos $name $kind $w $l $nets $x $width $tall $diff_offset]
-            set x [expr {$x + $width + $device_gap}]
+# Clusters with the same key start at the same x in every row, so the passes
+# repeat until the pushed starts settle.
+for {set pass 0} {$pass < 4} {incr pass} {
+    foreach r $rows {
+        set x 0.0
+        set previous ""
+        set previous_cluster ""
+        set height 0.0
+        set placed($r) {}
+        foreach item $row_items($r) {
+            set type [lindex $item 0]
+            set kind [lindex $item 2]
+            set cluster [lindex $item end]
+            if {$previous ne ""} {
+                set x [expr {$x + ($previous eq $kind ? $device_gap : $kind_gap)}]
+            }
+            if {$cluster ne $previous_cluster} {
+                if {[info exists cluster_x($cluster)]} {
+                    set x [expr {max($x, $cluster_x($cluster))}]
+                }
+                set cluster_x($cluster) $x
+            }
+            set previous $kind
+            set previous_cluster $cluster
+            if {$type eq "mos"} {
+                lassign $item type name kind w l nets
+                lassign [mos_size $kind $w $l] width tall diff_offset
+                lappend placed($r) [list mos $name $kind $w $l $nets $x $width $tall $diff_offset]
+                set x [expr {$x + $width}]
+            } else {
+                lassign $item type name kind w l nets segments
+                # contact heads of 2.08 um at both ends
+                set tall [expr {$l + 4.16 + $resistor_lift}]
+                lappend placed($r) [list res $name $kind $w $l $nets $x $segments $tall]
+                set x [expr {$x + $segments * $resistor_pitch - $device_gap}]
+            }
             set height [expr {max($height, $tall)}]
-        } else {
-            lassign $item type name kind w l nets segments
-            # contact heads of 2.08 um at both ends
-            set tall [expr {$l + 4.16 + $resistor_lift}]
-            lappend placed($r) [list res $name $kind $w $l $nets $x $segments $tall]
-            set x [expr {$x + $segments * $resistor_pitch + $device_gap}]
-            set height [expr {max($height, $tall)}]
         }
+        set row_end($r) $x
+        set row_height($r) [expr {$tap_height + $height}]
     }
-    set row_end($r) [expr {$x - $device_gap}]
-    set row_height($r) [expr {$tap_height + $height}]
 }
 
-# Terminals relative to the row base: x, y where the strap leaves the pad,
-# direction, net. Down straps end in the channel below the row, up straps in
-# the channel above.
+# Source and drain sides. Each device turns so that its left pad meets the
+# right pad of its left neighbour where they share a net, or else so that
+# its right pad meets the next device; such pads are bridged on met1.
 foreach r $rows {
-    set row_terms($r) {}
-    set tap_y [expr {$tap_height / 2.0 + 0.2}]
-    foreach x [list [expr {$row_x($r) - 0.5}] [expr {$row_end($r) + 0.5}]] {
-        lappend row_terms($r) [list $x $tap_y down $row_well($r)]
+    set items $placed($r)
+    set count [llength $items]
+    set left_net ""
+    for {set k 0} {$k < $count} {incr k} {
+        set item [lindex $items $k]
+        if {[lindex $item 0] ne "mos"} {
+            set left_net ""
+            continue
+        }
+        lassign [lindex $item 5] source gate drain
+        set turn 0
+        if {$drain eq $left_net && $source ne $left_net} {
+            set turn 1
+        } elseif {$source ne $left_net && $k + 1 < $count} {
+            set next [lindex $items [expr {$k + 1}]]
+            if {[lindex $next 0] eq "mos"} {
+                lassign [lindex $next 5] next_source next_gate next_drain
+                set next_pads [list $next_source $next_drain]
+                if {$source in $next_pads && $drain ni $next_pads} { set turn 1 }
+            }
+        }
+        if {$turn} {
+            lset items $k 5 [list $drain $gate $source]
+            set left_net $source
+        } else {
+            set left_net $drain
+        }
     }
+    set placed($r) $items
+}
+
+# Terminals relative to the row base, as for an upright row: x, y where the
+# strap leaves the pad, direction, net. Down straps end in the channel below
+# the row, up straps in the channel above. A flipped row mirrors them.
+set supplies {vdd vdd_pu vss}
+set ports {vdd vdd_pu vss vgnd sleep_global code3 code2 code1 code0 phase3 sl}
+set probes {p1_done p3_det dis_on}
+
+foreach r $rows {
+    set terms($r) {}
+    set bridges($r) {}
+    set previous ""
     foreach item $placed($r) {
         if {[lindex $item 0] eq "mos"} {
             lassign $item type name kind w l nets x width tall diff_offset
@@ -368,53 +432,215 @@ foreach r $rows {
             set pad [expr {$l / 2.0 + 0.145}]
             set middle [expr {$tap_height + $diff_offset + $w / 2.0}]
             set gate_y [expr {$tap_height + $diff_offset + $w + 0.3}]
-            lappend row_terms($r) [list [expr {$centre - $pad}] $middle down $source]
-            lappend row_terms($r) [list [expr {$centre + $pad}] $middle down $drain]
-            lappend row_terms($r) [list $centre $gate_y up $gate]
+            lappend terms($r) [list [expr {$centre - $pad}] $middle down $source $name/left]
+            lappend terms($r) [list [expr {$centre + $pad}] $middle down $drain $name/right]
+            lappend terms($r) [list $centre $gate_y up $gate gate]
+            if {$previous ne "" && [lindex $previous 0] eq $source
+                    && $centre - $pad - [lindex $previous 1] < 2.5} {
+                lassign $previous net previous_x previous_w
+                set bridge_y [expr {$tap_height + $diff_offset + min($w, $previous_w) / 2.0}]
+                lappend bridges($r) [list $previous_x [expr {$centre - $pad}] $bridge_y $net]
+                set joined($r,$name/left) $previous_pad
+            }
+            set previous [list $drain [expr {$centre + $pad}] $w]
+            set previous_pad $name/right
         } else {
+            set previous ""
             lassign $item type name kind w l nets x segments tall
             lassign $nets a b
             set centre [expr {$x + $w / 2.0}]
             set bottom [expr {$tap_height + $resistor_lift + 1.0}]
             set top [expr {$tap_height + $tall - 1.0}]
-            lappend row_terms($r) [list $centre $bottom down $a]
+            lappend terms($r) [list $centre $bottom down $a end]
             set last [expr {$centre + ($segments - 1) * $resistor_pitch}]
             if {$segments % 2} {
-                lappend row_terms($r) [list $last $top up $b]
+                lappend terms($r) [list $last $top up $b end]
             } else {
-                lappend row_terms($r) [list $last $bottom down $b]
+                lappend terms($r) [list $last $bottom down $b end]
             }
         }
     }
+    foreach term $terms($r) {
+        incr terminal_count([lindex $term 3])
+    }
 }
 
-# Channels: channel c lies under row c. Its lower part holds the gate tracks
-# of row c-1, its upper part the source and drain tracks of row c.
+# Bridged pads form groups. A group keeps one strap if its net goes
+# anywhere else, and none if it holds the whole net.
+foreach r $rows {
+    foreach term $terms($r) {
+        set id [lindex $term 4]
+        set root $id
+        while {[info exists joined($r,$root)]} { set root $joined($r,$root) }
+        set group($r,$id) $root
+        incr group_size($r,$root)
+    }
+}
+foreach r $rows {
+    set row_terms($r) {}
+    foreach term $terms($r) {
+        lassign $term x y direction net id
+        set to_rail [expr {$net in $supplies && $direction eq "down"}]
+        if {$id ni {gate end} && !$to_rail} {
+            set root $group($r,$id)
+            if {$root ne $id} continue
+            if {$group_size($r,$root) == $terminal_count($net) && $net ni $ports && $net ni $probes} continue
+        }
+        if {$row_flipped($r)} {
+            set y [expr {$row_height($r) - $y}]
+            set direction [expr {$direction eq "down" ? "up" : "down"}]
+        }
+        lappend row_terms($r) [list $x $y $direction $net $to_rail]
+    }
+}
+
+# Channels: channel c lies under row c and takes the straps of the row below
+# (up) and of the row above (down). A net has one track per channel, unless
+# its straps from both sides cannot share one (see below).
 set channel_count [expr {[llength $rows] + 1}]
 foreach r $rows {
     foreach term $row_terms($r) {
-        lassign $term x y direction net
+        lassign $term x y direction net to_rail
+        if {$to_rail} continue
         set c [expr {$direction eq "down" ? $r : $r + 1}]
-        set key $c,$direction,$net
-        if {![info exists track_x($key)]} { lappend net_keys($net) $key }
-        lappend track_x($key) $x
+        lappend channel_pads($c) [list $x $direction $net]
         lappend net_x($net) $x
     }
 }
 
-# Trunks for nets in more than one half-channel, on met3 over the rows. Each
+# A strap from below and one from above of another net that lie closer than
+# met1 allows must not overlap, so the lower strap's track goes below. When
+# those rules form a loop the net is split into an up and a down track.
+proc track_of {c direction net} {
+    global split
+    if {[info exists split($c,$net)]} { return $c,$net,$direction }
+    return $c,$net
+}
+
+proc pack_channel {c} {
+    global channel_pads track_x track_slot track_count span_left span_right
+    global trunk_x half track_gap supplies edge_x split
+    set keys {}
+    foreach pad $channel_pads($c) {
+        lassign $pad x direction net
+        set key [track_of $c $direction $net]
+        if {$key ni $keys} {
+            lappend keys $key
+            set xs($key) {}
+        }
+        lappend xs($key) $x
+        lappend sides($key) $direction
+    }
+    foreach key $keys {
+        set net [lindex [split $key ,] 1]
+        set track_x($key) $xs($key)
+        set ends $xs($key)
+        if {[info exists trunk_x($net)]} { lappend ends $trunk_x($net) }
+        if {$net in $supplies} { lappend ends [nearest_edge $net [lindex $xs($key) 0]] }
+        set ends [lsort -real $ends]
+        set span_left($key) [expr {[lindex $ends 0] - $half - 0.2}]
+        set span_right($key) [expr {[lindex $ends end] + $half + 0.2}]
+        set below($key) {}
+    }
+    foreach low $channel_pads($c) {
+        lassign $low x_low side_low net_low
+        if {$side_low ne "up"} continue
+        foreach high $channel_pads($c) {
+            lassign $high x_high side_high net_high
+            if {$side_high ne "down" || $net_high eq $net_low} continue
+            if {abs($x_low - $x_high) >= 0.42} continue
+            set key_high [track_of $c down $net_high]
+            set key_low [track_of $c up $net_low]
+            if {$key_low ni $below($key_high)} { lappend below($key_high) $key_low }
+        }
+    }
+
+    # left-edge packing, a track only above every track that must lie below
+    set order {}
+    foreach key $keys { lappend order [list $span_left($key) $key] }
+    set waiting {}
+    foreach item [lsort -real -index 0 $order] { lappend waiting [lindex $item 1] }
+    set done {}
+    set slot 0
+    while {[llength $waiting]} {
+        set end -1e9
+        set placed {}
+        set rest {}
+        foreach key $waiting {
+            set ready [expr {$span_left($key) >= $end + $track_gap}]
+            foreach other $below($key) {
+                if {$other ni $done} { set ready 0 }
+            }
+            if {$ready} {
+                set track_slot($key) $slot
+                set end $span_right($key)
+                lappend placed $key
+            } else {
+                lappend rest $key
+            }
+        }
+        if {![llength $placed]} {
+            foreach key $rest {
+                set net [lindex [split $key ,] 1]
+                if {[llength [lsort -unique $sides($key)]] == 2} {
+                    set split($c,$net) 1
+                    return 0
+                }
+            }
+            error "channel $c: no order for its tracks"
+        }
+        set done [concat $done $placed]
+        set waiting $rest
+        incr slot
+    }
+    set track_count($c) $slot
+    return 1
+}
+
+# Supplies run on met2 rails over the row taps and on met3 trunks at both
+# edges of the core. A supply strap on the gate side goes to the nearer edge.
+set core_right 0.0
+foreach r $rows { set core_right [expr {max($core_right, $row_end($r))}] }
+set k 0
+foreach net $supplies {
+    set edge_x($net,left) [expr {-1.6 - $k * $trunk_pitch}]
+    set edge_x($net,right) [expr {$core_right + 1.6 + $k * $trunk_pitch}]
+    incr k
+}
+
+proc nearest_edge {net x} {
+    global edge_x
+    if {$x - $edge_x($net,left) < $edge_x($net,right) - $x} { return $edge_x($net,left) }
+    return $edge_x($net,right)
+}
+
+# Trunks for signal nets in more than one track, on met3 over the rows. Each
 # goes as near the median of its net's pads as the trunks already placed
 # allow, long ones first.
+proc net_tracks_of {net} {
+    global channel_pads channel_count
+    set keys {}
+    for {set c 0} {$c < $channel_count} {incr c} {
+        if {![info exists channel_pads($c)]} continue
+        foreach pad $channel_pads($c) {
+            lassign $pad x direction pad_net
+            if {$pad_net ne $net} continue
+            set key [track_of $c $direction $net]
+            if {$key ni $keys} { lappend keys $key }
+        }
+    }
+    return $keys
+}
+
 proc channel_span {net} {
-    global net_keys
     set channels {}
-    foreach key $net_keys($net) { lappend channels [lindex [split $key ,] 0] }
+    foreach key [net_tracks_of $net] { lappend channels [lindex [split $key ,] 0] }
     set channels [lsort -integer $channels]
     return [list [lindex $channels 0] [lindex $channels end]]
 }
 
 proc trunk_fits {net x} {
-    global trunk_x trunk_pitch net_keys track_x
+    global trunk_x trunk_pitch net_x
     lassign [channel_span $net] low high
     foreach other [array names trunk_x] {
         if {abs($trunk_x($other) - $x) >= $trunk_pitch} continue
@@ -422,99 +648,70 @@ proc trunk_fits {net x} {
         if {$other_low <= $high && $other_high >= $low} { return 0 }
     }
     # keep the via2 clear of the net's own via1s
-    foreach key $net_keys($net) {
-        foreach pad $track_x($key) {
-            if {abs($pad - $x) < 0.45} { return 0 }
-        }
+    foreach pad $net_x($net) {
+        if {abs($pad - $x) < 0.45} { return 0 }
     }
     return 1
 }
 
-set trunk_nets {}
-set by_span {}
-foreach net [lsort [array names net_keys]] {
-    if {[llength $net_keys($net)] < 2} continue
-    lappend trunk_nets $net
-    lassign [channel_span $net] low high
-    lappend by_span [list [expr {$high - $low}] $net]
+proc place_trunks {} {
+    global trunk_x trunk_nets net_x supplies trunk_pitch
+    array unset trunk_x
+    set trunk_nets {}
+    set by_span {}
+    foreach net [lsort [array names net_x]] {
+        if {$net in $supplies || [llength [net_tracks_of $net]] < 2} continue
+        lappend trunk_nets $net
+        lassign [channel_span $net] low high
+        lappend by_span [list [expr {$high - $low}] $net]
+    }
+    foreach item [lsort -integer -decreasing -index 0 $by_span] {
+        set net [lindex $item 1]
+        set xs [lsort -real $net_x($net)]
+        set median [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $trunk_pitch) * $trunk_pitch}]
+        for {set k 0} {1} {incr k} {
+            set step [expr {($k % 2 ? 1 : -1) * (($k + 1) / 2) * $trunk_pitch}]
+            if {[trunk_fits $net [expr {$median + $step}]]} {
+                set trunk_x($net) [expr {$median + $step}]
+                break
+            }
+        }
+    }
 }
-foreach item [lsort -integer -decreasing -index 0 $by_span] {
-    set net [lindex $item 1]
-    set xs [lsort -real $net_x($net)]
-    set median [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $trunk_pitch) * $trunk_pitch}]
-    for {set k 0} {1} {incr k} {
-        set step [expr {($k % 2 ? 1 : -1) * (($k + 1) / 2) * $trunk_pitch}]
-        if {[trunk_fits $net [expr {$median + $step}]]} {
-            set trunk_x($net) [expr {$median + $step}]
+
+# Splits change the trunks and the trunks change the spans, so packing
+# starts over until every channel packs.
+set packed 0
+while {!$packed} {
+    place_trunks
+    array unset track_slot
+    set packed 1
+    for {set c 0} {$c < $channel_count} {incr c} {
+        if {![info exists channel_pads($c)]} {
+            set track_count($c) 0
+            continue
+        }
+        if {![pack_channel $c]} {
+            set packed 0
             break
         }
     }
 }
 
-# Tracks: signals share a track where their spans leave room (left edge
-# first), and each supply gets its own track last, next to the row over the
-# channel, so that supply straps stay short.
-set supplies {vdd vdd_pu vss}
-for {set c 0} {$c < $channel_count} {incr c} {
-    foreach direction {up down} {
-        set spans {}
-        set rails {}
-        foreach key [array names track_x $c,$direction,*] {
-            set net [lindex [split $key ,] 2]
-            set xs $track_x($key)
-            if {[info exists trunk_x($net)]} { lappend xs $trunk_x($net) }
-            set xs [lsort -real $xs]
-            set span_left($key) [expr {[lindex $xs 0] - $half - 0.2}]
-            set span_right($key) [expr {[lindex $xs end] + $half + 0.2}]
-            if {$net in $supplies} {
-                lappend rails $key
-            } else {
-                lappend spans [list $span_left($key) $key]
-            }
-        }
-        set ends {}
-        foreach item [lsort -real -index 0 $spans] {
-            set key [lindex $item 1]
-            set slot 0
-            while {$slot < [llength $ends] && [lindex $ends $slot] + $track_gap > $span_left($key)} {
-                incr slot
-            }
-            if {$slot == [llength $ends]} {
-                lappend ends $span_right($key)
-            } else {
-                lset ends $slot $span_right($key)
-            }
-            set track_slot($key) $slot
-        }
-        set slot [llength $ends]
-        foreach key [lsort $rails] {
-            set track_slot($key) $slot
-            incr slot
-        }
-        set track_count($c,$direction) $slot
-    }
-}
-
 set y 0.0
 for {set c 0} {$c < $channel_count} {incr c} {
-    set lower $track_count($c,up)
-    set upper $track_count($c,down)
-    set base [expr {$y + $channel_margin + $lower * $track_pitch + $channel_split}]
     foreach key [array names track_slot $c,*] {
-        if {[lindex [split $key ,] 1] eq "up"} {
-            set track_y($key) [expr {$y + $channel_margin + $track_slot($key) * $track_pitch}]
-        } else {
-            set track_y($key) [expr {$base + $track_slot($key) * $track_pitch}]
-        }
-        lappend net_tracks([lindex [split $key ,] 2]) $track_y($key)
+        set track_y($key) [expr {$y + $channel_margin + $track_slot($key) * $track_pitch + $track_half}]
+        lappend net_tracks([lindex [split $key ,] 1]) $track_y($key)
     }
-    set height [expr {2 * $channel_margin + ($lower + $upper) * $track_pitch + $channel_split}]
+    set height [expr {2 * $channel_margin + $track_count($c) * $track_pitch}]
     set y [expr {$y + max($height, $channel_min)}]
     if {$c < [llength $rows]} {
         set row_y($c) $y
         set y [expr {$y + $row_height($c)}]
     }
 }
+set core_top $y
 
 # Drawing
 load modulator
@@ -530,38 +727,73 @@ proc via_at {x y} {
     paint_box via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+proc via2_at {x y} {
+    paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc contact_at {x y} {
+    paint_box viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
 foreach r $rows {
     set base $row_y($r)
-    set x0 [expr {$row_x($r) - 1.0}]
+    set top [expr {$base + $row_height($r)}]
+    set flipped $row_flipped($r)
+    set well $row_well($r)
+    set x0 -1.0
     set x1 [expr {$row_end($r) + 1.0}]
-    set tap_y [expr {$base + $tap_height / 2.0}]
+    if {$flipped} {
+        set tap_y($r) [expr {$top - $tap_height / 2.0}]
+    } else {
+        set tap_y($r) [expr {$base + $tap_height / 2.0}]
+    }
+    set ty $tap_y($r)
 
-    # body tap strip on li, n-well over PMOS rows
-    if {$row_well($r) eq "vss"} {
+    # body tap strip on li under a met2 rail, n-well over PMOS rows
+    if {$well eq "vss"} {
         set tap psubdiff
         set contact psubdiffcont
     } else {
         set tap nsubdiff
         set contact nsubdiffcont
-        paint_box nwell [expr {$x0 - 0.5}] $base [expr {$x1 + 0.5}] [expr {$base + $row_height($r)}]
+        paint_box nwell [expr {$x0 - 0.5}] $base [expr {$x1 + 0.5}] $top
     }
-    paint_box $tap [expr {$x0 - 0.12}] [expr {$tap_y - 0.205}] [expr {$x1 + 0.12}] [expr {$tap_y + 0.205}]
-    paint_box $contact $x0 [expr {$tap_y - 0.085}] $x1 [expr {$tap_y + 0.085}]
-    paint_box locali [expr {$x0 - 0.1}] [expr {$tap_y - 0.085}] [expr {$x1 + 0.1}] [expr {$tap_y + 0.085}]
-    foreach x [list [expr {$row_x($r) - 0.5}] [expr {$row_end($r) + 0.5}]] {
-        paint_box viali [expr {$x - 0.085}] [expr {$tap_y - 0.085}] [expr {$x + 0.085}] [expr {$tap_y + 0.085}]
+    paint_box $tap [expr {$x0 - 0.12}] [expr {$ty - 0.205}] [expr {$x1 + 0.12}] [expr {$ty + 0.205}]
+    paint_box $contact $x0 [expr {$ty - 0.085}] $x1 [expr {$ty + 0.085}]
+    paint_box locali [expr {$x0 - 0.1}] [expr {$ty - 0.085}] [expr {$x1 + 0.1}] [expr {$ty + 0.085}]
+    foreach x [list -0.5 [expr {$row_end($r) + 0.5}]] {
+        contact_at $x $ty
+        via_at $x $ty
+    }
+    paint_box metal2 [expr {$edge_x($well,left) - 0.2}] [expr {$ty - $track_half}] \
+        [expr {$edge_x($well,right) + 0.2}] [expr {$ty + $track_half}]
+    foreach side {left right} { via2_at $edge_x($well,$side) $ty }
+    lappend supply_ys($well) $ty
+
+    # met1 bridges between neighbouring pads of one net
+    foreach bridge $bridges($r) {
+        lassign $bridge xa xb y
+        if {$flipped} { set y [expr {$row_height($r) - $y}] }
+        set y [expr {$base + $y}]
+        paint_box metal1 [expr {$xa - 0.115}] [expr {$y - 0.13}] [expr {$xb + 0.115}] [expr {$y + 0.13}]
     }
 
     # Devices. gencell with a name already in the cell edits that instance in
     # place, so every name carries its row and leaf.
     foreach item $placed($r) {
         if {[lindex $item 0] eq "mos"} {
-            lassign $item type name kind w l nets x
-            box [on_grid $x]um [on_grid [expr {$base + $tap_height}]]um [on_grid $x]um [on_grid [expr {$base + $tap_height}]]um
+            lassign $item type name kind w l nets x width tall
+            if {$flipped} {
+                set y [expr {$top - $tap_height - $tall}]
+            } else {
+                set y [expr {$base + $tap_height}]
+            }
+            box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
             magic::gencell sky130::sky130_fd_pr__$kind r${r}_$name \
-                w $w l $l nf 1 m 1 guard 0 topc 1 botc 0
+                w $w l $l nf 1 m 1 guard 0 topc [expr {!$flipped}] botc $flipped
         } else {
             lassign $item type name kind w l nets x segments tall
+            if {$flipped} { error "$name: resistors go in upright rows" }
             set bottom [expr {$base + $tap_height + $resistor_lift}]
             set tall [expr {$tall - $resistor_lift}]
             for {set k 0} {$k < $segments} {incr k} {
@@ -586,17 +818,19 @@ foreach r $rows {
     }
 }
 
-# straps and tracks
-proc via2_at {x y} {
-    paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
+# straps, tracks and trunks
 foreach r $rows {
     foreach term $row_terms($r) {
-        lassign $term x y direction net
+        lassign $term x y direction net to_rail
         set y [expr {$row_y($r) + $y}]
+        if {$to_rail} {
+            strap_to $x $y [expr {$tap_y($r) + ($direction eq "down" ? -0.15 : 0.15)}]
+            contact_at $x $tap_y($r)
+            via_at $x $tap_y($r)
+            continue
+        }
         set c [expr {$direction eq "down" ? $r : $r + 1}]
-        set ty $track_y($c,$direction,$net)
+        set ty $track_y([track_of $c $direction $net])
         if {$direction eq "down"} {
             strap_to $x $y [expr {$ty - $half - 0.1}]
         } else {
@@ -605,9 +839,14 @@ foreach r $rows {
         via_at $x $ty
     }
 }
-foreach key [array names track_x] {
-    set net [lindex [split $key ,] 2]
+foreach key [array names track_y] {
+    set net [lindex [split $key ,] 1]
     if {[info exists trunk_x($net)]} { via2_at $trunk_x($net) $track_y($key) }
+    if {$net in $supplies} {
+        set edge [nearest_edge $net [lindex $track_x($key) 0]]
+        via2_at $edge $track_y($key)
+        lappend supply_ys($net) $track_y($key)
+    }
     paint_box metal2 $span_left($key) [expr {$track_y($key) - $track_half}] \
         $span_right($key) [expr {$track_y($key) + $track_half}]
 }
@@ -616,19 +855,29 @@ foreach net $trunk_nets {
     paint_box metal3 [expr {$trunk_x($net) - 0.2}] [expr {[lindex $ys 0] - 0.35}] \
         [expr {$trunk_x($net) + 0.2}] [expr {[lindex $ys end] + 0.35}]
 }
+foreach net $supplies {
+    set ys [lsort -real $supply_ys($net)]
+    foreach side {left right} {
+        paint_box metal3 [expr {$edge_x($net,$side) - 0.2}] [expr {[lindex $ys 0] - 0.35}] \
+            [expr {$edge_x($net,$side) + 0.2}] [expr {[lindex $ys end] + 0.35}]
+    }
+}
 
 # labels
 proc label_net {net} {
-    global trunk_x net_tracks half track_y
-    set ys [lsort -real $net_tracks($net)]
-    if {[info exists trunk_x($net)]} {
+    global trunk_x net_tracks half track_y track_x supplies edge_x supply_ys
+    if {$net in $supplies} {
+        set x $edge_x($net,left)
+        set y [lindex [lsort -real $supply_ys($net)] 0]
+        set layer metal3
+    } elseif {[info exists trunk_x($net)]} {
         set x $trunk_x($net)
-        set y [expr {[lindex $ys 0] - 0.25}]
+        set y [expr {[lindex [lsort -real $net_tracks($net)] 0] - 0.25}]
         set layer metal3
     } else {
-        set key [lindex [array names track_y *,$net] 0]
+        set key [lindex [array names track_y *,$net*] 0]
         set y $track_y($key)
-        set x [expr {[lindex [lsort -real $::track_x($key)] 0] - $half - 0.1}]
+        set x [expr {[lindex [lsort -real $track_x($key)] 0] - $half - 0.1}]
         set layer metal2
     }
     box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
