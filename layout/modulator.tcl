@@ -640,7 +640,10 @@ proc channel_span {net} {
 }
 
 proc trunk_fits {net x} {
-    global trunk_x trunk_pitch net_x
+    global trunk_x trunk_pitch net_x edge_x
+    foreach edge [array names edge_x] {
+        if {abs($edge_x($edge) - $x) < $trunk_pitch} { return 0 }
+    }
     lassign [channel_span $net] low high
     foreach other [array names trunk_x] {
         if {abs($trunk_x($other) - $x) >= $trunk_pitch} continue
@@ -731,8 +734,12 @@ proc via2_at {x y} {
     paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-proc contact_at {x y} {
+# Tap contact with a via1 to the rail over it. The met1 pad is wider than a
+# strap to meet the enclosure rules of both cuts.
+proc rail_contact_at {x y} {
+    paint_box metal1 [expr {$x - 0.16}] [expr {$y - 0.25}] [expr {$x + 0.16}] [expr {$y + 0.25}]
     paint_box viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 foreach r $rows {
@@ -762,8 +769,7 @@ foreach r $rows {
     paint_box $contact $x0 [expr {$ty - 0.085}] $x1 [expr {$ty + 0.085}]
     paint_box locali [expr {$x0 - 0.1}] [expr {$ty - 0.085}] [expr {$x1 + 0.1}] [expr {$ty + 0.085}]
     foreach x [list -0.5 [expr {$row_end($r) + 0.5}]] {
-        contact_at $x $ty
-        via_at $x $ty
+        rail_contact_at $x $ty
     }
     paint_box metal2 [expr {$edge_x($well,left) - 0.2}] [expr {$ty - $track_half}] \
         [expr {$edge_x($well,right) + 0.2}] [expr {$ty + $track_half}]
@@ -825,8 +831,7 @@ foreach r $rows {
         set y [expr {$row_y($r) + $y}]
         if {$to_rail} {
             strap_to $x $y [expr {$tap_y($r) + ($direction eq "down" ? -0.15 : 0.15)}]
-            contact_at $x $tap_y($r)
-            via_at $x $tap_y($r)
+            rail_contact_at $x $tap_y($r)
             continue
         }
         set c [expr {$direction eq "down" ? $r : $r + 1}]
