@@ -3,15 +3,25 @@
 Censlew drives the gate of a 200 um nfet_01v8 footer switch (Sleep_Local) so that
 a gated domain of 100 pF wakes in under 40 ns with little ground bounce. When
 sleep_global rises, the sensors are released from their held levels and P1 pulls
-Sleep_Local up until the lvt ratioed inverter of p1sense trips, just below the
-switch threshold. The phase-2 legs then take over. They are long-channel PMOS units
-biased from a replica, and the code selects 6 + code of them. The switch current
-follows the Miller plateau, so VGND falls at a nearly constant slope. p3sense
-compares Sleep_Local with VGND, and when their difference passes its trip (VGND
-near 0.1 V) the p3_det latch sets, phase3 goes high, and P3 pulls Sleep_Local to
-VDD through a soft start. On sleep every pull-up gate is confirmed high before the
-weak discharge stage turns on, and the strong stage takes over once Sleep_Local is
-low.
+Sleep_Local up through an 8 kohm poly resistor, which keeps its rate nearly the
+same over the corners, until the lvt ratioed inverter of p1sense trips near the
+switch threshold. The phase-2 legs then take over. They are 0.42/0.5 PMOS units
+biased from a replica of ten units, and the code selects 6 + code of them. The
+replica current is the difference of two resistor branches, (VDD - Vgs)/R and
+(VDD - Vsg)/R, so the supply cancels. The switch current follows the Miller
+plateau, so VGND falls at a nearly constant slope. p3sense compares Sleep_Local
+with VGND, and when their difference passes its trip the p3_det latch sets,
+phase3 goes high, and P3 pulls Sleep_Local to VDD through a soft start. On sleep
+every pull-up gate is confirmed high before the weak discharge stage turns on,
+and the strong stage takes over only once Sleep_Local is below the switch
+threshold, also when a wake-up is aborted.
+
+The modulator core (driver, p2pull, p1sense, p3sense and nonoverlap) is drawn
+in Magic by layout/modulator.tcl, and every figure marked "extracted core" comes
+from its extracted netlist with capacitance. The switch array stays a schematic
+with estimated wire loads.
+
+![Modulator core layout](modulator_layout.png)
 
 ## Ports
 
