@@ -23,9 +23,10 @@ $(VENV)/ready:
 	$(PYTHON) -m pip install -q $(PIP_PACKAGES)
 	@touch $@
 
-# One typical search and wake-up with its figures
-wake: deps netlists logic
-	SIGNOFF_DIR=$(abspath $(BUILD)/wake/tt) $(PYTHON) benches/trim.py
+# One typical search and wake-up with its figures, on the drawn core
+wake: deps netlists logic layout
+	signoff extract signoff/modulator.toml modulator
+	CENSLEW_CORE=extracted SIGNOFF_DIR=$(abspath $(BUILD)/wake/tt) $(PYTHON) benches/trim.py
 
 .PHONY: test-figures
 test: test-figures
