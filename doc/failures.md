@@ -57,7 +57,7 @@ The first layout had one met2 track per net across each whole row and met1 trunk
 On the first extracted core the overlap was 61 uA at tt and 73 uA at ff_85C_1v98 (`signoff run signoff/modulator.toml`), although the schematic gave 45 uA. The peak was displacement current from vdd_pu into Sleep_Local when N2 turned on (about 2.4 V/ns at ff, against about 22 fF of effective coupling in the layout). Five layout variants moved it between 64 and 86 uA. The cause was the hand-over to N2 above the switch threshold. With the low detector above, the same configuration gave 3.6 to 6.3 uA over the three corners on the extracted core (`signoff run signoff/modulator.toml`, 2026-12-24, SIGNOFF PASS).
 
 ## A resistor in the first row broke the phase-2 array's wiring
-Adding the series resistor of P1 to the bias-resistor row left the vb track of the phase-2 array open (LVS found 87 nets against 83). The resistor was placed in the driver's NMOS row instead, and LVS matched again. The fault inside the script's track packing that opened the track was not traced, so LVS stays the guard for every change of the device lines.
+Adding the series resistor of P1 to the bias-resistor row left the vb track of the phase-2 array open (LVS found 87 nets against 83). The resistor was placed in the driver's NMOS row instead, and LVS matched again. The phase-2 array names its nets through the block selected before it, so an array placed after another leaf's devices takes that leaf's net names. That is the likely cause, but it was not checked on this case. LVS stays the guard for every change of the device lines.
 
 ## One enable per phase-2 unit
 With one hvt enable per unit, 29 enable drains sat on Sleep_Local, each a junction to the vdd_pu well, and the overlap on deactivation rose to 56.1 uA at tt because Sleep_Local's fall drew displacement current through them. One minimum enable per leg brought it back to 33.9 uA on the schematic of that time.
@@ -76,3 +76,15 @@ After the driver change every flag came earlier at the same code, and the search
 
 ## Reading a review sweep while it runs
 tools/run_review.py reuses its run folders, and each run removes its finish marker only when it starts, so folders not yet reached still hold the last sweep's logs. Only the table written at the end of a sweep is read.
+
+## Array nets named after the wrong leaf
+In the compacted layout the whole phase-2 array came out of LVS open (92 nets against 87), because `unit_array` names its nets through the current block and the array followed the driver's rows (xdriver_vb in place of xp2pull_vb). The rows just before the array now end with a p2pull device.
+
+## Magic hung in the trunk search
+A first rule that kept signal trunks off the supply trunks at the core edges left some nets no place, and the trunk search, which has no bound, ran for 15 minutes until the job was ended. The rule now rejects only positions within one pitch of an edge trunk. At a trunk pitch of 1.2 um a signal trunk had landed on the vdd edge trunk and shorted vdd to sleep_global, which the same rule prevents.
+
+## Met1 around the rail contacts
+The compacted rows' supply strap ends gave too little met1 around the mcon and via1 (m1.5, m1.6 and via.5a in both DRC decks). Every rail contact now has a 0.32 by 0.5 um met1 pad.
+
+## Energy on the extracted core
+The energy row, 1.42 pJ on the first schematic, reads 6.0 pJ at tt on the first extracted core and 4.4 pJ on the compacted one, against 3 pJ. The schematic itself rose to about 2.3 pJ with the wider phase-1 sensor and the two bias branches, and the wiring of the drawn core (1008 fF, then about 650 fF) is charged once in every cycle. Compacting the rows, bridging neighbour pads and sharing channel tracks took 360 fF off. The remaining wiring is mostly coupling between parallel met2 tracks and the met3 trunks of a 145 um tall stack. The row stays in the pending list.
