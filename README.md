@@ -62,30 +62,36 @@ Two commands set up a fresh machine and exercise the design:
 
 | command | what it does |
 |---|---|
-| `make wake` | installs the Python packages, netlists the schematics, compiles the trim logic, and runs one typical search and two requested wake-ups, printing their figures |
-| `make test` | runs the tests of the measurements, the leaf netlists against their references, and the trim logic in Icarus |
+| `make wake` | installs the Python packages, netlists the schematics, draws and extracts the modulator core, compiles the trim logic, and runs one typical search and two requested wake-ups on the drawn core, printing their figures |
+| `make test` | runs the tests of the measurements, the leaf netlists against their references, the trim logic in Icarus, and the co-simulation from a folder whose name has capitals |
 
-The tools themselves (ngspice, xschem, Icarus, Yosys and the SKY130 PDK under
-`$PDK_ROOT`) are those of the machine. CI runs `.ci/run`, which installs what it
+The tools themselves (ngspice, xschem, Magic, netgen, KLayout, Icarus, Yosys and
+the SKY130 PDK under `$PDK_ROOT`) are those of the machine. The Python packages go
+into a virtual environment under build/venv, so a distribution's own Python serves. CI runs `.ci/run`, which installs what it
 uses, calls `make test`, builds everything from source and runs `signoff run` on
 each configuration in signoff/.
 
 ## Sign-off
 
-The project needs the `signoff` command (`signoff help`). Its configuration is
-signoff/censlew.toml, which includes the locked limits in
-signoff/censlew.limits.toml. Only a last line of SIGNOFF PASS means signed off.
-Today the run ends in SIGNOFF OPEN, because the open items in signoff/pending
-are not built yet.
+The project needs the `signoff` command (`signoff help`). It has two
+configurations. signoff/censlew.toml (kind models) includes the locked limits in
+signoff/censlew.limits.toml and judges every row on the whole circuit, with the
+modulator core simulated from its extracted layout. signoff/modulator.toml (kind
+analog) includes signoff/modulator.limits.toml and adds DRC, LVS and capacitance
+extraction of the drawn core and the overlap of the core alone. Only a last line
+of SIGNOFF PASS means signed off. Today censlew.toml ends in SIGNOFF OPEN,
+because of the open items in signoff/pending: the model, the logic bench and the
+flow are not built yet, and the energy row is missed on the extracted core.
 
 ## Layout of the sources
 
 | path | content |
 |---|---|
 | xschem/ | leaf cells: driver, p2pull, p1sense, p3sense, nonoverlap, switch_unit |
+| layout/ | the Magic script that draws the modulator core, and its picture script |
 | spice/ | modulator, switch_array and censlew levels, the gated adder load, bench parts and the co-simulation wrapper of the trim logic |
 | rtl/trim_sar.sv | the successive-approximation trim |
 | benches/ | trim (command bench), flag, cycle and standby decks, and the design-review decks under benches/review |
 | tools/ | measurements, deck assembly, the review runner and the plots |
-| tests/ | pytest and Icarus tests, their cases, and the planted fault |
+| tests/ | pytest and Icarus tests, their cases, and the planted faults |
 | doc/ | datasheet, design review table and failure notes |
