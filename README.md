@@ -30,31 +30,32 @@ Section II).
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells with junction
-areas and estimated wire loads, hand-written SPICE above them); no layout has
-been extracted yet. They were printed by `signoff run signoff/censlew.toml` on
-2026-12-23, the same run as the datasheet's, at the corners tt (1.8 V, 27 C),
-ss_n40C_1v62 and ff_85C_1v98.
+Every figure below comes from `signoff run` on 2026-12-24, made by .ci/run in a
+fresh clone, at the corners tt (1.8 V, 27 C), ss_n40C_1v62 and ff_85C_1v98. The
+modulator core is simulated from its extracted layout (capacitance only); the
+switch array and the kit cells are schematics.
 
 | row | limit | tt | ss_n40C_1v62 | ff_85C_1v98 | status |
 |---|---|---|---|---|---|
 | function (search, wake-up, adder sum, sleep) | 1 | 1 | 1 | 1 | met |
-| wake-up time | 40 ns or less | 28.5 ns | 28.2 ns | 29.5 ns | met |
-| wake-up time, stretch | 33 ns or less | 28.5 ns | 28.2 ns | 29.5 ns | met |
-| ground bounce, trimmed wake-up | 25 mV or less | 11.4 mV | 18.5 mV | 13.1 mV | met |
-| phase-3 flag after trim | 21.25 to 28.75 ns | 26.6 ns | 25.3 ns | 27.8 ns | met |
-| trimmed code | | 3 | 13 | 0 | |
-| flag spread before trim, 10 mismatch samples | reported | sigma 0.32 ns | | | reported |
-| energy per cycle | 3 pJ or less | 1.42 pJ | | | met |
-| standby current | 200 nA or less | | | 1.89 nA | met |
-| pull-up and discharge overlap | 50 uA or less | 44.8 uA | 18.2 uA | 42.6 uA | met |
+| wake-up time | 40 ns or less | 30.3 ns | 33.8 ns | 28.4 ns | met |
+| wake-up time, stretch | 33 ns or less | 30.3 ns | 33.8 ns | 28.4 ns | missed at ss (stretch, gates nothing) |
+| ground bounce, trimmed wake-up | 25 mV or less | 10.4 mV | 13.9 mV | 9.5 mV | met |
+| phase-3 flag after trim | 21.25 to 28.75 ns | 25.8 ns | 26.2 ns | 24.9 ns | met |
+| trimmed code | | 6 | 15 | 4 | ss at the top of the range |
+| flag spread before trim, 10 mismatch samples | reported | sigma 1.08 ns | | | reported |
+| energy per cycle | 3 pJ or less | 4.54 pJ | | | missed, pending |
+| standby current | 200 nA or less | | | 2.7 nA | met |
+| pull-up and discharge overlap | 50 uA or less | 9.0 uA | 7.9 uA | 8.4 uA | met |
+| overlap of the core alone (core_cycle) | 50 uA or less | 8.1 to 13.1 uA over the three corners | | | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | met |
-| worst ground bounce over the four trials | reported | 17.3 mV | 19.6 mV | 19.1 mV | reported |
+| worst ground bounce over the four trials | reported | 11.5 mV | 13.8 mV | 11.9 mV | reported |
 | model agreement on wake-up time | 10% or less | | | | pending, no model yet |
 | logic bench around the model, flow slack and violations | | | | | pending, not built yet |
 
-Rows that are not built yet (the real-number model, the logic bench around it,
-the flow of the trim logic and the drawn core) stand in signoff/pending.
+Rows that are not built yet (the real-number model, the logic bench around it
+and the flow of the trim logic) and the energy row, which the extracted core
+misses, stand in signoff/pending with their reasons.
 
 ## Getting started
 

@@ -61,7 +61,7 @@ rtl/trim_sar.sv runs at 200 MHz.
 4. After about 3.3 us trim_done goes high and the code is held. From then on sleep_global follows wake_request one clock later.
 5. A high trim_start on a clock edge starts a new search, with its 120-cycle wait, and clears trim_done.
 
-The search ends late by at most one code step, so the trimmed flag lies between 25 ns less the edge-to-pin delay and 25 ns plus one step. The coarsest step, at code 0, is about 3.4 ns at the fast corner.
+The search ends late by at most one code step, so the trimmed flag lies between 25 ns less the edge-to-pin delay and 25 ns plus one step. On the schematic the largest step that a search reaches is 1.8 ns. On the extracted core the slow corner ends at code 15, at the top of the range.
 
 ## Main curves
 
@@ -70,25 +70,39 @@ The search ends late by at most one code step, so the trimmed flag lies between 
 ![Search at tt](search_tt.png)
 
 Both plots were made by tools/plot_wake.py from the waveforms of the trim bench at
-tt in the signoff run named in the results table, on the schematic.
+tt in the signoff run named in the results table, on the extracted core. The
+layout picture was made by layout/plot.py (make layout-png) from the same layout.
 
 ## Results
 
-The figures come from `signoff run signoff/censlew.toml` of 2026-12-23 on the schematic, with no layout extracted. The trim bench took 258 to 276 s per corner in that run.
+The figures come from `signoff run` of signoff/censlew.toml and signoff/modulator.toml on 2026-12-24, made by .ci/run in a fresh clone, with the modulator core simulated from its extracted layout (capacitance only) and the switch array and kit cells from their schematics. The trim bench took 958 to 973 s per corner in that run. The drawn core passes DRC and LVS, with 655 fF of extracted wiring on 9,673 um2.
 
 | row | limit | tt | ss_n40C_1v62 | ff_85C_1v98 | status |
 |---|---|---|---|---|---|
 | function (search, wake-up, adder sum, sleep) | 1 | 1 | 1 | 1 | met |
-| wake-up time | 40 ns or less | 28.5 ns | 28.2 ns | 29.5 ns | met |
-| wake-up time, stretch | 33 ns or less | 28.5 ns | 28.2 ns | 29.5 ns | met |
-| ground bounce, trimmed wake-up | 25 mV or less | 11.4 mV | 18.5 mV | 13.1 mV | met |
-| phase-3 flag after trim | 21.25 to 28.75 ns | 26.6 ns | 25.3 ns | 27.8 ns | met |
-| trimmed code | | 3 | 13 | 0 | |
-| flag spread before trim, 10 mismatch samples | reported | sigma 0.32 ns | | | reported |
-| energy per cycle | 3 pJ or less | 1.42 pJ | | | met |
-| standby current | 200 nA or less | | | 1.89 nA | met |
-| pull-up and discharge overlap | 50 uA or less | 44.8 uA | 18.2 uA | 42.6 uA | met |
+| wake-up time | 40 ns or less | 30.3 ns | 33.8 ns | 28.4 ns | met |
+| wake-up time, stretch | 33 ns or less | 30.3 ns | 33.8 ns | 28.4 ns | missed at ss (stretch, gates nothing) |
+| ground bounce, trimmed wake-up | 25 mV or less | 10.4 mV | 13.9 mV | 9.5 mV | met |
+| phase-3 flag after trim | 21.25 to 28.75 ns | 25.8 ns | 26.2 ns | 24.9 ns | met |
+| trimmed code | | 6 | 15 | 4 | ss at the top of the range |
+| flag spread before trim, 10 mismatch samples | reported | sigma 1.08 ns | | | reported |
+| energy per cycle | 3 pJ or less | 4.54 pJ | | | missed, pending |
+| standby current | 200 nA or less | | | 2.7 nA | met |
+| pull-up and discharge overlap | 50 uA or less | 9.0 uA | 7.9 uA | 8.4 uA | met |
+| overlap of the core alone (core_cycle) | 50 uA or less | 8.1 to 13.1 uA over the three corners | | | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | met |
-| worst ground bounce over the four trials | reported | 17.3 mV | 19.6 mV | 19.1 mV | reported |
+| worst ground bounce over the four trials | reported | 11.5 mV | 13.8 mV | 11.9 mV | reported |
 | model agreement on wake-up time | 10% or less | | | | pending, no model yet |
 | logic bench around the model, flow slack and violations | | | | | pending, not built yet |
+
+## Limits of use
+
+A wake-up may be aborted at any time by lowering sleep_global. The strong discharge
+takes over only below the switch threshold, so an abort anywhere in the first 32 ns
+put at most 16.0 mV on the always-on ground on the schematic (`make review-abort`).
+A sleep shorter than the 120-cycle wait of the trim logic leaves VGND below VDD at
+the next wake-up, because the domain returns to VDD only through its own path. Such
+a wake-up moves less charge, so its flag is expected earlier than at trim. That case
+was not simulated in this revision, and a search must start from a full sleep,
+which the logic enforces. The energy per cycle is 4.54 pJ at tt on the extracted
+core, above the 3 pJ of the specification.
