@@ -1,0 +1,69 @@
+# Corners, crossings and mismatch
+
+The specification's corners are tt (1.8 V, 27 C), ss_n40C_1v62 and ff_85C_1v98.
+The crossings below combine the ends of its ranges: ss at 85 C and 1.62 V, ss with
+the resistors and capacitors low, ff at 85 C and 1.62 V, ff at -40 C and 1.98 V, ff
+with the resistors and capacitors high, and ff with only the domain capacitor high.
+They are run outside CI by the review targets (tools/run_review.py, which writes
+build/review/CORE/DECK.csv), with CORE=schematic or CORE=extracted. Every run named
+here was made on 2026-12-24.
+
+## Phase-1 stop, schematic
+
+`make review-phase1-stop` on the schematic after the driver and sensor change
+(before the wider B2_N and G1_PB of the drawn core). The stop is Sleep_Local when
+P1 turns off. The switch threshold is the gate voltage at 100 nA times W/L of one
+unit. The target of 50 mV below the threshold is missed everywhere.
+
+| corner | sleep_global to P1 off | stop | switch threshold | stop minus threshold | overshoot |
+|---|---|---|---|---|---|
+| tt | 2.43 ns | 656 mV | 554 mV | +102 mV | 0 |
+| ss_n40C_1v62 | 3.88 ns | 751 mV | 655 mV | +96 mV | 0 |
+| ff_85C_1v98 | 1.62 ns | 553 mV | 459 mV | +93 mV | 0 |
+| ss_85C_1v62 | 3.55 ns | 676 mV | 553 mV | +124 mV | 0 |
+| ss_n40C_1v62_rclow | 3.61 ns | 768 mV | 655 mV | +112 mV | 0 |
+| ff_85C_1v62 | 2.18 ns | 545 mV | 469 mV | +76 mV | 0 |
+| ff_n40C_1v98 | 1.67 ns | 625 mV | 569 mV | +56 mV | 0 |
+| ff_85C_1v98_rchigh | 1.82 ns | 527 mV | 459 mV | +68 mV | 0.8 mV |
+| ff_85C_1v98_caphigh | 1.64 ns | 555 mV | 459 mV | +96 mV | 0 |
+
+## Where the search ends, schematic
+
+`make review-code-sweep` over all 16 codes with a replica of ten units, read by the
+logic's rule (a bit is kept while the flag is late, decision near 24.5 to 25 ns).
+The bounce column is the largest over all 16 codes.
+
+| corner | end code | flag at the end code | step to the next code | worst bounce over the codes |
+|---|---|---|---|---|
+| tt | 6 | 25.68 ns | 1.30 ns | 16.1 mV |
+| ss_n40C_1v62 | 10 or 11 | 25.87 or 24.90 ns | 0.97 or 0.77 ns | 14.7 mV |
+| ff_85C_1v98 | 5 | 25.22 ns | 1.51 ns | 16.2 mV |
+| ss_85C_1v62 | 11 or 12 | 25.91 or 24.92 ns | 0.99 or 0.66 ns | 13.9 mV |
+| ss_n40C_1v62_rclow | 4 or 5 | 26.27 or 24.83 ns | 1.44 or 1.24 ns | 15.4 mV |
+| ff_85C_1v62 | 7 | 25.33 ns | 1.01 ns | 12.2 mV |
+| ff_n40C_1v98 | 3 or 4 | 26.91 or 24.89 ns | 2.02 or 1.80 ns | 18.6 mV |
+| ff_85C_1v98_rchigh | 11 | 25.01 ns | 1.22 ns | 19.6 mV |
+| ff_85C_1v98_caphigh | 5 or 6 | 26.38 or 24.74 ns | 1.64 or 1.33 ns | 20.0 mV |
+
+## Aborted wake-up, schematic
+
+`make review-abort` at the reset code, with sleep_global lowered every 0.5 ns through
+the first 8 ns and every 2 ns up to 32 ns. Worst ground bounce: 14.1 mV at tt,
+10.6 mV at ss_n40C_1v62 and 16.0 mV at ff_85C_1v98.
+
+## Corners, extracted core
+
+The signoff run of .ci/run in a fresh clone, with the modulator simulated from its
+extracted layout. Results per row are in the datasheet. The search ends at code 6
+at tt, 15 at ss_n40C_1v62 (the top of the range) and 4 at ff_85C_1v98. The flag
+bench's ten mismatch samples at tt give a flag spread of 1.08 ns (sigma) at the
+reset code, and P1 turns off 3.7 to 3.9 ns after sleep_global with Sleep_Local at
+717 to 730 mV (switch threshold 554 mV), with 7 to 10 mV of overshoot.
+
+## Not run
+
+The trim bench at the crossings (`make review-crossing-trim`) and the mismatch
+target (`make mismatch`: the trim bench with 10 samples at tt and 5 at each other
+corner, the cycle and flag benches with 10 samples at each corner) were not run on
+the final design, on either view. The crossing decks of the extracted core follow
+below where they were run.
