@@ -3,11 +3,13 @@ Design review of censlew
 
 The plan was read by reviewers who had no part in it, with the requirements and
 the plan alone, and each fault they could show was worked through with a failing
-case. A second reading of the plan added three cases (I1 to I3). The table keeps
-each finding, what was done about it and the run that covers it. Every run named
-here is on the schematic (xschem leaves, SPICE levels, no extraction) and was made
-on 2026-12-23. The review decks live in benches/review and run through
-tools/run_review.py, which writes build/review/DECK.csv.
+case. A second reading of the plan added three cases (I1 to I3), and a review of
+the first circuit added R9 to R20. The table keeps each finding, what was done
+about it and the run that covers it. R1 to R8 and I1 to I3 were run on 2026-12-23
+on the schematic of that time. R9 to R20 were run on 2026-12-24, on the schematic
+unless a row names the extracted core. The review decks live in benches/review and
+run through tools/run_review.py, which writes build/review/CORE/DECK.csv, where
+CORE is schematic or extracted.
 
 .. list-table::
    :header-rows: 1
