@@ -65,5 +65,28 @@ reset code, and P1 turns off 3.7 to 3.9 ns after sleep_global with Sleep_Local a
 The trim bench at the crossings (`make review-crossing-trim`) and the mismatch
 target (`make mismatch`: the trim bench with 10 samples at tt and 5 at each other
 corner, the cycle and flag benches with 10 samples at each corner) were not run on
-the final design, on either view. The crossing decks of the extracted core follow
-below where they were run.
+the final design, on either view. The extracted-core runs that were made follow.
+
+## Aborted wake-up, extracted core
+
+`make review-abort CORE=extracted`, the same sweep on the final drawn core. Worst
+ground bounce: 13.6 mV at tt (abort at 18 ns), 11.4 mV at ss_n40C_1v62 (24 ns) and
+14.5 mV at ff_85C_1v98 (12 ns), against 25 mV.
+
+## Cycle bench at the crossings, extracted core
+
+`make review-crossings CORE=extracted` (benches/cycle.sp). The energy limit applies
+at tt alone and is missed there (see the pending list). The overlap target of the
+design review is 25 uA, and the limit 50 uA.
+
+| corner | energy | switch gate energy (excluded) | overlap |
+|---|---|---|---|
+| tt | 4.52 pJ | 1.05 pJ | 8.1 uA |
+| ss_n40C_1v62 | 3.56 pJ | 0.81 pJ | 7.9 uA |
+| ff_85C_1v98 | 6.14 pJ | 1.32 pJ | 8.8 uA |
+| ss_85C_1v62 | 3.76 pJ | 0.82 pJ | 6.9 uA |
+| ss_n40C_1v62_rclow | 3.59 pJ | 0.81 pJ | 7.8 uA |
+| ff_85C_1v62 | 3.88 pJ | 0.85 pJ | 7.2 uA |
+| ff_n40C_1v98 | 5.44 pJ | 1.31 pJ | 15.7 uA |
+| ff_85C_1v98_rchigh | 6.21 pJ | 1.31 pJ | 8.8 uA |
+| ff_85C_1v98_caphigh | 6.20 pJ | 1.32 pJ | 9.8 uA |
