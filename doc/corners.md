@@ -90,3 +90,10 @@ design review is 25 uA, and the limit 50 uA.
 | ff_n40C_1v98 | 5.44 pJ | 1.31 pJ | 15.7 uA |
 | ff_85C_1v98_rchigh | 6.21 pJ | 1.31 pJ | 8.8 uA |
 | ff_85C_1v98_caphigh | 6.20 pJ | 1.32 pJ | 9.8 uA |
+
+## Standby at the crossings, extracted core
+
+`make review-crossings CORE=extracted` (benches/standby.sp), current of the analog
+blocks in sleep against 200 nA at ff_85C_1v98. The highest is 2.77 nA, at
+ff_85C_1v98 and its two passive crossings. The other corners and crossings give
+0.15 to 1.84 nA.
