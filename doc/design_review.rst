@@ -129,4 +129,4 @@ CORE is schematic or extracted.
      - The margins of the overlap and the phase-1 stop depend on layout capacitance, and the crossing and mismatch runs were made on the schematic.
      - medium
      - The review targets take CORE=extracted, which puts the extracted core in place of the modulator level, and the mismatch target runs through ``signoff sim`` on either view. The extracted core moved the phase-1 loop most: the wiring of p1t_b and p1_g (about 27 and 30 fF against estimates of 3 and 4 fF) let Sleep_Local climb past the trip, so B2_N of p1sense went to 1.68 um and G1_PB of nonoverlap to 3.36 um.
-     - On the extracted core (doc/corners.md): the abort sweep gives at most 13.6, 11.4 and 14.5 mV at the three corners, the overlap is 6.9 to 15.7 uA over the corners and crossings, and the ten flag samples at tt in the signoff run put P1 off at 3.7 to 3.9 ns with Sleep_Local 163 to 176 mV above the switch threshold. The trim bench at the crossings and the mismatch target were not run on the final design. The pending list holds the open part.
+     - On the extracted core (doc/corners.md): the abort sweep gives at most 13.6, 11.4 and 14.5 mV at the three corners, the overlap is 6.9 to 15.7 uA over the corners and crossings, and the ten flag samples at tt in the signoff run put P1 off at 3.7 to 3.9 ns with Sleep_Local 163 to 176 mV above the switch threshold. The trim bench at the six crossings on the extracted core passes every figure (flag 24.96 to 26.00 ns, wake-up at most 33.19 ns, bounce at most 14.3 mV), with ss_85C_1v62 ending at code 15. The mismatch target was not run on the final design. The pending list holds the open part.

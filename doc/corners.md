@@ -62,7 +62,7 @@ reset code, and P1 turns off 3.7 to 3.9 ns after sleep_global with Sleep_Local a
 
 ## Not run
 
-The trim bench at the crossings (`make review-crossing-trim`) and the mismatch
+The trim bench at the crossings on the schematic and the mismatch
 target (`make mismatch`: the trim bench with 10 samples at tt and 5 at each other
 corner, the cycle and flag benches with 10 samples at each corner) were not run on
 the final design, on either view. The extracted-core runs that were made follow.
@@ -97,3 +97,19 @@ design review is 25 uA, and the limit 50 uA.
 blocks in sleep against 200 nA at ff_85C_1v98. The highest is 2.77 nA, at
 ff_85C_1v98 and its two passive crossings. The other corners and crossings give
 0.15 to 1.84 nA.
+
+## Trim bench at the crossings, extracted core
+
+benches/trim.py with CENSLEW_CORE=extracted at each crossing, the recipe of
+`make review-crossing-trim CORE=extracted` run with six at once. Every crossing
+passes the function check, and every figure is inside its limit. The slow and hot
+crossing ends at code 15, at the top of the range, like ss_n40C_1v62.
+
+| crossing | code | trimmed flag | wake-up | bounce | worst over the trials | run time |
+|---|---|---|---|---|---|---|
+| ss_85C_1v62 | 15 | 26.00 ns | 33.19 ns | 13.1 mV | 12.9 mV | 759 s |
+| ss_n40C_1v62_rclow | 9 | 25.15 ns | 32.83 ns | 11.0 mV | 12.6 mV | 765 s |
+| ff_85C_1v62 | 7 | 24.96 ns | 30.15 ns | 8.0 mV | 8.4 mV | 766 s |
+| ff_n40C_1v98 | 2 | 24.99 ns | 28.39 ns | 9.5 mV | 13.7 mV | 772 s |
+| ff_85C_1v98_rchigh | 8 | 25.86 ns | 29.44 ns | 11.5 mV | 13.7 mV | 755 s |
+| ff_85C_1v98_caphigh | 4 | 25.59 ns | 29.18 ns | 11.4 mV | 14.3 mV | 764 s |
