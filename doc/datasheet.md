@@ -99,7 +99,8 @@ The figures come from `signoff run` of signoff/censlew.toml and signoff/modulato
 
 A wake-up may be aborted at any time by lowering sleep_global. The strong discharge
 takes over only below the switch threshold, so an abort anywhere in the first 32 ns
-put at most 16.0 mV on the always-on ground on the schematic (`make review-abort`).
+put at most 14.5 mV on the always-on ground on the extracted core at the three
+corners (`make review-abort CORE=extracted`, 2026-12-24, reset code).
 A sleep shorter than the 120-cycle wait of the trim logic leaves VGND below VDD at
 the next wake-up, because the domain returns to VDD only through its own path. Such
 a wake-up moves less charge, so its flag is expected earlier than at trim. That case
