@@ -61,7 +61,7 @@ rtl/trim_sar.sv runs at 200 MHz.
 4. After about 3.3 us trim_done goes high and the code is held. From then on sleep_global follows wake_request one clock later.
 5. A high trim_start on a clock edge starts a new search, with its 120-cycle wait, and clears trim_done.
 
-The search ends late by at most one code step, so the trimmed flag lies between 25 ns less the edge-to-pin delay and 25 ns plus one step. On the schematic the largest step that a search reaches is 1.8 ns. On the extracted core the slow corner ends at code 15, at the top of the range.
+The search ends late by at most one code step, so the trimmed flag lies between 25 ns less the edge-to-pin delay and 25 ns plus one step. On the schematic the largest step that a search reaches is 1.8 ns (`make review-code-sweep`, 2026-12-24). On the extracted core the slow corner ends at code 15, at the top of the range (signoff run of 2026-12-24).
 
 ## Main curves
 
