@@ -2,6 +2,7 @@
 
 # geometry, um
 set strap 0.14
+set wide_strap 0.26
 set track_width 0.14
 set rail_width 0.3
 set trunk_width 0.3
@@ -67,14 +68,13 @@ proc column {name well} {
 
 # A device of W total split into equal fingers, each its own nf=1 instance.
 proc device {name kind w l fingers nets} {
-    global row row_items block column_well
+    global row row_items block column_well cluster_alias
     lassign $nets d g s b
     set body [net $b]
     set is_pmos [string match p* $kind]
     if {$body ne $column_well || ($is_pmos == ($body eq "vss"))} {
-        error "$name: body $body does not fit row $row (well $column_well)"
+        error "$name: body $body does not fit the column in row $row (well $column_well)"
     }
-    global cluster_alias
     set finger_w [expr {double($w) / $fingers}]
     set cluster $block/[lindex [split $name _] 0]
     if {[info exists cluster_alias($cluster)]} { set cluster $cluster_alias($cluster) }
@@ -326,8 +326,9 @@ device C3_PA pfet_01v8_hvt 0.84 0.15 1 {g3 p2on vdd vdd}
 device C3_PB pfet_01v8_hvt 0.84 0.15 1 {g3 c3 vdd vdd}
 device GB_P pfet_01v8_hvt 0.84 0.15 1 {gb p2on vdd vdd}
 
-# The array, with the drains of both rows facing across one channel, and
-# beside it the phase-2 enables and the output stage over their drivers
+# Bias branch, then the phase-2 array over two rows whose drains face across
+# one channel, then the output stage and the phase-2 enables, each enable
+# over its code gate
 row flipped
 column bias vss
 block p2pull
@@ -658,6 +659,7 @@ proc pack_channel {c} {
     set done {}
     set slot 0
     while {[llength $waiting]} {
+        if {$slot > [llength $keys]} { error "channel $c: packing does not end" }
         set end -1e9
         set placed {}
         set rest {}
@@ -692,8 +694,9 @@ proc pack_channel {c} {
     return 1
 }
 
-# Supplies run on met2 rails over the row taps and on met3 trunks at both
-# edges of the core. A supply strap on the gate side goes to the nearer edge.
+# Supplies run on met2 rails over the row taps and on met3 trunks at the
+# edges of the core. A supply strap on the gate side goes to the nearer edge
+# trunk that its rails reach.
 set core_right 0.0
 foreach r $rows { set core_right [expr {max($core_right, $row_end($r))}] }
 set k 0
@@ -795,11 +798,11 @@ proc place_trunks {} {
         set net [lindex $item 1]
         set xs [lsort -real $net_x($net)]
         set median [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $trunk_pitch) * $trunk_pitch}]
-        for {set k 0} {1} {incr k} {
+        for {set k 0} {![info exists trunk_x($net)]} {incr k} {
+            if {$k == 400} { error "no place for the trunk of $net" }
             set step [expr {($k % 2 ? 1 : -1) * (($k + 1) / 2) * $trunk_pitch}]
             if {[trunk_fits $net [expr {$median + $step}]]} {
                 set trunk_x($net) [expr {$median + $step}]
-                break
             }
         }
     }
@@ -808,7 +811,8 @@ proc place_trunks {} {
 # Splits change the trunks and the trunks change the spans, so packing
 # starts over until every channel packs.
 set packed 0
-while {!$packed} {
+for {set pass 0} {!$packed} {incr pass} {
+    if {$pass == 40} { error "the channels do not pack" }
     place_trunks
     array unset track_slot
     set packed 1
@@ -843,9 +847,12 @@ set core_top $y
 load modulator
 select top cell
 
-proc strap_to {x y0 y1} {
-    global strap
-    set side [expr {$strap / 2.0}]
+# Supply straps and the Sleep_Local wiring carry the output current, so they
+# keep the wider straps and tracks.
+set wide_nets {sl}
+
+proc strap_to {x y0 y1 {width 0.14}} {
+    set side [expr {$width / 2.0}]
     paint_box metal1 [expr {$x - $side}] [expr {min($y0, $y1)}] [expr {$x + $side}] [expr {max($y0, $y1)}]
 }
 
@@ -971,14 +978,15 @@ foreach r $rows {
         lassign $term x y direction net to_rail
         set y [expr {$row_y($r) + $y}]
         if {$to_rail} {
-            strap_to $x $y [expr {$tap_y($r) + ($direction eq "down" ? -0.15 : 0.15)}]
+            strap_to $x $y [expr {$tap_y($r) + ($direction eq "down" ? -0.15 : 0.15)}] $wide_strap
             rail_contact_at $x $tap_y($r)
             continue
         }
         set c [expr {$direction eq "down" ? $r : $r + 1}]
         set key [track_of $c $direction $net]
         set ty $track_y($key)
-        strap_to $x $y [expr {$ty + ($direction eq "down" ? -$half : $half)}]
+        strap_to $x $y [expr {$ty + ($direction eq "down" ? -$half : $half)}] \
+            [expr {$net in $wide_nets ? $wide_strap : $strap}]
         via_at $x $ty
         lappend track_pads($key) [list $x 0.215 via1]
     }
@@ -996,8 +1004,9 @@ foreach key [array names track_y] {
         lappend track_pads($key) [list $edge 0.225 via2]
         lappend supply_ys($net,$side) $track_y($key)
     }
-    paint_box metal2 $span_left($key) [expr {$track_y($key) - $track_width / 2.0}] \
-        $span_right($key) [expr {$track_y($key) + $track_width / 2.0}]
+    set width [expr {$net in $wide_nets ? $rail_width : $track_width}]
+    paint_box metal2 $span_left($key) [expr {$track_y($key) - $width / 2.0}] \
+        $span_right($key) [expr {$track_y($key) + $width / 2.0}]
 
     # Pads of one track that nearly touch leave a notch, so the gap is filled.
     set previous ""
