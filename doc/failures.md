@@ -81,10 +81,19 @@ tools/run_review.py reuses its run folders, and each run removes its finish mark
 In the compacted layout the whole phase-2 array came out of LVS open (92 nets against 87), because `unit_array` names its nets through the current block and the array followed the driver's rows (xdriver_vb in place of xp2pull_vb). The rows just before the array now end with a p2pull device.
 
 ## Magic hung in the trunk search
-A first rule that kept signal trunks off the supply trunks at the core edges left some nets no place, and the trunk search, which has no bound, ran for 15 minutes until the job was ended. The rule now rejects only positions within one pitch of an edge trunk. At a trunk pitch of 1.2 um a signal trunk had landed on the vdd edge trunk and shorted vdd to sleep_global, which the same rule prevents.
+A first rule that kept signal trunks off the supply trunks at the core edges left some nets no place, and the trunk search, which had no bound then, ran for 15 minutes until the job was ended. The rule now rejects only positions within one pitch of an edge trunk. At a trunk pitch of 1.2 um a signal trunk had landed on the vdd edge trunk and shorted vdd to sleep_global, which the same rule prevents.
 
 ## Met1 around the rail contacts
 The compacted rows' supply strap ends gave too little met1 around the mcon and via1 (m1.5, m1.6 and via.5a in both DRC decks). Every rail contact now has a 0.32 by 0.5 um met1 pad.
+
+## Edge trunks left unjoined in the column floorplan
+The first layout in columns failed LVS with 88 nets against 87. The bias column's vdd rail ran out to the right-hand edge trunk, and nothing joined that trunk to the left-hand one that carries the label. A rail now runs across the core where its row has one well, edge trunks are drawn only on a side that a rail reaches, and the script stops with an error when a rail has no way out or a net's two edge trunks are not joined.
+
+## Placement passes that never settled
+With the phase-2 enables aligned over their code gates in the opposite order, each placement pass pushed the other row further right. The new pass limit stopped Magic with an error instead of hanging. The code gates are now ordered C0 to C3 and GB, like the enables. Every search in the script (placement passes, trunk positions, channel packing) now has a bound by count.
+
+## Spacing after narrowing the wiring
+Minimum-width straps and tracks failed met1.2 and met2.2 in both DRC decks. Via pads stood along the strap, so opposite straps on neighbouring tracks ended 0.04 to 0.07 um apart, and pads of one net on one track left notches. Pads now lie along the track and straps end at the via, opposite straps within 0.44 um are stacked, and gaps under 0.3 um between pads of one track are filled. A 2 um gap between columns of the same well gave difftap.3 and li.3 errors (and more wiring), so the columns keep their wider gap.
 
 ## Energy on the extracted core
 The energy row, 1.42 pJ on the first schematic, reads 6.0 pJ at tt on the first extracted core and 4.4 pJ on the compacted one, against 3 pJ. The schematic itself rose to about 2.3 pJ with the wider phase-1 sensor and the two bias branches, and the wiring of the drawn core (1008 fF, then about 650 fF) is charged once in every cycle. Compacting the rows, bridging neighbour pads and sharing channel tracks took 360 fF off. The remaining wiring is mostly coupling between parallel met2 tracks and the met3 trunks of a 145 um tall stack. The row stays in the pending list.
