@@ -264,7 +264,7 @@ device P2ON_P pfet_01v8_hvt 0.84 0.15 1 {p2on p2en_g vdd vdd}
 
 # phase-2 units, base leg and replica
 row vdd_pu
-unit_array pfet_01v8 0.42 0.5 vdd_pu vb {dr 10 db 6 d0 1 d1 2 d2 4 d3 8} 1
+unit_array pfet_01v8 0.42 0.5 vdd_pu vb {dr 3 db 6 d0 1 d1 2 d2 4 d3 8} 1
 
 # driver output stage and phase-2 enables
 row vdd_pu
@@ -285,8 +285,8 @@ row vdd
 block p2pull
 device BI_P pfet_01v8_hvt 0.84 0.15 1 {bias_off bias_on vdd vdd}
 device SA pfet_01v8_hvt 4 0.15 2 {ra0 bias_off vdd vdd}
-device PB pfet_01v8 0.42 1 1 {pb pb vdd vdd}
-device PBM pfet_01v8 0.42 1 1 {vb pb vdd vdd}
+device PB pfet_01v8_hvt 0.42 1 1 {pb pb vdd vdd}
+device PBM pfet_01v8_hvt 0.42 1 1 {vb pb vdd vdd}
 device GB_P pfet_01v8_hvt 0.84 0.15 1 {gb p2on vdd vdd}
 device C0_PA pfet_01v8_hvt 0.84 0.15 1 {g0 p2on vdd vdd}
 device C0_PB pfet_01v8_hvt 0.84 0.15 1 {g0 c0 vdd vdd}
@@ -302,8 +302,8 @@ row vss flipped
 block p2pull
 device BI_N nfet_01v8 0.42 0.15 1 {bias_off bias_on vss vss}
 device PARK nfet_01v8 0.42 0.15 1 {vb bias_off vss vss}
-device NAM nfet_01v8 4 0.5 2 {vb na vss vss}
-device NA nfet_01v8 4 0.5 2 {na na vss vss}
+device NAM nfet_01v8_lvt 1 0.5 1 {vb na vss vss}
+device NA nfet_01v8_lvt 1 0.5 1 {na na vss vss}
 device SB nfet_01v8 2 0.15 1 {pb bias_on rb0 vss}
 device GB_N nfet_01v8 0.42 0.15 1 {gb p2on vss vss}
 device C0_NA nfet_01v8 0.42 0.15 1 {g0 p2on c0_m vss}
@@ -318,8 +318,8 @@ device C3_NB nfet_01v8 0.42 0.15 1 {c3_m c3 vss vss}
 # bias resistors, as straight segments, and the series resistor of P1
 row vss
 block p2pull
-resistor RA res_high_po_0p35 0.35 112 4 {ra0 na}
-resistor RB res_high_po_0p35 0.35 112 4 {rb0 vss}
+resistor RA res_high_po_0p35 0.35 348 12 {ra0 na}
+resistor RB res_high_po_0p35 0.35 348 12 {rb0 vss}
 block driver
 resistor RP1 res_high_po_0p35 0.35 8 1 {sl p1r}
 

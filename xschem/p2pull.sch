@@ -57,7 +57,7 @@ C {lab_pin.sym} 320 0 0 0 {name=l6 sig_type=std_logic lab=bias_on}
 C {lab_pin.sym} 360 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {Supply-following branch} 0 140 0 0 0.4 0.4 {}
-T {IA = (VDD - Vgs(NA)) / 112k, about 9 uA at tt, through four 28 um segments. SA is wide to keep its drop small.} 0 170 0 0 0.3 0.3 {layer=4}
+T {IA = (VDD - Vgs(NA)) / 350k, about 3.3 uA at tt, through twelve 29 um segments. NA is an lvt 1/0.5, so its Vgs sits low and the difference below stays large at this small current. SA is wide to keep its drop small.} 0 170 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 270 0 0 {name=SA
 L=0.15
 W=4
@@ -77,40 +77,104 @@ C {lab_pin.sym} 60 270 0 0 {name=l10 sig_type=std_logic lab=bias_off}
 C {lab_pin.sym} 100 300 0 1 {name=l11 sig_type=std_logic lab=ra0}
 C {lab_pin.sym} 100 270 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 340 270 0 0 {name=RA0
-L=28
+L=29
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 340 240 0 1 {name=l13 sig_type=std_logic lab=ra1}
-C {lab_pin.sym} 340 300 0 1 {name=l14 sig_type=std_logic lab=ra0}
-C {lab_pin.sym} 320 270 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 240 0 1 {name=l501 sig_type=std_logic lab=ra1}
+C {lab_pin.sym} 340 300 0 1 {name=l502 sig_type=std_logic lab=ra0}
+C {lab_pin.sym} 320 270 0 0 {name=l503 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 270 0 0 {name=RA1
-L=28
+L=29
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 600 240 0 1 {name=l16 sig_type=std_logic lab=ra2}
-C {lab_pin.sym} 600 300 0 1 {name=l17 sig_type=std_logic lab=ra1}
-C {lab_pin.sym} 580 270 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 240 0 1 {name=l504 sig_type=std_logic lab=ra2}
+C {lab_pin.sym} 600 300 0 1 {name=l505 sig_type=std_logic lab=ra1}
+C {lab_pin.sym} 580 270 0 0 {name=l506 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 860 270 0 0 {name=RA2
-L=28
+L=29
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 860 240 0 1 {name=l19 sig_type=std_logic lab=ra3}
-C {lab_pin.sym} 860 300 0 1 {name=l20 sig_type=std_logic lab=ra2}
-C {lab_pin.sym} 840 270 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 240 0 1 {name=l507 sig_type=std_logic lab=ra3}
+C {lab_pin.sym} 860 300 0 1 {name=l508 sig_type=std_logic lab=ra2}
+C {lab_pin.sym} 840 270 0 0 {name=l509 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1120 270 0 0 {name=RA3
-L=28
+L=29
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1120 240 0 1 {name=l22 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1120 300 0 1 {name=l23 sig_type=std_logic lab=ra3}
-C {lab_pin.sym} 1100 270 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 270 0 0 {name=NA
+C {lab_pin.sym} 1120 240 0 1 {name=l510 sig_type=std_logic lab=ra4}
+C {lab_pin.sym} 1120 300 0 1 {name=l511 sig_type=std_logic lab=ra3}
+C {lab_pin.sym} 1100 270 0 0 {name=l512 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1380 270 0 0 {name=RA4
+L=29
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1380 240 0 1 {name=l513 sig_type=std_logic lab=ra5}
+C {lab_pin.sym} 1380 300 0 1 {name=l514 sig_type=std_logic lab=ra4}
+C {lab_pin.sym} 1360 270 0 0 {name=l515 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1640 270 0 0 {name=RA5
+L=29
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1640 240 0 1 {name=l516 sig_type=std_logic lab=ra6}
+C {lab_pin.sym} 1640 300 0 1 {name=l517 sig_type=std_logic lab=ra5}
+C {lab_pin.sym} 1620 270 0 0 {name=l518 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1900 270 0 0 {name=RA6
+L=29
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1900 240 0 1 {name=l519 sig_type=std_logic lab=ra7}
+C {lab_pin.sym} 1900 300 0 1 {name=l520 sig_type=std_logic lab=ra6}
+C {lab_pin.sym} 1880 270 0 0 {name=l521 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2160 270 0 0 {name=RA7
+L=29
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2160 240 0 1 {name=l522 sig_type=std_logic lab=ra8}
+C {lab_pin.sym} 2160 300 0 1 {name=l523 sig_type=std_logic lab=ra7}
+C {lab_pin.sym} 2140 270 0 0 {name=l524 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2420 270 0 0 {name=RA8
+L=29
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2420 240 0 1 {name=l525 sig_type=std_logic lab=ra9}
+C {lab_pin.sym} 2420 300 0 1 {name=l526 sig_type=std_logic lab=ra8}
+C {lab_pin.sym} 2400 270 0 0 {name=l527 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2680 270 0 0 {name=RA9
+L=29
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2680 240 0 1 {name=l528 sig_type=std_logic lab=ra10}
+C {lab_pin.sym} 2680 300 0 1 {name=l529 sig_type=std_logic lab=ra9}
+C {lab_pin.sym} 2660 270 0 0 {name=l530 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2940 270 0 0 {name=RA10
+L=29
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2940 240 0 1 {name=l531 sig_type=std_logic lab=ra11}
+C {lab_pin.sym} 2940 300 0 1 {name=l532 sig_type=std_logic lab=ra10}
+C {lab_pin.sym} 2920 270 0 0 {name=l533 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3200 270 0 0 {name=RA11
+L=29
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3200 240 0 1 {name=l534 sig_type=std_logic lab=na}
+C {lab_pin.sym} 3200 300 0 1 {name=l535 sig_type=std_logic lab=ra11}
+C {lab_pin.sym} 3180 270 0 0 {name=l536 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3720 270 0 0 {name=NA
 L=0.5
-W=4
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -119,16 +183,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1400 240 0 1 {name=l25 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1360 270 0 0 {name=l26 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1400 300 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1400 270 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3740 240 0 1 {name=l25 sig_type=std_logic lab=na}
+C {lab_pin.sym} 3700 270 0 0 {name=l26 sig_type=std_logic lab=na}
+C {lab_pin.sym} 3740 300 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3740 270 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {Cancelling branch} 0 410 0 0 0.4 0.4 {}
-T {IB = (VDD - Vsg(PB)) / 112k, about 3.6 uA at tt. With equal resistors VDD cancels in IA - IB, which leaves (Vsg(PB) - Vgs(NA)) / 112k.} 0 440 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 80 540 0 0 {name=PB
+T {IB = (VDD - Vsg(PB)) / 350k, about 1.4 uA at tt. With equal resistors VDD cancels in IA - IB, which leaves (Vsg(PB) - Vgs(NA)) / 350k. PB is an hvt 0.42/1, which raises its Vsg and keeps its node fast. A plain PMOS needs L 2 to 3 for the same Vsg, and the leg current then took 5 to 7 ns to settle within 10%.} 0 440 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 540 0 0 {name=PB
 L=1
 W=0.42
 nf=1
@@ -139,7 +203,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 100 510 0 1 {name=l29 sig_type=std_logic lab=vdd}
@@ -165,42 +229,106 @@ C {lab_pin.sym} 320 540 0 0 {name=l34 sig_type=std_logic lab=bias_on}
 C {lab_pin.sym} 360 570 0 1 {name=l35 sig_type=std_logic lab=rb0}
 C {lab_pin.sym} 360 540 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 540 0 0 {name=RB0
-L=28
+L=29
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 600 510 0 1 {name=l37 sig_type=std_logic lab=rb1}
-C {lab_pin.sym} 600 570 0 1 {name=l38 sig_type=std_logic lab=rb0}
-C {lab_pin.sym} 580 540 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 510 0 1 {name=l540 sig_type=std_logic lab=rb1}
+C {lab_pin.sym} 600 570 0 1 {name=l541 sig_type=std_logic lab=rb0}
+C {lab_pin.sym} 580 540 0 0 {name=l542 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 860 540 0 0 {name=RB1
-L=28
+L=29
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 860 510 0 1 {name=l40 sig_type=std_logic lab=rb2}
-C {lab_pin.sym} 860 570 0 1 {name=l41 sig_type=std_logic lab=rb1}
-C {lab_pin.sym} 840 540 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 510 0 1 {name=l543 sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 860 570 0 1 {name=l544 sig_type=std_logic lab=rb1}
+C {lab_pin.sym} 840 540 0 0 {name=l545 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1120 540 0 0 {name=RB2
-L=28
+L=29
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1120 510 0 1 {name=l43 sig_type=std_logic lab=rb}
-C {lab_pin.sym} 1120 570 0 1 {name=l44 sig_type=std_logic lab=rb2}
-C {lab_pin.sym} 1100 540 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1380 540 0 0 {name=RB
-L=28
+C {lab_pin.sym} 1120 510 0 1 {name=l546 sig_type=std_logic lab=rb3}
+C {lab_pin.sym} 1120 570 0 1 {name=l547 sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 1100 540 0 0 {name=l548 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1380 540 0 0 {name=RB3
+L=29
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1380 510 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 570 0 1 {name=l47 sig_type=std_logic lab=rb}
-C {lab_pin.sym} 1360 540 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1380 510 0 1 {name=l549 sig_type=std_logic lab=rb4}
+C {lab_pin.sym} 1380 570 0 1 {name=l550 sig_type=std_logic lab=rb3}
+C {lab_pin.sym} 1360 540 0 0 {name=l551 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1640 540 0 0 {name=RB4
+L=29
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1640 510 0 1 {name=l552 sig_type=std_logic lab=rb5}
+C {lab_pin.sym} 1640 570 0 1 {name=l553 sig_type=std_logic lab=rb4}
+C {lab_pin.sym} 1620 540 0 0 {name=l554 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1900 540 0 0 {name=RB5
+L=29
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1900 510 0 1 {name=l555 sig_type=std_logic lab=rb6}
+C {lab_pin.sym} 1900 570 0 1 {name=l556 sig_type=std_logic lab=rb5}
+C {lab_pin.sym} 1880 540 0 0 {name=l557 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2160 540 0 0 {name=RB6
+L=29
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2160 510 0 1 {name=l558 sig_type=std_logic lab=rb7}
+C {lab_pin.sym} 2160 570 0 1 {name=l559 sig_type=std_logic lab=rb6}
+C {lab_pin.sym} 2140 540 0 0 {name=l560 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2420 540 0 0 {name=RB7
+L=29
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2420 510 0 1 {name=l561 sig_type=std_logic lab=rb8}
+C {lab_pin.sym} 2420 570 0 1 {name=l562 sig_type=std_logic lab=rb7}
+C {lab_pin.sym} 2400 540 0 0 {name=l563 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2680 540 0 0 {name=RB8
+L=29
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2680 510 0 1 {name=l564 sig_type=std_logic lab=rb9}
+C {lab_pin.sym} 2680 570 0 1 {name=l565 sig_type=std_logic lab=rb8}
+C {lab_pin.sym} 2660 540 0 0 {name=l566 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2940 540 0 0 {name=RB9
+L=29
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2940 510 0 1 {name=l567 sig_type=std_logic lab=rb10}
+C {lab_pin.sym} 2940 570 0 1 {name=l568 sig_type=std_logic lab=rb9}
+C {lab_pin.sym} 2920 540 0 0 {name=l569 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3200 540 0 0 {name=RB10
+L=29
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3200 510 0 1 {name=l570 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 3200 570 0 1 {name=l571 sig_type=std_logic lab=rb10}
+C {lab_pin.sym} 3180 540 0 0 {name=l572 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3460 540 0 0 {name=RB
+L=29
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3460 510 0 1 {name=l573 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3460 570 0 1 {name=l574 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 3440 540 0 0 {name=l575 sig_type=std_logic lab=vss}
 T {Replica feed} 0 680 0 0 0.4 0.4 {}
-T {NAM sinks IA and PBM returns IB, so the replica carries IA - IB. Both copy their diode exactly (4/0.5 and 0.42/1).} 0 710 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 80 810 0 0 {name=NAM
+T {NAM sinks IA and PBM returns IB, so the replica carries IA - IB. Both copy their diode exactly (lvt 1/0.5 and hvt 0.42/1).} 0 710 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 810 0 0 {name=NAM
 L=0.5
-W=4
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -209,14 +337,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 100 780 0 1 {name=l49 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 60 810 0 0 {name=l50 sig_type=std_logic lab=na}
 C {lab_pin.sym} 100 840 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 810 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 340 810 0 0 {name=PBM
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 340 810 0 0 {name=PBM
 L=1
 W=0.42
 nf=1
@@ -227,7 +355,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 360 780 0 1 {name=l53 sig_type=std_logic lab=vdd}
@@ -235,7 +363,7 @@ C {lab_pin.sym} 320 810 0 0 {name=l54 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 360 840 0 1 {name=l55 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 360 810 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {Replica} 0 950 0 0 0.4 0.4 {}
-T {Ten diode-connected units behind an enable like those of the legs, so the replica drain sits where a leg drain does. About 0.6 uA a unit at tt. The count sets the unit current, and with ten the search ends at code 6 at tt and between codes 3 and 12 at every corner and crossing of the code sweep.} 0 980 0 0 0.3 0.3 {layer=4}
+T {Three diode-connected units behind an enable like those of the legs, so the replica drain sits where a leg drain does. About 0.64 uA a unit at tt. The count and the resistors set the unit current together, and three with 350k put the search at tt near code 5.} 0 980 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 80 1080 0 0 {name=R0
 L=0.5
 W=0.42
@@ -290,132 +418,6 @@ C {lab_pin.sym} 620 1050 0 1 {name=l65 sig_type=std_logic lab=vdd_pu}
 C {lab_pin.sym} 580 1080 0 0 {name=l66 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 620 1110 0 1 {name=l67 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 620 1080 0 1 {name=l68 sig_type=std_logic lab=vdd_pu}
-C {sky130_fd_pr/pfet_01v8.sym} 860 1080 0 0 {name=R3
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.14 / W'" nrs="'0.14 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 880 1050 0 1 {name=l69 sig_type=std_logic lab=vdd_pu}
-C {lab_pin.sym} 840 1080 0 0 {name=l70 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 880 1110 0 1 {name=l71 sig_type=std_logic lab=dr}
-C {lab_pin.sym} 880 1080 0 1 {name=l72 sig_type=std_logic lab=vdd_pu}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 1080 0 0 {name=R4
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.14 / W'" nrs="'0.14 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1140 1050 0 1 {name=l73 sig_type=std_logic lab=vdd_pu}
-C {lab_pin.sym} 1100 1080 0 0 {name=l74 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 1140 1110 0 1 {name=l75 sig_type=std_logic lab=dr}
-C {lab_pin.sym} 1140 1080 0 1 {name=l76 sig_type=std_logic lab=vdd_pu}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 1080 0 0 {name=R5
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.14 / W'" nrs="'0.14 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1400 1050 0 1 {name=l77 sig_type=std_logic lab=vdd_pu}
-C {lab_pin.sym} 1360 1080 0 0 {name=l78 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 1400 1110 0 1 {name=l79 sig_type=std_logic lab=dr}
-C {lab_pin.sym} 1400 1080 0 1 {name=l80 sig_type=std_logic lab=vdd_pu}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 1080 0 0 {name=R6
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.14 / W'" nrs="'0.14 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1660 1050 0 1 {name=l81 sig_type=std_logic lab=vdd_pu}
-C {lab_pin.sym} 1620 1080 0 0 {name=l82 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 1660 1110 0 1 {name=l83 sig_type=std_logic lab=dr}
-C {lab_pin.sym} 1660 1080 0 1 {name=l84 sig_type=std_logic lab=vdd_pu}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 1080 0 0 {name=R7
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.14 / W'" nrs="'0.14 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1920 1050 0 1 {name=l85 sig_type=std_logic lab=vdd_pu}
-C {lab_pin.sym} 1880 1080 0 0 {name=l86 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 1920 1110 0 1 {name=l87 sig_type=std_logic lab=dr}
-C {lab_pin.sym} 1920 1080 0 1 {name=l88 sig_type=std_logic lab=vdd_pu}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 1080 0 0 {name=R8
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.14 / W'" nrs="'0.14 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2180 1050 0 1 {name=l281 sig_type=std_logic lab=vdd_pu}
-C {lab_pin.sym} 2140 1080 0 0 {name=l282 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 2180 1110 0 1 {name=l283 sig_type=std_logic lab=dr}
-C {lab_pin.sym} 2180 1080 0 1 {name=l284 sig_type=std_logic lab=vdd_pu}
-C {sky130_fd_pr/pfet_01v8.sym} 2420 1080 0 0 {name=R9
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.14 / W'" nrs="'0.14 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2440 1050 0 1 {name=l285 sig_type=std_logic lab=vdd_pu}
-C {lab_pin.sym} 2400 1080 0 0 {name=l286 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 2440 1110 0 1 {name=l287 sig_type=std_logic lab=dr}
-C {lab_pin.sym} 2440 1080 0 1 {name=l288 sig_type=std_logic lab=vdd_pu}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2680 1080 0 0 {name=ER
 L=0.15
 W=0.42
@@ -435,7 +437,7 @@ C {lab_pin.sym} 2660 1080 0 0 {name=l90 sig_type=std_logic lab=bias_off}
 C {lab_pin.sym} 2700 1110 0 1 {name=l91 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 2700 1080 0 1 {name=l92 sig_type=std_logic lab=vdd_pu}
 T {Park} 0 1220 0 0 0.4 0.4 {}
-T {Holds vb at ground while the bias is off, so the replica starts from below and settles in about 1 ns. The units are then on in sleep and only the hvt enables stop their leakage.} 0 1250 0 0 0.3 0.3 {layer=4}
+T {Holds vb at ground while the bias is off, so the replica starts from below. The leg current is within 10% about 3 ns after the legs turn on. The units are then on in sleep and only the hvt enables stop their leakage.} 0 1250 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 80 1350 0 0 {name=PARK
 L=0.15
 W=0.42
