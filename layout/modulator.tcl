@@ -333,8 +333,8 @@ row flipped
 column bias vss
 block p2pull
 device PARK nfet_01v8 0.42 0.15 1 {vb bias_off vss vss}
-device NAM nfet_01v8 4 0.5 2 {vb na vss vss}
-device NA nfet_01v8 4 0.5 2 {na na vss vss}
+device NAM nfet_01v8_lvt 1 0.5 1 {vb na vss vss}
+device NA nfet_01v8_lvt 1 0.5 1 {na na vss vss}
 device SB nfet_01v8 2 0.15 1 {pb bias_on rb0 vss}
 column array vdd_pu
 device ER pfet_01v8_hvt 0.42 0.15 1 {vb bias_off dr vdd_pu}
@@ -359,20 +359,20 @@ row
 column bias vdd
 block p2pull
 device SA pfet_01v8_hvt 4 0.15 2 {ra0 bias_off vdd vdd}
-device PB pfet_01v8 0.42 1 1 {pb pb vdd vdd}
-device PBM pfet_01v8 0.42 1 1 {vb pb vdd vdd}
+device PB pfet_01v8_hvt 0.42 1 1 {pb pb vdd vdd}
+device PBM pfet_01v8_hvt 0.42 1 1 {vb pb vdd vdd}
 
 # phase-2 units, base leg and replica
 column array vdd_pu
-unit_array pfet_01v8 0.42 0.5 vdd_pu vb {dr 10 db 6 d0 1 d1 2 d2 4 d3 8} 1
+unit_array pfet_01v8 0.42 0.5 vdd_pu vb {dr 3 db 6 d0 1 d1 2 d2 4 d3 8} 1
 
 # bias resistors over the bias branch, as straight segments, and the series
 # resistor of P1
 row
 column bias vss
 block p2pull
-resistor RA res_high_po_0p35 0.35 112 4 {ra0 na}
-resistor RB res_high_po_0p35 0.35 112 4 {rb0 vss}
+resistor RA res_high_po_0p35 0.35 348 12 {ra0 na}
+resistor RB res_high_po_0p35 0.35 348 12 {rb0 vss}
 column output vss
 block driver
 resistor RP1 res_high_po_0p35 0.35 8 1 {sl p1r}
