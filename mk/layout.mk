@@ -20,7 +20,10 @@ $(LAYOUT_BUILD)/modulator.gds: layout/modulator.tcl
 	  echo "layout: see $(@D)/magic.log"; rm -f $@; exit 1; \
 	fi
 
-# The modulator level over its leaves
+# The modulator level over its leaves. Schematic runs of signoff read it too,
+# so it is remade with the netlists.
+netlists: $(LAYOUT_BUILD)/modulator.spice
+
 $(LAYOUT_BUILD)/modulator.spice: $(BUILD)/xschem/leaves.spice spice/modulator.spice
 	@mkdir -p $(@D)
 	{ echo '* modulator over its leaf netlists, for LVS'; cat $(BUILD)/xschem/leaves.spice spice/modulator.spice; } > $@.tmp

@@ -95,5 +95,11 @@ With the phase-2 enables aligned over their code gates in the opposite order, ea
 ## Spacing after narrowing the wiring
 Minimum-width straps and tracks failed met1.2 and met2.2 in both DRC decks. Via pads stood along the strap, so opposite straps on neighbouring tracks ended 0.04 to 0.07 um apart, and pads of one net on one track left notches. Pads now lie along the track and straps end at the via, opposite straps within 0.44 um are stacked, and gaps under 0.3 um between pads of one track are filled. A 2 um gap between columns of the same well gave difftap.3 and li.3 errors (and more wiring), so the columns keep their wider gap.
 
+## Slow cancelling branch with a plain PMOS diode
+With the bias branches cut to a third of their current, a plain PMOS diode (pfet_01v8) in the cancelling branch needs L 2 to 3 um for its Vsg, and with so little gm its node settled in 5 to 7 ns. An hvt 0.42/1 gives the same Vsg and settles in about 3 ns, so PB and PBM are hvt.
+
+## Schematic runs on a stale modulator level
+`signoff sim --schematic` reads the modulator level over the leaves from build/layout/modulator.spice, which only `make layout` remade. After a leaf change a schematic cycle run therefore repeated the old energy. `make netlists` now remakes that file too.
+
 ## Energy on the extracted core
 The energy row, 1.42 pJ on the first schematic, reads 6.0 pJ at tt on the first extracted core and 4.4 pJ on the compacted one, against 3 pJ. The schematic itself rose to about 2.3 pJ with the wider phase-1 sensor and the two bias branches, and the wiring of the drawn core (1008 fF, then about 650 fF) is charged once in every cycle. Compacting the rows, bridging neighbour pads and sharing channel tracks took 360 fF off. The remaining wiring is mostly coupling between parallel met2 tracks and the met3 trunks of a 145 um tall stack. The row stays in the pending list.
