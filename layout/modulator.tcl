@@ -364,7 +364,7 @@ device PBM pfet_01v8_hvt 0.42 1 1 {vb pb vdd vdd}
 
 # phase-2 units, base leg and replica
 column array vdd_pu
-unit_array pfet_01v8 0.42 0.5 vdd_pu vb {dr 3 db 6 d0 1 d1 2 d2 4 d3 8} 1
+unit_array pfet_01v8 0.42 0.5 vdd_pu vb {dr 3 db 5 d0 1 d1 2 d2 4 d3 8} 1
 
 # bias resistors over the bias branch, as straight segments, and the series
 # resistor of P1

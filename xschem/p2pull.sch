@@ -457,7 +457,7 @@ C {lab_pin.sym} 60 1350 0 0 {name=l94 sig_type=std_logic lab=bias_off}
 C {lab_pin.sym} 100 1380 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 1350 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {Base leg} 0 1490 0 0 0.4 0.4 {}
-T {Six units, from the code sweep. Every unit here and in the replica is 0.42/0.5, because at L = 2 the bias node took about 10 ns to settle. One minimum hvt enable a leg keeps the junction on Sleep_Local small.} 0 1520 0 0 0.3 0.3 {layer=4}
+T {Five units. With six, the search on the drawn core ended at code 1 at ff_n40C_1v98. Every unit here and in the replica is 0.42/0.5, because at L = 2 the bias node took about 10 ns to settle. One minimum hvt enable a leg keeps the junction on Sleep_Local small.} 0 1520 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 80 1620 0 0 {name=UB0
 L=0.5
 W=0.42
@@ -548,25 +548,7 @@ C {lab_pin.sym} 1140 1590 0 1 {name=l113 sig_type=std_logic lab=vdd_pu}
 C {lab_pin.sym} 1100 1620 0 0 {name=l114 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1140 1650 0 1 {name=l115 sig_type=std_logic lab=db}
 C {lab_pin.sym} 1140 1620 0 1 {name=l116 sig_type=std_logic lab=vdd_pu}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 1620 0 0 {name=UB5
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.14 / W'" nrs="'0.14 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1400 1590 0 1 {name=l117 sig_type=std_logic lab=vdd_pu}
-C {lab_pin.sym} 1360 1620 0 0 {name=l118 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 1400 1650 0 1 {name=l119 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1400 1620 0 1 {name=l120 sig_type=std_logic lab=vdd_pu}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1640 1620 0 0 {name=EB
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1380 1620 0 0 {name=EB
 L=0.15
 W=0.42
 nf=1
@@ -580,10 +562,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1660 1590 0 1 {name=l121 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1620 1620 0 0 {name=l122 sig_type=std_logic lab=gb}
-C {lab_pin.sym} 1660 1650 0 1 {name=l123 sig_type=std_logic lab=sl}
-C {lab_pin.sym} 1660 1620 0 1 {name=l124 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 1400 1590 0 1 {name=l121 sig_type=std_logic lab=db}
+C {lab_pin.sym} 1360 1620 0 0 {name=l122 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 1400 1650 0 1 {name=l123 sig_type=std_logic lab=sl}
+C {lab_pin.sym} 1400 1620 0 1 {name=l124 sig_type=std_logic lab=vdd_pu}
 T {Leg 1} 0 1760 0 0 0.4 0.4 {}
 T {One unit} 0 1790 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 80 1890 0 0 {name=U10

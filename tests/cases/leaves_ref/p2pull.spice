@@ -41,7 +41,6 @@ XUB1 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 XUB2 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUB3 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUB4 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUB5 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEB sl gb db vdd_pu sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XU10 d0 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XE0 sl g0 d0 vdd_pu sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
