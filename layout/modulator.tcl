@@ -174,7 +174,7 @@ device E1_NB nfet_01v8 0.42 0.15 1 {en1 p1_done vss vss}
 device E3_NA nfet_01v8 0.42 0.15 1 {en3 sgb vss vss}
 device E3_NB nfet_01v8 0.42 0.15 1 {en3 p1_done_b vss vss}
 device E3_NC nfet_01v8 0.42 0.15 1 {en3 p3_det vss vss}
-device O1_N nfet_01v8 0.84 0.15 1 {phase3 p3_det_b vss vss}
+device O1_N nfet_01v8 0.42 0.15 1 {phase3 p3_det_b vss vss}
 column latch vss
 device I0_N nfet_01v8 0.42 0.15 1 {sgb sg vss vss}
 device S1_N nfet_01v8 0.42 0.15 1 {p1_set p1t_b vss vss}
@@ -211,25 +211,25 @@ column sense vdd
 block nonoverlap
 device EB_PA pfet_01v8_hvt 1.68 0.15 1 {eb_m sgb vdd vdd}
 device EB_PB pfet_01v8_hvt 1.68 0.15 1 {bias_on p3_det eb_m vdd}
-device E1_PA pfet_01v8_hvt 1.68 0.15 1 {e1_m sgb vdd vdd}
-device E1_PB pfet_01v8_hvt 1.68 0.15 1 {en1 p1_done e1_m vdd}
-device E3_PA pfet_01v8_hvt 2 0.15 1 {e3_m1 sgb vdd vdd}
-device E3_PB pfet_01v8_hvt 2 0.15 1 {e3_m2 p1_done_b e3_m1 vdd}
-device E3_PC pfet_01v8_hvt 2 0.15 1 {en3 p3_det e3_m2 vdd}
-device O1_P pfet_01v8_hvt 1.68 0.15 1 {phase3 p3_det_b vdd vdd}
+device E1_PA pfet_01v8_hvt 0.84 0.15 1 {e1_m sgb vdd vdd}
+device E1_PB pfet_01v8_hvt 0.84 0.15 1 {en1 p1_done e1_m vdd}
+device E3_PA pfet_01v8_hvt 0.84 0.15 1 {e3_m1 sgb vdd vdd}
+device E3_PB pfet_01v8_hvt 0.84 0.15 1 {e3_m2 p1_done_b e3_m1 vdd}
+device E3_PC pfet_01v8_hvt 0.84 0.15 1 {en3 p3_det e3_m2 vdd}
+device O1_P pfet_01v8_hvt 0.84 0.15 1 {phase3 p3_det_b vdd vdd}
 column latch vdd
 device I0_P pfet_01v8_hvt 0.84 0.15 1 {sgb sg vdd vdd}
-device S1_P pfet_01v8_hvt 2 0.15 1 {p1_set p1t_b vdd vdd}
-device L1A_PA pfet_01v8_hvt 1.68 0.15 1 {l1a_m sgb vdd vdd}
-device L1A_PB pfet_01v8_hvt 1.68 0.15 1 {p1_done p1_done_b l1a_m vdd}
-device L1B_PA pfet_01v8_hvt 1.68 0.15 1 {l1b_m p1_set vdd vdd}
-device L1B_PB pfet_01v8_hvt 1.68 0.15 1 {p1_done_b p1_done l1b_m vdd}
-device S3_PA pfet_01v8_hvt 1.68 0.15 1 {s3_m p1_done_b vdd vdd}
-device S3_PB pfet_01v8_hvt 1.68 0.15 1 {p3_set p3t_b s3_m vdd}
-device L3A_PA pfet_01v8_hvt 1.68 0.15 1 {l3a_m sgb vdd vdd}
-device L3A_PB pfet_01v8_hvt 1.68 0.15 1 {p3_det p3_det_b l3a_m vdd}
-device L3B_PA pfet_01v8_hvt 1.68 0.15 1 {l3b_m p3_set vdd vdd}
-device L3B_PB pfet_01v8_hvt 1.68 0.15 1 {p3_det_b p3_det l3b_m vdd}
+device S1_P pfet_01v8_hvt 0.84 0.15 1 {p1_set p1t_b vdd vdd}
+device L1A_PA pfet_01v8_hvt 0.84 0.15 1 {l1a_m sgb vdd vdd}
+device L1A_PB pfet_01v8_hvt 0.84 0.15 1 {p1_done p1_done_b l1a_m vdd}
+device L1B_PA pfet_01v8_hvt 0.84 0.15 1 {l1b_m p1_set vdd vdd}
+device L1B_PB pfet_01v8_hvt 0.84 0.15 1 {p1_done_b p1_done l1b_m vdd}
+device S3_PA pfet_01v8_hvt 0.84 0.15 1 {s3_m p1_done_b vdd vdd}
+device S3_PB pfet_01v8_hvt 0.84 0.15 1 {p3_set p3t_b s3_m vdd}
+device L3A_PA pfet_01v8_hvt 0.84 0.15 1 {l3a_m sgb vdd vdd}
+device L3A_PB pfet_01v8_hvt 0.84 0.15 1 {p3_det p3_det_b l3a_m vdd}
+device L3B_PA pfet_01v8_hvt 0.84 0.15 1 {l3b_m p3_set vdd vdd}
+device L3B_PB pfet_01v8_hvt 0.84 0.15 1 {p3_det_b p3_det l3b_m vdd}
 column gates vdd
 device G2_PA pfet_01v8_hvt 0.84 0.15 1 {p2en_g pu_ok vdd vdd}
 device G2_PB pfet_01v8_hvt 0.84 0.15 1 {p2en_g p1_done vdd vdd}
@@ -239,10 +239,10 @@ device G1_PB pfet_01v8_hvt 3.36 0.15 2 {p1_g p1t_b vdd vdd}
 device G1_PC pfet_01v8_hvt 0.84 0.15 1 {p1_g p1_done_b vdd vdd}
 device G3_PA pfet_01v8_hvt 0.84 0.15 1 {p3_g pu_ok vdd vdd}
 device G3_PB pfet_01v8_hvt 0.84 0.15 1 {p3_g p3_det vdd vdd}
-device OK_PA pfet_01v8_hvt 1.68 0.15 1 {ok_m sgb vdd vdd}
-device OK_PB pfet_01v8_hvt 1.68 0.15 1 {pu_ok dis_on ok_m vdd}
-device DR_PA pfet_01v8_hvt 1.68 0.15 1 {dr_m sg vdd vdd}
-device DR_PB pfet_01v8_hvt 1.68 0.15 1 {dis_on pu_any dr_m vdd}
+device OK_PA pfet_01v8_hvt 0.84 0.15 1 {ok_m sgb vdd vdd}
+device OK_PB pfet_01v8_hvt 0.84 0.15 1 {pu_ok dis_on ok_m vdd}
+device DR_PA pfet_01v8_hvt 0.84 0.15 1 {dr_m sg vdd vdd}
+device DR_PB pfet_01v8_hvt 0.84 0.15 1 {dis_on pu_any dr_m vdd}
 device PA_PA pfet_01v8_hvt 0.84 0.15 1 {pu_any p1_g vdd vdd}
 device PA_PB pfet_01v8_hvt 0.84 0.15 1 {pu_any p3_g vdd vdd}
 device PA_PC pfet_01v8_hvt 0.84 0.15 1 {pu_any p3b_g vdd vdd}
@@ -258,7 +258,7 @@ block p1sense
 device B2_N nfet_01v8 1.68 0.15 1 {out rawb vss vss}
 device B1_N nfet_01v8 0.42 0.5 1 {rawb raw vss vss}
 device EN nfet_01v8 1 0.15 1 {x en1 vss vss}
-device SN nfet_01v8_lvt 48 0.15 12 {raw sl x vss}
+device SN nfet_01v8_lvt 32 0.15 8 {raw sl x vss}
 block p3sense
 device SN nfet_01v8_lvt 0.42 0.15 1 {x sl vgnd vss}
 device EN nfet_01v8 1 0.15 1 {raw en3 x vss}
@@ -313,7 +313,8 @@ device SK2_P pfet_01v8_hvt 0.84 0.15 1 {dis_b dis_on vdd vdd}
 device N2G_PA pfet_01v8_hvt 1.68 0.15 1 {n2g_m dis_b vdd vdd}
 device N2G_PB pfet_01v8_hvt 1.68 0.15 1 {n2g slhi n2g_m vdd}
 device SK3_P pfet_01v8_hvt 0.84 0.15 1 {slhi sllo vdd vdd}
-device SK_P pfet_01v8_hvt 0.55 8 1 {sllo sl vdd vdd}
+device SK_P pfet_01v8_hvt 0.42 4 1 {sllo sl skm vdd}
+device SK_L pfet_01v8_hvt 0.55 8 1 {skm vss vdd vdd}
 block p2pull
 device P2ON_P pfet_01v8_hvt 0.84 0.15 1 {p2on p2en_g vdd vdd}
 device C0_PA pfet_01v8_hvt 0.84 0.15 1 {g0 p2on vdd vdd}
@@ -375,7 +376,7 @@ resistor RA res_high_po_0p35 0.35 112 4 {ra0 na}
 resistor RB res_high_po_0p35 0.35 112 4 {rb0 vss}
 column output vss
 block driver
-resistor RP1 res_high_po_0p35 0.35 8 1 {sl p1r}
+resistor RP1 res_high_po_0p35 0.35 9 1 {sl p1r}
 
 # Placement. Generator cells have no pad data, so the pads are found from the
 # generator's own offsets: the diffusion starts 0.13 um over the bbox for an

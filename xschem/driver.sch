@@ -15,7 +15,7 @@ C {iopin.sym} -500 80 0 0 {name=p7 lab=vdd_pu}
 C {iopin.sym} -500 110 0 0 {name=p8 lab=vss}
 T {nrd and nrs are 0.14/W, the model default, because the kit symbol default of 0.29/W adds diffusion resistance the sizes were not designed for.} -560 -300 0 0 0.3 0.3 {layer=4}
 T {Phase-1 pull-up} 0 -130 0 0 0.4 0.4 {}
-T {P1 is only a switch and RP1 (about 8 kohm) sets the current. The poly resistor spreads far less over the corners than an hvt PMOS, so Sleep_Local rises at a similar rate everywhere and the stop level follows the sensor.} 0 -100 0 0 0.3 0.3 {layer=4}
+T {P1 is only a switch and RP1 (about 9 kohm) sets the current. The poly resistor spreads far less over the corners than an hvt PMOS, so Sleep_Local rises at a similar rate everywhere and the stop level follows the sensor. L is 9 rather than 8 because the low detector and SN now load Sleep_Local less, and at 8 phase 1 ran faster and stopped 15 mV higher at ss.} 0 -100 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 0 0 0 {name=P1
 L=0.15
 W=2
@@ -32,7 +32,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 100 30 0 1 {name=l1 sig_type=std_logic lab=p1r}
 C {sky130_fd_pr/res_high_po_0p35.sym} 340 0 0 0 {name=RP1
-L=8
+L=9
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -287,10 +287,10 @@ C {lab_pin.sym} 60 1350 0 0 {name=l54 sig_type=std_logic lab=dis_on}
 C {lab_pin.sym} 100 1380 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 1350 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {Low detector} 0 1490 0 0 0.4 0.4 {}
-T {N2 pulls the gate down within 0.2 ns, so it must never take over while the switch still carries current. SK_N is an nfet_01v8 like the switch and SK_P is a long hvt device, which keeps the trip 50 to 175 mV below the switch threshold in DC at every corner.} 0 1520 0 0 0.3 0.3 {layer=4}
+T {N2 pulls the gate down within 0.2 ns, so it must never take over while the switch still carries current. SK_N is an nfet_01v8 like the switch, and the pull-up is weak, which keeps the trip 50 to 175 mV below the switch threshold in DC at every corner. SK_P (0.42/4) only switches and SK_L, whose gate is tied low, sets the current, so Sleep_Local carries 1.7 um2 of PMOS gate instead of 4.4 (0.42/8 has no ss model).} 0 1520 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 1620 0 0 {name=SK_P
-L=8
-W=0.55
+L=4
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -304,7 +304,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 100 1650 0 1 {name=l57 sig_type=std_logic lab=sllo}
 C {lab_pin.sym} 60 1620 0 0 {name=l58 sig_type=std_logic lab=sl}
-C {lab_pin.sym} 100 1590 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 1590 0 1 {name=l59 sig_type=std_logic lab=skm}
 C {lab_pin.sym} 100 1620 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 340 1620 0 0 {name=SK_N
 L=0.15
@@ -396,6 +396,24 @@ C {lab_pin.sym} 1400 1590 0 1 {name=l77 sig_type=std_logic lab=slhi}
 C {lab_pin.sym} 1360 1620 0 0 {name=l78 sig_type=std_logic lab=sllo}
 C {lab_pin.sym} 1400 1650 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1400 1620 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1640 1620 0 0 {name=SK_L
+L=8
+W=0.55
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1660 1650 0 1 {name=l104 sig_type=std_logic lab=skm}
+C {lab_pin.sym} 1620 1620 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 1590 0 1 {name=l106 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1660 1620 0 1 {name=l107 sig_type=std_logic lab=vdd}
 T {Second discharge} 0 1760 0 0 0.4 0.4 {}
 T {N2 (W = 4) takes over once Sleep_Local is low and holds it at ground in sleep} 0 1790 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 1890 0 0 {name=N2G_PA

@@ -24,7 +24,7 @@ C {opin.sym} -500 350 0 0 {name=p16 lab=p3_det}
 T {nrd and nrs are 0.14/W, the model default, because the kit symbol default of 0.29/W adds diffusion resistance the sizes were not designed for.} -560 -300 0 0 0.3 0.3 {layer=4}
 T {Minimum-size static CMOS. Every PMOS is hvt because the standard PMOS leaks about 57 nA/um at the fast corner and 85 C.} 0 -220 0 0 0.3 0.3 {}
 T {Inputs} 0 -130 0 0 0.4 0.4 {}
-T {S1 has a wide PMOS (W = 2) to set p1_done} 0 -100 0 0 0.3 0.3 {layer=4}
+T {S1_P is 0.84, which leaves p1t_b lighter for the B2_N pull-down that turns P1 off. p1_done still sets before phase 2 needs it.} 0 -100 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 0 0 0 {name=I0_P
 L=0.15
 W=0.84
@@ -63,7 +63,7 @@ C {lab_pin.sym} 360 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=S1_P
 L=0.15
-W=2
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -98,10 +98,10 @@ C {lab_pin.sym} 840 0 0 0 {name=l14 sig_type=std_logic lab=p1t_b}
 C {lab_pin.sym} 880 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {p1_done latch} 0 140 0 0 0.4 0.4 {}
-T {Set-only NOR latch, cleared while sleep_global is low} 0 170 0 0 0.3 0.3 {layer=4}
+T {Set-only NOR latch, cleared while sleep_global is low. The stacked PMOS are 0.84, because each node toggles once a cycle and none of them turns P1 off.} 0 170 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 270 0 0 {name=L1A_PA
 L=0.15
-W=1.68
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -119,7 +119,7 @@ C {lab_pin.sym} 100 240 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 270 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 340 270 0 0 {name=L1A_PB
 L=0.15
-W=1.68
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -173,7 +173,7 @@ C {lab_pin.sym} 880 300 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 270 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1120 270 0 0 {name=L1B_PA
 L=0.15
-W=1.68
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -191,7 +191,7 @@ C {lab_pin.sym} 1140 240 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1140 270 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1380 270 0 0 {name=L1B_PB
 L=0.15
-W=1.68
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -244,10 +244,10 @@ C {lab_pin.sym} 1880 270 0 0 {name=l46 sig_type=std_logic lab=p1_done}
 C {lab_pin.sym} 1920 300 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 270 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {p3_det set} 0 410 0 0 0.4 0.4 {}
-T {p3_det can be set only after p1_done} 0 440 0 0 0.3 0.3 {layer=4}
+T {p3_det can be set only after p1_done. S3_PA and S3_PB are 0.84 to halve the charge on p1_done_b and p3t_b.} 0 440 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 540 0 0 {name=S3_PA
 L=0.15
-W=1.68
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -265,7 +265,7 @@ C {lab_pin.sym} 100 510 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 540 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 340 540 0 0 {name=S3_PB
 L=0.15
-W=1.68
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -318,10 +318,10 @@ C {lab_pin.sym} 840 540 0 0 {name=l62 sig_type=std_logic lab=p3t_b}
 C {lab_pin.sym} 880 570 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 540 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {p3_det latch} 0 680 0 0 0.4 0.4 {}
-T {Set-only NOR latch, cleared while sleep_global is low} 0 710 0 0 0.3 0.3 {layer=4}
+T {Set-only NOR latch, cleared while sleep_global is low. Stacked PMOS at 0.84, as in the p1_done latch.} 0 710 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 810 0 0 {name=L3A_PA
 L=0.15
-W=1.68
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -339,7 +339,7 @@ C {lab_pin.sym} 100 780 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 810 0 1 {name=l68 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 340 810 0 0 {name=L3A_PB
 L=0.15
-W=1.68
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -393,7 +393,7 @@ C {lab_pin.sym} 880 840 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 810 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1120 810 0 0 {name=L3B_PA
 L=0.15
-W=1.68
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -411,7 +411,7 @@ C {lab_pin.sym} 1140 780 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1140 810 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1380 810 0 0 {name=L3B_PB
 L=0.15
-W=1.68
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -464,7 +464,7 @@ C {lab_pin.sym} 1880 810 0 0 {name=l94 sig_type=std_logic lab=p3_det}
 C {lab_pin.sym} 1920 840 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 810 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {Break-before-make} 0 950 0 0 0.4 0.4 {}
-T {The discharge turns on only when every pull-up gate is high, and the pull-ups only when the discharge is off} 0 980 0 0 0.3 0.3 {layer=4}
+T {The discharge turns on only when every pull-up gate is high, and the pull-ups only when the discharge is off. The OK and DR stacks are 0.84, because a slower pu_ok or dis_on only moves the hand-over, never its order.} 0 980 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 1080 0 0 {name=PA_PA
 L=0.15
 W=0.84
@@ -611,7 +611,7 @@ C {lab_pin.sym} 1920 1110 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 1080 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 1240 0 0 {name=DR_PA
 L=0.15
-W=1.68
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -629,7 +629,7 @@ C {lab_pin.sym} 100 1210 0 1 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 1240 0 1 {name=l132 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 340 1240 0 0 {name=DR_PB
 L=0.15
-W=1.68
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -683,7 +683,7 @@ C {lab_pin.sym} 880 1270 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 1240 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1120 1240 0 0 {name=OK_PA
 L=0.15
-W=1.68
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -701,7 +701,7 @@ C {lab_pin.sym} 1140 1210 0 1 {name=l147 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1140 1240 0 1 {name=l148 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1380 1240 0 0 {name=OK_PB
 L=0.15
-W=1.68
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1044,10 +1044,10 @@ C {lab_pin.sym} 1880 1670 0 0 {name=l222 sig_type=std_logic lab=p3_det}
 C {lab_pin.sym} 1920 1700 0 1 {name=l223 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 1670 0 1 {name=l224 sig_type=std_logic lab=vss}
 T {Enables} 0 1810 0 0 0.4 0.4 {}
-T {Sensor and bias enables} 0 1840 0 0 0.3 0.3 {layer=4}
+T {Sensor and bias enables. E1 and E3 are 0.84, since en1 still rises within about 0.2 ns of sleep_global, before Sleep_Local starts to rise, and en3 has all of phase 2. EB is left at 1.68.} 0 1840 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 1940 0 0 {name=E1_PA
 L=0.15
-W=1.68
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1065,7 +1065,7 @@ C {lab_pin.sym} 100 1910 0 1 {name=l227 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 1940 0 1 {name=l228 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 340 1940 0 0 {name=E1_PB
 L=0.15
-W=1.68
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1119,7 +1119,7 @@ C {lab_pin.sym} 880 1970 0 1 {name=l239 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 1940 0 1 {name=l240 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1120 1940 0 0 {name=E3_PA
 L=0.15
-W=2
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1137,7 +1137,7 @@ C {lab_pin.sym} 1140 1910 0 1 {name=l243 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1140 1940 0 1 {name=l244 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1380 1940 0 0 {name=E3_PB
 L=0.15
-W=2
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1155,7 +1155,7 @@ C {lab_pin.sym} 1400 1910 0 1 {name=l247 sig_type=std_logic lab=e3_m1}
 C {lab_pin.sym} 1400 1940 0 1 {name=l248 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1640 1940 0 0 {name=E3_PC
 L=0.15
-W=2
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1298,10 +1298,10 @@ C {lab_pin.sym} 1360 2100 0 0 {name=l278 sig_type=std_logic lab=p3_det}
 C {lab_pin.sym} 1400 2130 0 1 {name=l279 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1400 2100 0 1 {name=l280 sig_type=std_logic lab=vss}
 T {Output buffer} 0 2240 0 0 0.4 0.4 {}
-T {phase3 output} 0 2270 0 0 0.3 0.3 {layer=4}
+T {phase3 output, 0.84/0.42 like the other gates} 0 2270 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 2370 0 0 {name=O1_P
 L=0.15
-W=1.68
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1319,7 +1319,7 @@ C {lab_pin.sym} 100 2340 0 1 {name=l283 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 2370 0 1 {name=l284 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 340 2370 0 0 {name=O1_N
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
