@@ -287,7 +287,7 @@ C {lab_pin.sym} 60 1350 0 0 {name=l54 sig_type=std_logic lab=dis_on}
 C {lab_pin.sym} 100 1380 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 1350 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {Low detector} 0 1490 0 0 0.4 0.4 {}
-T {N2 pulls the gate down within 0.2 ns, so it must never take over while the switch still carries current. SK_N is an nfet_01v8 like the switch, and the pull-up is weak, which keeps the trip 50 to 175 mV below the switch threshold in DC at every corner. SK_P (0.42/4) only switches and SK_L, whose gate is tied low, sets the current, so Sleep_Local carries 1.7 um2 of PMOS gate instead of 4.4 (0.42/8 has no ss model).} 0 1520 0 0 0.3 0.3 {layer=4}
+T {N2 pulls the gate down within 0.2 ns, so it must never take over while the switch still carries current. SK_N is an nfet_01v8 like the switch, and the pull-up is weak, which keeps the trip 50 to 175 mV below the switch threshold in DC at every corner. SK_P (0.42/4) in series with SK_L, whose gate is tied low, trips within 6 mV of the former single 0.55/8 device with 1.7 um2 of gate on Sleep_Local in place of 4.4 (the 0.42/8 bin fails at ss).} 0 1520 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 1620 0 0 {name=SK_P
 L=4
 W=0.42

@@ -1044,7 +1044,7 @@ C {lab_pin.sym} 1880 1670 0 0 {name=l222 sig_type=std_logic lab=p3_det}
 C {lab_pin.sym} 1920 1700 0 1 {name=l223 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 1670 0 1 {name=l224 sig_type=std_logic lab=vss}
 T {Enables} 0 1810 0 0 0.4 0.4 {}
-T {Sensor and bias enables. E1 and E3 are 0.84, since en1 still rises within about 0.2 ns of sleep_global, before Sleep_Local starts to rise, and en3 has all of phase 2. EB is left at 1.68.} 0 1840 0 0 0.3 0.3 {layer=4}
+T {Sensor and bias enables. E1 and E3 are 0.84, because en1 is still fully up before Sleep_Local starts to rise and en3 has all of phase 2. EB is left at 1.68.} 0 1840 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 1940 0 0 {name=E1_PA
 L=0.15
 W=0.84
