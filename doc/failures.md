@@ -101,5 +101,14 @@ With the bias branches cut to a third of their current, a plain PMOS diode (pfet
 ## Schematic runs on a stale modulator level
 `signoff sim --schematic` reads the modulator level over the leaves from build/layout/modulator.spice, which only `make layout` remade. After a leaf change a schematic cycle run therefore repeated the old energy. `make netlists` now remakes that file too.
 
+## Sensor load switched off while awake
+To stop LD recharging the sensor's channel after phase 1, LD was put behind two small PMOS, one gated by Sleep_Local and one by the inverted en1. The sensor node then floated after phase 1, was coupled up to 0.93 V through SN's gate and left B1 drawing about 5 uA for the whole time awake (3.69 pJ on the extracted core at tt). The change was dropped. A keeper would cure the float, but the saving would only be SN's junction share.
+
+## A lighter Sleep_Local moves the flag
+Taking gate area off Sleep_Local (the low detector's load, the sensor) makes phases 1 and 2 faster. With the lighter low detector, SN at 32 um and the thinner nonoverlap PMOS, the flag at the reset code moved 0.73 ns earlier at tt, 1.41 ns at ss_n40C_1v62 and 1.02 ns at ff_85C_1v98 on the schematic, so the search ends about a code lower. RP1 went from L 8 to L 9 to hold the phase-1 stop where it was in the review harness.
+
+## Two harnesses, two phase-1 stops
+The same flag deck and netlists give phase-1 stops up to 30 mV apart under `signoff sim` and `tools/run_review.py` (ff_85C_1v98: 568 against 539 mV). The two decks differ in their model includes and `.option seed`. The cause was not found. The design review quotes the figures of the signoff runs wherever both exist.
+
 ## Energy on the extracted core
 The energy row, 1.42 pJ on the first schematic, reads 6.0 pJ at tt on the first extracted core and 4.4 pJ on the compacted one, against 3 pJ. The schematic itself rose to about 2.3 pJ with the wider phase-1 sensor and the two bias branches, and the wiring of the drawn core (1008 fF, then about 650 fF) is charged once in every cycle. Compacting the rows, bridging neighbour pads and sharing channel tracks took 360 fF off. The remaining wiring is mostly coupling between parallel met2 tracks and the met3 trunks of a 145 um tall stack. The row stays in the pending list.
