@@ -258,7 +258,7 @@ block p1sense
 device B2_N nfet_01v8 1.68 0.15 1 {out rawb vss vss}
 device B1_N nfet_01v8 0.42 0.5 1 {rawb raw vss vss}
 device EN nfet_01v8 1 0.15 1 {x en1 vss vss}
-device SN nfet_01v8_lvt 32 0.15 8 {raw sl x vss}
+device SN nfet_01v8_lvt 24 0.15 8 {raw sl x vss}
 block p3sense
 device SN nfet_01v8_lvt 0.42 0.15 1 {x sl vgnd vss}
 device EN nfet_01v8 1 0.15 1 {raw en3 x vss}
@@ -276,7 +276,7 @@ device N1 nfet_01v8 0.42 1 1 {sl dis_on vss vss}
 device N2G_NA nfet_01v8 0.42 0.15 1 {n2g dis_b vss vss}
 device N2G_NB nfet_01v8 0.42 0.15 1 {n2g slhi vss vss}
 device SK3_N nfet_01v8 0.42 0.15 1 {slhi sllo vss vss}
-device SK_N nfet_01v8 8 0.15 4 {sllo sl vss vss}
+device SK_N nfet_01v8 6 0.15 4 {sllo sl vss vss}
 device N2 nfet_01v8 4 0.15 2 {sl n2g vss vss}
 block p2pull
 device P2ON_N nfet_01v8 0.42 0.15 1 {p2on p2en_g vss vss}
@@ -348,7 +348,7 @@ align p2pull E0 C0
 block driver
 device P3A pfet_01v8_hvt 0.42 0.15 1 {sl p3_g vdd_pu vdd_pu}
 device P1 pfet_01v8_hvt 2 0.15 1 {p1r p1_g vdd_pu vdd_pu}
-device P3B pfet_01v8_hvt 20 0.15 4 {sl p3b_g vdd_pu vdd_pu}
+device P3B pfet_01v8_hvt 16 0.15 4 {sl p3b_g vdd_pu vdd_pu}
 block p2pull
 device E0 pfet_01v8_hvt 0.42 0.15 1 {sl g0 d0 vdd_pu}
 device E1 pfet_01v8_hvt 0.42 0.15 1 {sl g1 d1 vdd_pu}

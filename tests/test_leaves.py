@@ -303,10 +303,10 @@ def test_extra_device_fails():
 
 
 @pytest.mark.parametrize("old, new", [
-    ("XSN raw sl x vss sky130_fd_pr__nfet_01v8_lvt w=32 ", "XSN raw sl x vss sky130_fd_pr__nfet_01v8_lvt w=16 "),
-    ("XSN raw sl x vss sky130_fd_pr__nfet_01v8_lvt w=32 ", "XSN raw sl x vss sky130_fd_pr__nfet_01v8_lvt w=64 "),
+    ("XSN raw sl x vss sky130_fd_pr__nfet_01v8_lvt w=24 ", "XSN raw sl x vss sky130_fd_pr__nfet_01v8_lvt w=12 "),
+    ("XSN raw sl x vss sky130_fd_pr__nfet_01v8_lvt w=24 ", "XSN raw sl x vss sky130_fd_pr__nfet_01v8_lvt w=48 "),
     ("XLD raw vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.55 l=4 ", "XLD raw vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.55 l=8 "),
-    ("XSN raw sl x vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ", "XSN raw sl x vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 "),
+    ("XSN raw sl x vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ", "XSN raw sl x vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 "),
 ])
 def test_changed_size_fails(old, new):
     problems = compare(reference("p1sense"), mutated("p1sense", old, new))

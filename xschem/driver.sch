@@ -247,10 +247,10 @@ C {lab_pin.sym} 840 810 0 0 {name=l46 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 880 840 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 810 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {Strong pull-up} 0 950 0 0 0.4 0.4 {}
-T {W = 20 holds Sleep_Local at VDD while awake} 0 980 0 0 0.3 0.3 {layer=4}
+T {W = 16 holds Sleep_Local at VDD while awake. Each um more is gate charge on p3b_g in every cycle.} 0 980 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 1080 0 0 {name=P3B
 L=0.15
-W=20
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -287,7 +287,7 @@ C {lab_pin.sym} 60 1350 0 0 {name=l54 sig_type=std_logic lab=dis_on}
 C {lab_pin.sym} 100 1380 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 1350 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {Low detector} 0 1490 0 0 0.4 0.4 {}
-T {N2 pulls the gate down within 0.2 ns, so it must never take over while the switch still carries current. SK_N is an nfet_01v8 like the switch, and the pull-up is weak, which keeps the trip 50 to 175 mV below the switch threshold in DC at every corner. SK_P (0.42/4) in series with SK_L, whose gate is tied low, trips within 6 mV of the former single 0.55/8 device with 1.7 um2 of gate on Sleep_Local in place of 4.4 (the 0.42/8 bin fails at ss).} 0 1520 0 0 0.3 0.3 {layer=4}
+T {N2 pulls the gate down within 0.2 ns, so it must never take over while the switch still carries current. SK_N (6/0.15) is an nfet_01v8 like the switch, and the pull-up is weak, which keeps the trip below the switch threshold at every corner. SK_P (0.42/4) in series with SK_L, whose gate is tied low, trips within 6 mV of the former single 0.55/8 device with 1.7 um2 of gate on Sleep_Local in place of 4.4 (the 0.42/8 bin fails at ss).} 0 1520 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 1620 0 0 {name=SK_P
 L=4
 W=0.42
@@ -308,7 +308,7 @@ C {lab_pin.sym} 100 1590 0 1 {name=l59 sig_type=std_logic lab=skm}
 C {lab_pin.sym} 100 1620 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 340 1620 0 0 {name=SK_N
 L=0.15
-W=8
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

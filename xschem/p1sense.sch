@@ -32,10 +32,10 @@ C {lab_pin.sym} 60 0 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {Sensor} 0 140 0 0 0.4 0.4 {}
-T {Short channel, because its threshold follows the switch over the corners far better than at L = 0.5. The trip while Sleep_Local rises is set by how fast SN can pull raw down, so SN is wide and split into eight fingers to keep the drain small. W = 32 rather than 48, because its gate sits on Sleep_Local and its channel is charged again from vdd through LD after every phase 1. With RP1 at L = 9 the stop stays within 3 mV of the 48 um sensor, or below it, at the three corners.} 0 170 0 0 0.3 0.3 {layer=4}
+T {Short channel, because its threshold follows the switch over the corners far better than at L = 0.5. The trip while Sleep_Local rises is set by how fast SN can pull raw down, so SN is wide and split into eight fingers to keep the drain small. W is 24 rather than 48, because its gate sits on Sleep_Local and its channel is charged again from vdd through LD after every phase 1, and both count in the energy of each cycle.} 0 170 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 270 0 0 {name=SN
 L=0.15
-W=32
+W=24
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
