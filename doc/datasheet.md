@@ -3,12 +3,13 @@
 Censlew drives the gate of a 200 um nfet_01v8 footer switch (Sleep_Local) so that
 a gated domain of 100 pF wakes in under 40 ns with little ground bounce. When
 sleep_global rises, the sensors are released from their held levels and P1 pulls
-Sleep_Local up through an 8 kohm poly resistor, which keeps its rate nearly the
+Sleep_Local up through a 9 kohm poly resistor, which keeps its rate nearly the
 same over the corners, until the lvt ratioed inverter of p1sense trips near the
 switch threshold. The phase-2 legs then take over. They are 0.42/0.5 PMOS units
-biased from a replica of ten units, and the code selects 6 + code of them. The
+biased from a replica of three units, and the code selects 5 + code of them. The
 replica current is the difference of two resistor branches, (VDD - Vgs)/R and
-(VDD - Vsg)/R, so the supply cancels. The switch current follows the Miller
+(VDD - Vsg)/R with R about 350 kohm, so the supply cancels. The bias draws about
+8 uA while it is on, from sleep_global rising to phase 3. The switch current follows the Miller
 plateau, so VGND falls at a nearly constant slope. p3sense compares Sleep_Local
 with VGND, and when their difference passes its trip the p3_det latch sets,
 phase3 goes high, and P3 pulls Sleep_Local to VDD through a soft start. On sleep

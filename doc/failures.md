@@ -111,4 +111,15 @@ Taking gate area off Sleep_Local (the low detector's load, the sensor) makes pha
 The same flag deck and netlists give phase-1 stops up to 30 mV apart under `signoff sim` and `tools/run_review.py` (ff_85C_1v98: 568 against 539 mV). The two decks differ in their model includes and `.option seed`. The cause was not found. The design review quotes the figures of the signoff runs wherever both exist.
 
 ## Energy on the extracted core
-The energy row, 1.42 pJ on the first schematic, reads 6.0 pJ at tt on the first extracted core and 4.4 pJ on the compacted one, against 3 pJ. The schematic itself rose to about 2.3 pJ with the wider phase-1 sensor and the two bias branches, and the wiring of the drawn core (1008 fF, then about 650 fF) is charged once in every cycle. Compacting the rows, bridging neighbour pads and sharing channel tracks took 360 fF off. The remaining wiring is mostly coupling between parallel met2 tracks and the met3 trunks of a 145 um tall stack. The row stays in the pending list.
+The energy row, 1.42 pJ on the first schematic, read 6.0 pJ at tt on the first extracted core against 3 pJ. The wiring of the drawn core is charged once in every cycle, at about 4.6 fJ per fF, and the schematic itself had grown to 2.4 pJ with the wider phase-1 sensor and a bias of about 22 uA. The steps, each measured with the cycle bench at tt on the extracted core (`signoff sim signoff/censlew.toml cycle --corner tt --samples 0`, 2026-12-24):
+
+| step | wiring (signal nets) | energy |
+|---|---|---|
+| first drawn core | 1008 fF | 6.0 pJ |
+| rows compacted, neighbour pads bridged | 655 fF (517 fF) | 4.54 pJ |
+| floorplan in columns, minimum-width wiring | 548 fF (398 fF) | 3.99 pJ |
+| phase-2 bias at a third of its current | 548 fF (406 fF) | 3.32 pJ |
+| base leg of five, lighter low detector and sensor, thinner nonoverlap PMOS | 537 fF (394 fF) | 3.07 pJ |
+| SN 24 um, P3B 16 um, SK_N 6 um | 521 fF (385 fF) | 2.95 pJ |
+
+A bias cut to two thirds again (RA and RB in 18 segments, a replica of two units) was tried and dropped, because the leg current then took 5.8 ns at tt and 7.7 ns at ss_n40C_1v62 to reach 90% (`make review-p2-step`), against 2 ns.
