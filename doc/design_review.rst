@@ -93,8 +93,8 @@ CORE is schematic or extracted.
    * - R9
      - A wake-up aborted near the end of phase 1 at ff_85C_1v98 with the reset code put 57 to 109 mV on the always-on ground. The low detector that releases the strong discharge N2 tripped at 0.64 to 0.79 V, above the switch threshold, so N2 pulled Sleep_Local from 0.78 V to 0.04 V in about 0.2 ns while the switch carried about 10 mA.
      - high
-     - The low detector is skewed further (SK_N 8/0.15, SK_P hvt 0.55/8). Its DC trip lies 93 mV below the switch threshold at tt, 175 mV at ss_n40C_1v62 and 49 mV at ff_85C_1v98, and 60 to 145 mV below at the crossings, so the weak N1 carries Sleep_Local through the threshold before N2 turns on.
-     - ``make review-abort`` sweeps the abort time every 0.5 ns through the first 8 ns and every 2 ns up to 32 ns at the three corners, at the reset code, on the schematic. The worst bounce is 14.1 mV at tt (abort at 24 ns), 10.6 mV at ss_n40C_1v62 (32 ns) and 16.0 mV at ff_85C_1v98 (18 ns). In the first 8 ns it is at most 7.2, 3.8 and 11.2 mV. Sleep_Local ends below 0.1 mV in every case. The first circuit gave 49.5 and 62.9 mV for aborts at 4 and 5 ns at ff in the same deck.
+     - The low detector is skewed further (SK_N 8/0.15, SK_P hvt 0.55/8). Its DC trip lies 93 mV below the switch threshold at tt, 175 mV at ss_n40C_1v62 and 49 mV at ff_85C_1v98, and 60 to 145 mV below at the crossings, so the weak N1 carries Sleep_Local through the threshold before N2 turns on. For the energy row its load later became SK_P hvt 0.42/4 in series with SK_L hvt 0.55/8 (gate tied low), which trips within 6 mV of the single device with 1.7 um2 of gate on Sleep_Local in place of 4.4, and SK_N went to 6/0.15. The DC trip of that last step was not measured on its own; the abort sweep below covers it.
+     - ``make review-abort`` sweeps the abort time every 0.5 ns through the first 8 ns and every 2 ns up to 32 ns at the three corners, at the reset code, on the schematic. The worst bounce is 14.1 mV at tt (abort at 24 ns), 10.6 mV at ss_n40C_1v62 (32 ns) and 16.0 mV at ff_85C_1v98 (18 ns). In the first 8 ns it is at most 7.2, 3.8 and 11.2 mV. Sleep_Local ends below 0.1 mV in every case. The first circuit gave 49.5 and 62.9 mV for aborts at 4 and 5 ns at ff in the same deck. On the final extracted core (``make review-abort CORE=extracted``) the worst abort bounce is 13.6 mV at tt (abort at 14 ns), 12.4 mV at ss_n40C_1v62 (22 ns) and 15.5 mV at ff_85C_1v98 (10 ns), at most 11.4, 6.7 and 15.4 mV in the first 8 ns, and Sleep_Local ends below 0.1 mV in all 84 runs.
    * - R10
      - The overlap on deactivation was 44.8 uA at tt and 42.6 uA at ff_85C_1v98 against 50 uA. Read from the cycle bench's waveforms, the peak came about 9 ns after sleep_global fell, when N2 pulled Sleep_Local from 0.64 V to 0.09 V in 0.2 ns. It was displacement current from vdd_pu through the drain capacitance of P3B, not conduction while p3b_g sat near mid-supply. On the first extracted core it rose to 61 uA at tt and 73 uA at ff.
      - medium
@@ -103,13 +103,13 @@ CORE is schematic or extracted.
    * - R13
      - Phase 1 took about 5.5 ns at tt with the weak P1, and P1 still turned off 80 to 170 mV above the switch threshold at tt and ff, because the lvt sensor answers about 0.14 V late while Sleep_Local rises.
      - medium
-     - P1 is an hvt 2/0.15 device behind a kit poly resistor of about 8 kohm, so its rate changes little over the corners, and p1sense uses a short-channel lvt sensor (48/0.15, eight fingers) with a higher-tripping first buffer. Three attempts are recorded: a faster sensor with a stronger plain P1 (the rate then changed about three times between ss and tt), the resistor-set P1 (kept), and a slow finish near the stop with 30 to 80 kohm (the stop reached 50 mV below the threshold only with phase 1 near 10 ns). The stop target is not met and stays in the pending list. A tap on the P1 resistor feeding the sensor, which would lead Sleep_Local by the I·R drop, was not tried.
-     - ``make review-phase1-stop`` on the schematic. Sleep_global to P1 off is 2.43 ns at tt and 3.88 ns at ss_n40C_1v62 (met), overshoot at most 0.8 mV (met). P1 turns off 102 mV above the switch threshold at tt, 96 mV at ss_n40C_1v62 and 93 mV at ff_85C_1v98, and 56 to 124 mV above at the crossings (not met, target 50 mV below).
+     - P1 is an hvt 2/0.15 device behind a kit poly resistor of about 8 kohm, so its rate changes little over the corners, and p1sense uses a short-channel lvt sensor (48/0.15 in eight fingers, cut to 24 um later for the energy row, with RP1 at about 9 kohm) with a higher-tripping first buffer. Three attempts are recorded: a faster sensor with a stronger plain P1 (the rate then changed about three times between ss and tt), the resistor-set P1 (kept), and a slow finish near the stop with 30 to 80 kohm (the stop reached 50 mV below the threshold only with phase 1 near 10 ns). The stop target is not met and stays in the pending list. A tap on the P1 resistor feeding the sensor, which would lead Sleep_Local by the I·R drop, was not tried.
+     - ``make review-phase1-stop`` on the schematic. Sleep_global to P1 off is 2.43 ns at tt and 3.88 ns at ss_n40C_1v62 (met), overshoot at most 0.8 mV (met). P1 turns off 102 mV above the switch threshold at tt, 96 mV at ss_n40C_1v62 and 93 mV at ff_85C_1v98, and 56 to 124 mV above at the crossings (not met, target 50 mV below). On the final extracted core the flag bench (``signoff sim signoff/censlew.toml flag --samples 0``, reset code) puts P1 off 3.39 ns after sleep_global at tt, 5.59 ns at ss_n40C_1v62 and 2.30 ns at ff_85C_1v98 (time not met at tt and ss), 179, 168 and 166 mV above the switch threshold, with 6.2, 8.6 and 11.7 mV of overshoot (met). The wiring of the sensor's nodes (raw, x, p1t_b and p1_g, 11 to 17 fF each) slows the loop against the schematic.
    * - R12
      - The phase-2 leg current reached 90% of its value 4.1 ns after the legs turned on at tt and 21.7 ns at ss_n40C_1v62, against 2 ns. Read from the runs of the new bias, the old ss figure hid a preset that dragged the bias node to 0.18 V over the 11 ns of phase 1 at ss, so the ss legs started overdriven and the current was front-loaded.
      - medium
-     - A new bias without a loop of its own. Two resistor branches, IA = (VDD - Vgs)/R through a diode NMOS and IB = (VDD - Vsg)/R through a diode PMOS, are mirrored one to one and their difference feeds a replica of eight units, so VDD cancels. The bias node is parked at ground in sleep and starts from below. The units are 0.42/0.5 (at L 2 the node took about 10 ns), and the replica sits behind the same kind of hvt enable as the legs, so replica and legs match within 1.3%.
-     - ``make review-p2-step`` at code 8 with Sleep_Local held at 0.8 V, on the schematic. 90% of the leg current comes 0.13 ns after the legs turn on at tt, 0.23 ns at ss_n40C_1v62 and 0.09 ns at ff_85C_1v98, and the current stays within 10% after 1.08, 1.38 and 0.94 ns. The injected charge is 4.7, 2.5 and 6.1 fC, inside 20 fC. With the faster phase 1 of R13 not yet in, the trim bench at ss_n40C_1v62 gave a bounce of 17.7 mV.
+     - A new bias without a loop of its own. Two resistor branches, IA = (VDD - Vgs)/R through a diode NMOS and IB = (VDD - Vsg)/R through a diode PMOS, are mirrored one to one and their difference feeds a replica, so VDD cancels. The bias node is parked at ground in sleep and starts from below. The units are 0.42/0.5 (at L 2 the node took about 10 ns), and the replica sits behind the same kind of hvt enable as the legs, so replica and legs match within 1.3%. For the energy row the bias was later cut to a third of its current (about 8 uA in all): R of about 350 kohm in twelve 29 um segments, an lvt 1/0.5 NA, an hvt 0.42/1 PB and a replica of three units. A cut to two thirds again failed this target (90% after 5.8 ns at tt and 7.7 ns at ss_n40C_1v62) and was dropped.
+     - ``make review-p2-step`` at code 8 with Sleep_Local held at 0.8 V, on the schematic of the final design. 90% of the leg current comes 0.13 ns after the legs turn on at tt, 0.23 ns at ss_n40C_1v62 and 0.09 ns at ff_85C_1v98 (met), and the current stays within 10% after 3.04, 3.42 and 2.88 ns (1.08, 1.38 and 0.94 ns with the stronger first bias). The injected charge is 9.1, 4.6 and 13.4 fC, inside 20 fC, and the leg current at code 8 is 8.3, 6.9 and 10.1 uA.
    * - R16
      - The planted fault edited xschem/nonoverlap.sch alone. Once the benches simulate the extracted core, that edit changes no simulated device and the fault is not caught.
      - high

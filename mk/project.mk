@@ -103,8 +103,9 @@ mismatch: netlists logic deps
 	  echo "== $$bench at $$corner, $$samples samples"; \
 	  signoff sim $(SIGNOFF_CONFIG) $$bench --corner $$corner --samples $$samples -j 6 --out $$out $(SCHEMATIC_FLAG) \
 	    > $$out.log 2>&1 || status=1; \
+	  log=run.log; [ $$bench = trim ] && log=command.log; \
 	  logs=""; for n in $$(seq 1 $$samples); do \
-	    logs="$$logs sample$$n=$$out/spec/$$bench/$${corner}_sample_$$n/run.log"; done; \
+	    logs="$$logs sample$$n=$$out/spec/$$bench/$${corner}_sample_$$n/$$log"; done; \
 	  names=$(MISMATCH_FIGURES_trim); \
 	  case $$bench in cycle) names=$(MISMATCH_FIGURES_cycle);; flag) names=$(MISMATCH_FIGURES_flag);; esac; \
 	  $(PYTHON) tools/collect_figures.py --out $$out.csv --names $$names $$logs || status=1; \
