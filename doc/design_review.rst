@@ -124,9 +124,9 @@ CORE is schematic or extracted.
      - The search ended at code 0 at ff_85C_1v98 with a 3.4 ns step to code 1, at code 3 at tt and at 13 at ss_n40C_1v62, and codes 13 to 15 gave 24 to 28 mV of bounce at tt and ff. The bias current (VDD - Vsg)/R with R high at ss compounded the slow corner.
      - medium
      - Three attempts. The supply-cancelling bias of R12 with a base leg of seven units and a replica of ten, one enable per unit, left ss_n40C_1v62 at code 15 (flag 31.1 ns) and raised the overlap to 56 uA through the enables' drain junctions on Sleep_Local. A base leg of six, a replica of eight and one enable per leg put tt at code 7, ff at 2 and ss at 15, with phase 1 still slow (11.3 ns at ss). After the faster phase 1 of R13, tt fell to code 4, and a replica of ten units (unit current 20% lower) moved every corner up by about two codes (kept). The remaining spread comes mostly from the resistor corner, since the bias is (Vsg - Vgs)/R.
-     - ``make review-code-sweep`` over all 16 codes at the three corners and six crossings on the schematic, read by the logic's rule (a bit is kept while the flag is late). The searches end at code 6 at tt, 10 or 11 at ss_n40C_1v62, 5 at ff_85C_1v98 and 3 to 12 at the crossings. The largest step a search can reach is 1.80 ns (ff_n40C_1v98, codes 4 to 5), or 2.70 ns between two codes that the ff_n40C_1v98 search tries if it ends at code 3. The bounce is at most 20.0 mV over every code at every corner and crossing. The trim bench on the schematic ended at code 6 (flag 25.93 ns, bounce 11.0 mV) at tt, 11 (25.05 ns, 12.8 mV) at ss_n40C_1v62 and 5 (24.89 ns, 16.8 mV) at ff_85C_1v98. The drawn core moves these, see R17.
+     - ``make review-code-sweep`` over all 16 codes at the three corners and six crossings on the schematic, read by the logic's rule (a bit is kept while the flag is late). The searches end at code 6 at tt, 10 or 11 at ss_n40C_1v62, 5 at ff_85C_1v98 and 3 to 12 at the crossings. The largest step a search can reach is 1.80 ns (ff_n40C_1v98, codes 4 to 5), or 2.70 ns between two codes that the ff_n40C_1v98 search tries if it ends at code 3. The bounce is at most 20.0 mV over every code at every corner and crossing. The trim bench on the schematic ended at code 6 (flag 25.93 ns, bounce 11.0 mV) at tt, 11 (25.05 ns, 12.8 mV) at ss_n40C_1v62 and 5 (24.89 ns, 16.8 mV) at ff_85C_1v98. The drawn core moves these, see R17. A fourth attempt, on the final extracted core, cut the bias to a third of its current (see R12), moved the base leg to five units and took gate area off Sleep_Local. The trim bench there ends at code 5 at tt, 11 at ss_n40C_1v62 and 3 at ff_85C_1v98, and between 2 and 11 at the six crossings (doc/corners.md), but the ff_n40C_1v98 search tries codes 2 and 3, 2.95 ns apart, against 2.5 ns. With mismatch the end code reaches 1 at ff_85C_1v98 and 15 at ss_n40C_1v62. The step stays in the pending list.
    * - R17
      - The margins of the overlap and the phase-1 stop depend on layout capacitance, and the crossing and mismatch runs were made on the schematic.
      - medium
      - The review targets take CORE=extracted, which puts the extracted core in place of the modulator level, and the mismatch target runs through ``signoff sim`` on either view. The extracted core moved the phase-1 loop most: the wiring of p1t_b and p1_g (about 27 and 30 fF against estimates of 3 and 4 fF) let Sleep_Local climb past the trip, so B2_N of p1sense went to 1.68 um and G1_PB of nonoverlap to 3.36 um.
-     - On the extracted core (doc/corners.md): the abort sweep gives at most 13.6, 11.4 and 14.5 mV at the three corners, the overlap is 6.9 to 15.7 uA over the corners and crossings, and the ten flag samples at tt in the signoff run put P1 off at 3.7 to 3.9 ns with Sleep_Local 163 to 176 mV above the switch threshold. The trim bench at the six crossings on the extracted core passes every figure (flag 24.96 to 26.00 ns, wake-up at most 33.19 ns, bounce at most 14.3 mV), with ss_85C_1v62 ending at code 15. The mismatch target was not run on the final design. The pending list holds the open part.
+     - On the extracted core (doc/corners.md): the abort sweep gives at most 13.6, 11.4 and 14.5 mV at the three corners, the overlap is 6.9 to 15.7 uA over the corners and crossings, and the ten flag samples at tt in the signoff run put P1 off at 3.7 to 3.9 ns with Sleep_Local 163 to 176 mV above the switch threshold. The trim bench at the six crossings on the extracted core passes every figure (flag 24.96 to 26.00 ns, wake-up at most 33.19 ns, bounce at most 14.3 mV), with ss_85C_1v62 ending at code 15. On the final extracted core, after the energy steps, the runs were made once more (doc/corners.md): abort sweep at most 13.6, 12.4 and 15.5 mV, overlap 2.5 to 10.7 uA and standby at most 2.69 nA over the corners and crossings, every crossing trim inside its limits, and the trim bench of the mismatch target (10 samples at tt, 5 at each other corner) inside every limit. Its cycle and flag samples were stopped unfinished to leave the cores to CI. The pending list holds the open part.

@@ -6,7 +6,10 @@ the resistors and capacitors low, ff at 85 C and 1.62 V, ff at -40 C and 1.98 V,
 with the resistors and capacitors high, and ff with only the domain capacitor high.
 They are run outside CI by the review targets (tools/run_review.py, which writes
 build/review/CORE/DECK.csv), with CORE=schematic or CORE=extracted. Every run named
-here was made on 2026-12-24.
+here was made on 2026-12-24. The schematic tables were made before the phase-2
+bias, the sensor, the low detector and the nonoverlap gates were cut for the energy
+row, and before the base leg went from six units to five. The extracted-core
+tables are of the final design.
 
 ## Phase-1 stop, schematic
 
@@ -53,63 +56,100 @@ the first 8 ns and every 2 ns up to 32 ns. Worst ground bounce: 14.1 mV at tt,
 
 ## Corners, extracted core
 
-The signoff run of .ci/run in a fresh clone, with the modulator simulated from its
-extracted layout. Results per row are in the datasheet. The search ends at code 6
-at tt, 15 at ss_n40C_1v62 (the top of the range) and 4 at ff_85C_1v98. The flag
-bench's ten mismatch samples at tt give a flag spread of 1.08 ns (sigma) at the
-reset code, and P1 turns off 3.7 to 3.9 ns after sleep_global with Sleep_Local at
-717 to 730 mV (switch threshold 554 mV), with 7 to 10 mV of overshoot.
+The trim bench at the three corners on the final drawn core, from the nominal runs
+of the mismatch target (`make mismatch CORE=extracted`). The search ends at code 5
+at tt, 11 at ss_n40C_1v62 and 3 at ff_85C_1v98.
 
-## Not run
-
-The trim bench at the crossings on the schematic and the mismatch
-target (`make mismatch`: the trim bench with 10 samples at tt and 5 at each other
-corner, the cycle and flag benches with 10 samples at each corner) were not run on
-the final design, on either view. The extracted-core runs that were made follow.
-
-## Aborted wake-up, extracted core
-
-`make review-abort CORE=extracted`, the same sweep on the final drawn core. Worst
-ground bounce: 13.6 mV at tt (abort at 18 ns), 11.4 mV at ss_n40C_1v62 (24 ns) and
-14.5 mV at ff_85C_1v98 (12 ns), against 25 mV.
-
-## Cycle bench at the crossings, extracted core
-
-`make review-crossings CORE=extracted` (benches/cycle.sp). The energy limit applies
-at tt alone and is missed there (see the pending list). The overlap target of the
-design review is 25 uA, and the limit 50 uA.
-
-| corner | energy | switch gate energy (excluded) | overlap |
-|---|---|---|---|
-| tt | 4.52 pJ | 1.05 pJ | 8.1 uA |
-| ss_n40C_1v62 | 3.56 pJ | 0.81 pJ | 7.9 uA |
-| ff_85C_1v98 | 6.14 pJ | 1.32 pJ | 8.8 uA |
-| ss_85C_1v62 | 3.76 pJ | 0.82 pJ | 6.9 uA |
-| ss_n40C_1v62_rclow | 3.59 pJ | 0.81 pJ | 7.8 uA |
-| ff_85C_1v62 | 3.88 pJ | 0.85 pJ | 7.2 uA |
-| ff_n40C_1v98 | 5.44 pJ | 1.31 pJ | 15.7 uA |
-| ff_85C_1v98_rchigh | 6.21 pJ | 1.31 pJ | 8.8 uA |
-| ff_85C_1v98_caphigh | 6.20 pJ | 1.32 pJ | 9.8 uA |
-
-## Standby at the crossings, extracted core
-
-`make review-crossings CORE=extracted` (benches/standby.sp), current of the analog
-blocks in sleep against 200 nA at ff_85C_1v98. The highest is 2.77 nA, at
-ff_85C_1v98 and its two passive crossings. The other corners and crossings give
-0.15 to 1.84 nA.
+| corner | code | trimmed flag | wake-up | bounce | worst over the trials |
+|---|---|---|---|---|---|
+| tt | 5 | 25.68 ns | 29.65 ns | 10.0 mV | 12.3 mV |
+| ss_n40C_1v62 | 11 | 25.37 ns | 32.26 ns | 13.5 mV | 14.1 mV |
+| ff_85C_1v98 | 3 | 26.51 ns | 29.59 ns | 9.0 mV | 13.3 mV |
 
 ## Trim bench at the crossings, extracted core
 
 benches/trim.py with CENSLEW_CORE=extracted at each crossing, the recipe of
-`make review-crossing-trim CORE=extracted` run with six at once. Every crossing
-passes the function check, and every figure is inside its limit. The slow and hot
-crossing ends at code 15, at the top of the range, like ss_n40C_1v62.
+`make review-crossing-trim CORE=extracted`, run two at a time beside other jobs (so
+the run times are not quoted). Every crossing passes the function check, every
+figure is inside its limit, and every search ends between codes 2 and 11. The one
+miss of the design review's trim targets is the step at ff_n40C_1v98: its search
+tries codes 2 and 3, whose flags are 26.06 and 23.11 ns apart by 2.95 ns, against
+2.5 ns.
 
-| crossing | code | trimmed flag | wake-up | bounce | worst over the trials | run time |
-|---|---|---|---|---|---|---|
-| ss_85C_1v62 | 15 | 26.00 ns | 33.19 ns | 13.1 mV | 12.9 mV | 759 s |
-| ss_n40C_1v62_rclow | 9 | 25.15 ns | 32.83 ns | 11.0 mV | 12.6 mV | 765 s |
-| ff_85C_1v62 | 7 | 24.96 ns | 30.15 ns | 8.0 mV | 8.4 mV | 766 s |
-| ff_n40C_1v98 | 2 | 24.99 ns | 28.39 ns | 9.5 mV | 13.7 mV | 772 s |
-| ff_85C_1v98_rchigh | 8 | 25.86 ns | 29.44 ns | 11.5 mV | 13.7 mV | 755 s |
-| ff_85C_1v98_caphigh | 4 | 25.59 ns | 29.18 ns | 11.4 mV | 14.3 mV | 764 s |
+| crossing | code | trimmed flag | wake-up | bounce | worst over the trials |
+|---|---|---|---|---|---|
+| ss_85C_1v62 | 11 | 25.45 ns | 31.83 ns | 12.5 mV | 13.0 mV |
+| ss_n40C_1v62_rclow | 6 | 25.22 ns | 32.14 ns | 10.1 mV | 11.5 mV |
+| ff_85C_1v62 | 6 | 24.85 ns | 29.23 ns | 8.0 mV | 9.3 mV |
+| ff_n40C_1v98 | 2 | 26.08 ns | 28.96 ns | 10.9 mV | 15.9 mV |
+| ff_85C_1v98_rchigh | 8 | 24.60 ns | 27.71 ns | 12.2 mV | 15.4 mV |
+| ff_85C_1v98_caphigh | 4 | 25.84 ns | 28.91 ns | 11.4 mV | 14.7 mV |
+
+## Aborted wake-up, extracted core
+
+`make review-abort CORE=extracted` on the final drawn core, at the reset code, with
+sleep_global lowered every 0.5 ns through the first 8 ns and every 2 ns up to 32 ns.
+Worst ground bounce: 13.6 mV at tt (abort at 14 ns), 12.4 mV at ss_n40C_1v62
+(22 ns) and 15.5 mV at ff_85C_1v98 (10 ns), against 25 mV. Sleep_Local ends below
+0.1 mV in all 84 runs.
+
+## Cycle bench at the crossings, extracted core
+
+`make review-crossings CORE=extracted` (benches/cycle.sp) on the final drawn core.
+The energy limit applies at tt alone, where it is met. The overlap target of the
+design review is 25 uA, and the limit 50 uA.
+
+| corner | energy | switch gate energy (excluded) | overlap |
+|---|---|---|---|
+| tt | 2.95 pJ | 1.05 pJ | 4.6 uA |
+| ss_n40C_1v62 | 2.28 pJ | 0.81 pJ | 3.8 uA |
+| ff_85C_1v98 | 3.99 pJ | 1.32 pJ | 7.3 uA |
+| ss_85C_1v62 | 2.40 pJ | 0.82 pJ | 2.5 uA |
+| ss_n40C_1v62_rclow | 2.29 pJ | 0.81 pJ | 3.2 uA |
+| ff_85C_1v62 | 2.49 pJ | 0.86 pJ | 5.0 uA |
+| ff_n40C_1v98 | 3.56 pJ | 1.31 pJ | 10.7 uA |
+| ff_85C_1v98_rchigh | 4.07 pJ | 1.31 pJ | 6.1 uA |
+| ff_85C_1v98_caphigh | 4.05 pJ | 1.32 pJ | 6.6 uA |
+
+## Standby at the crossings, extracted core
+
+`make review-crossings CORE=extracted` (benches/standby.sp), current of the analog
+blocks in sleep against 200 nA at ff_85C_1v98. The highest is 2.69 nA, at
+ff_85C_1v98 and its two passive crossings. The other corners and crossings give
+0.15 to 1.76 nA.
+
+## Mismatch, extracted core
+
+`make mismatch CORE=extracted`: the trim bench with fixed-seed samples (signoff's
+own seed), 10 at tt and 5 at each other corner. Every sample passes the function
+check and every figure is inside its limit. The end code spreads from 2 to 10 at
+tt, 6 to 15 at ss_n40C_1v62 and 1 to 6 at ff_85C_1v98, so mismatch alone reaches
+both ends of the range at the slow and fast corners.
+
+| corner | sample | code | trimmed flag | wake-up | bounce |
+|---|---|---|---|---|---|
+| tt | sample1 | 5 | 25.64 ns | 29.66 ns | 10.4 mV |
+| tt | sample2 | 4 | 25.79 ns | 29.88 ns | 9.8 mV |
+| tt | sample3 | 6 | 25.03 ns | 28.96 ns | 10.2 mV |
+| tt | sample4 | 8 | 25.35 ns | 29.50 ns | 9.9 mV |
+| tt | sample5 | 2 | 25.09 ns | 29.01 ns | 10.8 mV |
+| tt | sample6 | 4 | 26.11 ns | 30.26 ns | 9.9 mV |
+| tt | sample7 | 6 | 26.18 ns | 30.24 ns | 10.1 mV |
+| tt | sample8 | 8 | 24.82 ns | 28.80 ns | 10.2 mV |
+| tt | sample9 | 4 | 25.68 ns | 29.86 ns | 10.1 mV |
+| tt | sample10 | 10 | 25.95 ns | 29.82 ns | 10.0 mV |
+| ss_n40C_1v62 | sample1 | 12 | 24.93 ns | 31.92 ns | 14.5 mV |
+| ss_n40C_1v62 | sample2 | 10 | 25.08 ns | 32.01 ns | 13.7 mV |
+| ss_n40C_1v62 | sample3 | 12 | 25.20 ns | 32.03 ns | 13.5 mV |
+| ss_n40C_1v62 | sample4 | 15 | 26.28 ns | 33.57 ns | 12.2 mV |
+| ss_n40C_1v62 | sample5 | 6 | 25.11 ns | 31.86 ns | 14.4 mV |
+| ff_85C_1v98 | sample1 | 3 | 26.36 ns | 29.42 ns | 9.3 mV |
+| ff_85C_1v98 | sample2 | 3 | 25.19 ns | 28.30 ns | 9.4 mV |
+| ff_85C_1v98 | sample3 | 4 | 24.87 ns | 27.90 ns | 9.5 mV |
+| ff_85C_1v98 | sample4 | 6 | 26.59 ns | 29.78 ns | 9.3 mV |
+| ff_85C_1v98 | sample5 | 1 | 25.48 ns | 28.54 ns | 9.5 mV |
+
+The cycle bench (overlap) and the flag bench (phase-1 stop) with 10 samples at each
+corner were started on the final design and stopped unfinished, to leave the cores
+to the last CI run, so they have no figures here. The signoff run's ten flag
+samples at tt are the only mismatch figures of the phase-1 stop on this core.
