@@ -38,24 +38,23 @@ switch array and the kit cells are schematics.
 | row | limit | tt | ss_n40C_1v62 | ff_85C_1v98 | status |
 |---|---|---|---|---|---|
 | function (search, wake-up, adder sum, sleep) | 1 | 1 | 1 | 1 | met |
-| wake-up time | 40 ns or less | 30.3 ns | 33.8 ns | 28.4 ns | met |
-| wake-up time, stretch | 33 ns or less | 30.3 ns | 33.8 ns | 28.4 ns | missed at ss (stretch, gates nothing) |
-| ground bounce, trimmed wake-up | 25 mV or less | 10.4 mV | 13.9 mV | 9.5 mV | met |
-| phase-3 flag after trim | 21.25 to 28.75 ns | 25.8 ns | 26.2 ns | 24.9 ns | met |
-| trimmed code | | 6 | 15 | 4 | ss at the top of the range |
-| flag spread before trim, 10 mismatch samples | reported | sigma 1.08 ns | | | reported |
-| energy per cycle | 3 pJ or less | 4.54 pJ | | | missed, pending |
+| wake-up time | 40 ns or less | 29.7 ns | 32.3 ns | 29.6 ns | met |
+| wake-up time, stretch | 33 ns or less | 29.7 ns | 32.3 ns | 29.6 ns | met |
+| ground bounce, trimmed wake-up | 25 mV or less | 10.0 mV | 13.5 mV | 9.0 mV | met |
+| phase-3 flag after trim | 21.25 to 28.75 ns | 25.7 ns | 25.4 ns | 26.5 ns | met |
+| trimmed code | | 5 | 11 | 3 | |
+| flag spread before trim, 10 mismatch samples | reported | sigma 2.02 ns | | | reported |
+| energy per cycle | 3 pJ or less | 2.95 pJ | | | met |
 | standby current | 200 nA or less | | | 2.7 nA | met |
-| pull-up and discharge overlap | 50 uA or less | 9.0 uA | 7.9 uA | 8.4 uA | met |
-| overlap of the core alone (core_cycle) | 50 uA or less | 8.1 to 13.1 uA over the three corners | | | met |
+| pull-up and discharge overlap | 50 uA or less | 4.4 uA | 3.5 uA | 6.6 uA | met |
+| overlap of the core alone (core_cycle) | 50 uA or less | 3.7 to 5.4 uA over the three corners | | | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | met |
-| worst ground bounce over the four trials | reported | 11.5 mV | 13.8 mV | 11.9 mV | reported |
+| worst ground bounce over the four trials | reported | 12.3 mV | 14.1 mV | 13.3 mV | reported |
 | model agreement on wake-up time | 10% or less | | | | pending, no model yet |
 | logic bench around the model, flow slack and violations | | | | | pending, not built yet |
 
 Rows that are not built yet (the real-number model, the logic bench around it
-and the flow of the trim logic) and the energy row, which the extracted core
-misses, stand in signoff/pending with their reasons.
+and the flow of the trim logic) stand in signoff/pending with their reasons.
 
 ## Getting started
 
@@ -82,7 +81,7 @@ analog) includes signoff/modulator.limits.toml and adds DRC, LVS and capacitance
 extraction of the drawn core and the overlap of the core alone. Only a last line
 of SIGNOFF PASS means signed off. Today censlew.toml ends in SIGNOFF OPEN,
 because of the open items in signoff/pending: the model, the logic bench and the
-flow are not built yet, and the energy row is missed on the extracted core.
+flow are not built yet.
 
 ## Layout of the sources
 

@@ -62,7 +62,7 @@ rtl/trim_sar.sv runs at 200 MHz.
 4. After about 3.3 us trim_done goes high and the code is held. From then on sleep_global follows wake_request one clock later.
 5. A high trim_start on a clock edge starts a new search, with its 120-cycle wait, and clears trim_done.
 
-The search ends late by at most one code step, so the trimmed flag lies between 25 ns less the edge-to-pin delay and 25 ns plus one step. On the schematic the largest step that a search reaches is 1.8 ns (`make review-code-sweep`, 2026-12-24). On the extracted core the slow corner ends at code 15, at the top of the range (signoff run of 2026-12-24).
+The search ends late by at most one code step, so the trimmed flag lies between 25 ns less the edge-to-pin delay and 25 ns plus one step. On the extracted core the largest step that a search reaches is 2.95 ns, at ff_n40C_1v98 between codes 2 and 3 (`make review-crossing-trim CORE=extracted`, 2026-12-24), and with mismatch the end code spans 1 to 15 over the corners (`make mismatch CORE=extracted`).
 
 ## Main curves
 
@@ -81,18 +81,18 @@ The figures come from `signoff run` of signoff/censlew.toml and signoff/modulato
 | row | limit | tt | ss_n40C_1v62 | ff_85C_1v98 | status |
 |---|---|---|---|---|---|
 | function (search, wake-up, adder sum, sleep) | 1 | 1 | 1 | 1 | met |
-| wake-up time | 40 ns or less | 30.3 ns | 33.8 ns | 28.4 ns | met |
-| wake-up time, stretch | 33 ns or less | 30.3 ns | 33.8 ns | 28.4 ns | missed at ss (stretch, gates nothing) |
-| ground bounce, trimmed wake-up | 25 mV or less | 10.4 mV | 13.9 mV | 9.5 mV | met |
-| phase-3 flag after trim | 21.25 to 28.75 ns | 25.8 ns | 26.2 ns | 24.9 ns | met |
-| trimmed code | | 6 | 15 | 4 | ss at the top of the range |
-| flag spread before trim, 10 mismatch samples | reported | sigma 1.08 ns | | | reported |
-| energy per cycle | 3 pJ or less | 4.54 pJ | | | missed, pending |
+| wake-up time | 40 ns or less | 29.7 ns | 32.3 ns | 29.6 ns | met |
+| wake-up time, stretch | 33 ns or less | 29.7 ns | 32.3 ns | 29.6 ns | met |
+| ground bounce, trimmed wake-up | 25 mV or less | 10.0 mV | 13.5 mV | 9.0 mV | met |
+| phase-3 flag after trim | 21.25 to 28.75 ns | 25.7 ns | 25.4 ns | 26.5 ns | met |
+| trimmed code | | 5 | 11 | 3 | |
+| flag spread before trim, 10 mismatch samples | reported | sigma 2.02 ns | | | reported |
+| energy per cycle | 3 pJ or less | 2.95 pJ | | | met |
 | standby current | 200 nA or less | | | 2.7 nA | met |
-| pull-up and discharge overlap | 50 uA or less | 9.0 uA | 7.9 uA | 8.4 uA | met |
-| overlap of the core alone (core_cycle) | 50 uA or less | 8.1 to 13.1 uA over the three corners | | | met |
+| pull-up and discharge overlap | 50 uA or less | 4.4 uA | 3.5 uA | 6.6 uA | met |
+| overlap of the core alone (core_cycle) | 50 uA or less | 3.7 to 5.4 uA over the three corners | | | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | met |
-| worst ground bounce over the four trials | reported | 11.5 mV | 13.8 mV | 11.9 mV | reported |
+| worst ground bounce over the four trials | reported | 12.3 mV | 14.1 mV | 13.3 mV | reported |
 | model agreement on wake-up time | 10% or less | | | | pending, no model yet |
 | logic bench around the model, flow slack and violations | | | | | pending, not built yet |
 
@@ -100,11 +100,10 @@ The figures come from `signoff run` of signoff/censlew.toml and signoff/modulato
 
 A wake-up may be aborted at any time by lowering sleep_global. The strong discharge
 takes over only below the switch threshold, so an abort anywhere in the first 32 ns
-put at most 14.5 mV on the always-on ground on the extracted core at the three
+put at most 15.5 mV on the always-on ground on the extracted core at the three
 corners (`make review-abort CORE=extracted`, 2026-12-24, reset code).
 A sleep shorter than the 120-cycle wait of the trim logic leaves VGND below VDD at
 the next wake-up, because the domain returns to VDD only through its own path. Such
 a wake-up moves less charge, so its flag is expected earlier than at trim. That case
 was not simulated in this revision, and a search must start from a full sleep,
-which the logic enforces. The energy per cycle is 4.54 pJ at tt on the extracted
-core, above the 3 pJ of the specification.
+which the logic enforces.
