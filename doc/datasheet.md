@@ -9,7 +9,8 @@ switch threshold. The phase-2 legs then take over. They are 0.42/0.5 PMOS units
 biased from a replica of three units, and the code selects 5 + code of them. The
 replica current is the difference of two resistor branches, (VDD - Vgs)/R and
 (VDD - Vsg)/R with R about 350 kohm, so the supply cancels. The bias draws about
-8 uA while it is on, from sleep_global rising to phase 3. The switch current follows the Miller
+8 uA while it is on, from sleep_global rising to phase 3 (schematic at tt, a
+supply split of p2pull outside the project, 2026-12-24). The switch current follows the Miller
 plateau, so VGND falls at a nearly constant slope. p3sense compares Sleep_Local
 with VGND, and when their difference passes its trip the p3_det latch sets,
 phase3 goes high, and P3 pulls Sleep_Local to VDD through a soft start. On sleep

@@ -110,6 +110,9 @@ Taking gate area off Sleep_Local (the low detector's load, the sensor) makes pha
 ## Two harnesses, two phase-1 stops
 The same flag deck and netlists give phase-1 stops up to 30 mV apart under `signoff sim` and `tools/run_review.py` (ff_85C_1v98: 568 against 539 mV). The two decks differ in their model includes and `.option seed`. The cause was not found. The design review quotes the figures of the signoff runs wherever both exist.
 
+## Mismatch target read the wrong log of the trim bench
+The first `make mismatch CORE=extracted` reported every trim sample as failed ("no function_ok"), although each sample had run and passed. The trim bench is a command bench, and signoff writes its figures to command.log, where the target read run.log. The target now reads command.log for the trim bench.
+
 ## Energy on the extracted core
 The energy row, 1.42 pJ on the first schematic, read 6.0 pJ at tt on the first extracted core against 3 pJ. The wiring of the drawn core is charged once in every cycle, at about 4.6 fJ per fF, and the schematic itself had grown to 2.4 pJ with the wider phase-1 sensor and a bias of about 22 uA. The steps, each measured with the cycle bench at tt on the extracted core (`signoff sim signoff/censlew.toml cycle --corner tt --samples 0`, 2026-12-24):
 
