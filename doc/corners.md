@@ -149,7 +149,79 @@ both ends of the range at the slow and fast corners.
 | ff_85C_1v98 | sample4 | 6 | 26.59 ns | 29.78 ns | 9.3 mV |
 | ff_85C_1v98 | sample5 | 1 | 25.48 ns | 28.54 ns | 9.5 mV |
 
-The cycle bench (overlap) and the flag bench (phase-1 stop) with 10 samples at each
-corner were started on the final design and stopped unfinished, to leave the cores
-to the last CI run, so they have no figures here. The signoff run's ten flag
-samples at tt are the only mismatch figures of the phase-1 stop on this core.
+The cycle bench (overlap) and the flag bench (untrimmed flag and phase-1 stop) ran
+with 10 samples at each corner on 2026-12-24 (`make mismatch CORE=extracted` with
+MISMATCH_RUNS set to the cycle and flag parts, 31 minutes on 6 cores). Every
+sample ran. The overlap stays between 3.27 and 7.17 uA, far inside 50 uA and the
+review's 25 uA. The energy row holds at tt in every sample (2.87 to 2.99 pJ).
+signoff sim also printed the energy at the other two corners, where the row does
+not apply, and exited 1 because ff_85C_1v98 reads 3.86 to 4.10 pJ. Mismatch moves
+the phase-1 stop by less than 10 mV, so P1 still turns off 162 to 183 mV above the
+switch threshold in every sample, as on the nominal core. The untrimmed flag sigma
+is 2.02 ns at tt, 2.48 ns at ss_n40C_1v62 and 1.67 ns at ff_85C_1v98.
+
+| corner | sample | energy | overlap |
+|---|---|---|---|
+| tt | sample1 | 2.92 pJ | 5.26 uA |
+| tt | sample2 | 2.87 pJ | 5.53 uA |
+| tt | sample3 | 2.91 pJ | 4.90 uA |
+| tt | sample4 | 2.99 pJ | 5.00 uA |
+| tt | sample5 | 2.96 pJ | 4.25 uA |
+| tt | sample6 | 2.91 pJ | 4.43 uA |
+| tt | sample7 | 2.96 pJ | 3.82 uA |
+| tt | sample8 | 2.96 pJ | 4.74 uA |
+| tt | sample9 | 2.96 pJ | 4.51 uA |
+| tt | sample10 | 2.94 pJ | 4.60 uA |
+| ss_n40C_1v62 | sample1 | 2.26 pJ | 3.29 uA |
+| ss_n40C_1v62 | sample2 | 2.26 pJ | 3.36 uA |
+| ss_n40C_1v62 | sample3 | 2.26 pJ | 3.71 uA |
+| ss_n40C_1v62 | sample4 | 2.31 pJ | 3.27 uA |
+| ss_n40C_1v62 | sample5 | 2.29 pJ | 3.75 uA |
+| ss_n40C_1v62 | sample6 | 2.26 pJ | 3.39 uA |
+| ss_n40C_1v62 | sample7 | 2.30 pJ | 3.63 uA |
+| ss_n40C_1v62 | sample8 | 2.29 pJ | 3.43 uA |
+| ss_n40C_1v62 | sample9 | 2.28 pJ | 3.59 uA |
+| ss_n40C_1v62 | sample10 | 2.27 pJ | 3.93 uA |
+| ff_85C_1v98 | sample1 | 3.98 pJ | 7.04 uA |
+| ff_85C_1v98 | sample2 | 3.86 pJ | 7.17 uA |
+| ff_85C_1v98 | sample3 | 3.97 pJ | 6.56 uA |
+| ff_85C_1v98 | sample4 | 4.08 pJ | 5.30 uA |
+| ff_85C_1v98 | sample5 | 4.10 pJ | 6.86 uA |
+| ff_85C_1v98 | sample6 | 4.05 pJ | 5.61 uA |
+| ff_85C_1v98 | sample7 | 3.97 pJ | 6.72 uA |
+| ff_85C_1v98 | sample8 | 4.05 pJ | 6.87 uA |
+| ff_85C_1v98 | sample9 | 4.04 pJ | 6.52 uA |
+| ff_85C_1v98 | sample10 | 4.01 pJ | 6.14 uA |
+
+| corner | sample | untrimmed flag | Sleep_Local at P1 off | above the switch threshold |
+|---|---|---|---|---|
+| tt | sample1 | 20.16 ns | 731 mV | +177 mV |
+| tt | sample2 | 19.51 ns | 737 mV | +183 mV |
+| tt | sample3 | 24.02 ns | 730 mV | +176 mV |
+| tt | sample4 | 19.57 ns | 734 mV | +180 mV |
+| tt | sample5 | 20.45 ns | 733 mV | +179 mV |
+| tt | sample6 | 21.45 ns | 729 mV | +175 mV |
+| tt | sample7 | 22.91 ns | 736 mV | +182 mV |
+| tt | sample8 | 22.16 ns | 732 mV | +178 mV |
+| tt | sample9 | 21.18 ns | 732 mV | +178 mV |
+| tt | sample10 | 25.71 ns | 733 mV | +179 mV |
+| ss_n40C_1v62 | sample1 | 26.28 ns | 820 mV | +165 mV |
+| ss_n40C_1v62 | sample2 | 25.48 ns | 823 mV | +168 mV |
+| ss_n40C_1v62 | sample3 | 30.98 ns | 819 mV | +164 mV |
+| ss_n40C_1v62 | sample4 | 25.51 ns | 823 mV | +168 mV |
+| ss_n40C_1v62 | sample5 | 26.70 ns | 826 mV | +171 mV |
+| ss_n40C_1v62 | sample6 | 27.90 ns | 818 mV | +163 mV |
+| ss_n40C_1v62 | sample7 | 29.36 ns | 827 mV | +172 mV |
+| ss_n40C_1v62 | sample8 | 29.13 ns | 818 mV | +163 mV |
+| ss_n40C_1v62 | sample9 | 27.75 ns | 821 mV | +166 mV |
+| ss_n40C_1v62 | sample10 | 33.15 ns | 824 mV | +169 mV |
+| ff_85C_1v98 | sample1 | 17.17 ns | 622 mV | +163 mV |
+| ff_85C_1v98 | sample2 | 16.71 ns | 628 mV | +169 mV |
+| ff_85C_1v98 | sample3 | 20.31 ns | 625 mV | +166 mV |
+| ff_85C_1v98 | sample4 | 16.68 ns | 625 mV | +166 mV |
+| ff_85C_1v98 | sample5 | 17.39 ns | 625 mV | +166 mV |
+| ff_85C_1v98 | sample6 | 18.29 ns | 624 mV | +165 mV |
+| ff_85C_1v98 | sample7 | 19.41 ns | 630 mV | +171 mV |
+| ff_85C_1v98 | sample8 | 18.74 ns | 621 mV | +162 mV |
+| ff_85C_1v98 | sample9 | 18.17 ns | 625 mV | +166 mV |
+| ff_85C_1v98 | sample10 | 21.87 ns | 624 mV | +165 mV |

@@ -97,6 +97,8 @@ The figures come from `signoff run` of signoff/censlew.toml and signoff/modulato
 | model agreement on wake-up time | 10% or less | | | | pending, no model yet |
 | logic bench around the model, flow slack and violations | | | | | pending, not built yet |
 
+The mismatch target (`make mismatch CORE=extracted`, 2026-12-24, 10 fixed-seed samples per corner on the extracted core) puts the flag spread before trim at sigma 2.02 ns at tt, 2.48 ns at ss_n40C_1v62 and 1.67 ns at ff_85C_1v98, and the overlap at 3.3 to 7.2 uA in every sample. Its tables are in Corners, crossings and mismatch, under Mismatch, extracted core.
+
 ## Limits of use
 
 A wake-up may be aborted at any time by lowering sleep_global. The strong discharge
