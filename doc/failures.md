@@ -113,6 +113,10 @@ The same flag deck and netlists give phase-1 stops up to 30 mV apart under `sign
 ## Mismatch target read the wrong log of the trim bench
 The first `make mismatch CORE=extracted` reported every trim sample as failed ("no function_ok"), although each sample had run and passed. The trim bench is a command bench, and signoff writes its figures to command.log, where the target read run.log. The target now reads command.log for the trim bench.
 
+## Mismatch target ends in error with every sample passing
+
+`make mismatch CORE=extracted` for the cycle and flag parts (2026-12-24) ran every sample and every figure inside its limit, yet make stopped with Error 1. `signoff sim` at ff_85C_1v98 also judges the energy row, which applies at tt alone, and exits 1 because ff reads 3.86 to 4.10 pJ. The target was left as it is, so the tables are read from the per-sample status column and each bench's log, never from make's exit code alone.
+
 ## Energy on the extracted core
 The energy row, 1.42 pJ on the first schematic, read 6.0 pJ at tt on the first extracted core against 3 pJ. The wiring of the drawn core is charged once in every cycle, at about 4.6 fJ per fF, and the schematic itself had grown to 2.4 pJ with the wider phase-1 sensor and a bias of about 22 uA. The steps, each measured with the cycle bench at tt on the extracted core (`signoff sim signoff/censlew.toml cycle --corner tt --samples 0`, 2026-12-24):
 
