@@ -38,7 +38,7 @@ def slacks_of(tmp_path, text):
 # known answers
 
 def test_drc_report_excerpt():
-    # The router's report after a single pass over the global route of the trim logic
+    # one router pass over the global route of the trim logic (flow_route_drc.tcl)
     assert drc_markers(CASES / "flow_route_drc.rpt") == 7
 
 
