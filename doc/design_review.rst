@@ -64,7 +64,7 @@ CORE is schematic or extracted.
      - A search started while the domain is awake begins its first trial with VGND still low, and the top bit is cleared wrongly.
      - high
      - Already handled: the logic holds sleep_global low for 120 cycles before the first trial of every search, after reset and after trim_start.
-     - The Icarus testbench (``make test-logic``) checks the 120-cycle wait before the first trial and restarts the search with trim_start while the domain is awake. The trim bench of the circuit starts from reset. A restart case of the circuit bench is not built, because it would double the bench's run time in CI.
+     - The Icarus testbench (``make test-logic``) checks the 120-cycle wait before the first trial and restarts the search with trim_start while the domain is awake. On the circuit, ``make restart-run`` (outside CI) runs the trim bench with restart=1, which raises trim_start 150 ns into a requested wake-up on the drawn core. At all three corners the second search waits 120 cycles, ends at the first search's code, and the wake-up after it completes with the adder summing right (Corners, crossings and mismatch, section "Search restarted while awake, extracted core").
    * - I2
      - Every row can pass on the schematic modulator while the requirement is for the extracted one.
      - high

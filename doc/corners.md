@@ -85,6 +85,37 @@ tries codes 2 and 3, whose flags are 26.06 and 23.11 ns apart by 2.95 ns, agains
 | ff_85C_1v98_rchigh | 8 | 24.60 ns | 27.71 ns | 12.2 mV | 15.4 mV |
 | ff_85C_1v98_caphigh | 4 | 25.84 ns | 28.91 ns | 11.4 mV | 14.7 mV |
 
+## Search restarted while awake, extracted core
+
+The trim bench with restart=1 starts like the plain one, and 150 ns into the
+first requested wake-up, with the domain fully awake, it holds trim_start high
+over one clock edge through 1 kohm. The logic puts the domain to sleep on that
+edge, waits 120 cycles and runs a second search of four trials. A request after
+trim_done wakes the domain once more with the other adder pattern, and the domain
+then sleeps. restart_ok is 1 only when the wait lasted 120 cycles, the second
+search had four trials and ended at the first search's code with trim_done high,
+both adder sums read back right, no latch was set early and the domain ended
+asleep.
+
+The figures come from `make restart-run`, which runs `signoff sim
+signoff/censlew.toml trim --corner C --at restart=1 --samples 0 --out
+build/restart/C` at each corner on the final drawn core (extracted, capacitance
+only), on 2026-12-24. The three corners ran at once and took about 10 minutes
+each. signoff sim exits 1 here because a restart run does not print the trim
+rows' figures, so the target judges the restart figures instead.
+
+Every corner passes. The second search ends at the first search's code, and
+the wake-up after it stays within 0.1 ns and 0.1 mV of the plain trim bench
+(table "Corners, extracted core"). The forced sleep itself moves the ground by
+2.6 mV at tt, 1.8 mV at ss_n40C_1v62 and 4.0 mV at ff_85C_1v98, so the worst
+bounce comes from the trials.
+
+| corner | first code | second code | wait | trials | wake-up before trim_start | flag after the restart | wake-up after the restart | bounce | worst over the forced sleep and the trials | sums | restart_ok |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 5 | 120.0 cycles | 4 | 29.65 ns | 25.62 ns | 29.60 ns | 9.9 mV | 12.4 mV | 256, 255 | 1 |
+| ss_n40C_1v62 | 11 | 11 | 120.0 cycles | 4 | 32.26 ns | 25.37 ns | 32.26 ns | 13.5 mV | 14.1 mV | 256, 255 | 1 |
+| ff_85C_1v98 | 3 | 3 | 120.0 cycles | 4 | 29.56 ns | 26.51 ns | 29.56 ns | 9.0 mV | 13.6 mV | 256, 255 | 1 |
+
 ## Aborted wake-up, extracted core
 
 `make review-abort CORE=extracted` on the final drawn core, at the reset code, with
