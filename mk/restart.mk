@@ -19,3 +19,9 @@ restart-run: deps netlists logic layout
 	@awk -F, 'NR == 1 { for (i = 1; i <= NF; i++) column[$$i] = i; next } \
 	  $$column["restart_ok"] != 1 { print $$1 ": restart_ok " $$column["restart_ok"]; failed = 1 } \
 	  END { exit failed }' $(RESTART_BUILD)/restart.csv
+
+.PHONY: test-restart-figures
+test: test-restart-figures
+
+test-restart-figures: deps
+	$(PYTHON) -m pytest -q tests/test_restart_figures.py
