@@ -24,7 +24,7 @@ LEG_LEVELS = (0.7, 1.0, 1.3)
 INJECTION_NS = 4
 MILLER_NS = 20
 PLATEAU_A = 8e-3
-TRIP_RAMPS = ((0.025, 0.62), (0.1, 0.85))
+TRIP_RAMPS = ((0.02, 0.62), (0.08, 0.85))
 GATE_STEP = 0.02
 DRAIN_STEPS = 18
 # code and VGND start as a share of VDD, at both ends of the code range and low
@@ -178,11 +178,12 @@ def trip_deck(settings, stop_v, rate, hold_fraction):
         f"let t_end = {stop_ns:.2f}e-9",
         "let t_settled = t_end - 2n",
         "meas tran i_final avg i(vsl) from=$&t_settled to=$&t_end",
-        "let t_a0 = t_flag + 1n",
-        "let t_a1 = t_flag + 2n",
-        "meas tran i_first avg i(vsl) from=$&t_a0 to=$&t_a1",
         "let i_half = 0.5 * i_final",
         "meas tran t_strong when i(vsl)=$&i_half cross=last",
+        # P3A alone, in the nanosecond before P3B turns on
+        "let t_a0 = t_strong - 1.2n",
+        "let t_a1 = t_strong - 0.4n",
+        "meas tran i_first avg i(vsl) from=$&t_a0 to=$&t_a1",
         "let i_half_first = 0.5 * i_first",
         "meas tran t_first when i(vsl)=$&i_half_first rise=1 from=$&t_flag",
         "let p3_first_ns = (t_first - t_flag) * 1e9",
@@ -240,36 +241,11 @@ def miller_deck(settings, gate_v):
         f"meas tran i_legs avg i(vsl) from={fall_start - 3}n to={fall_start}n",
         "let q_gate = integ(i(vsl) - i_legs)",
         f"meas tran qgd_pc find q_gate at={fall_start + MILLER_NS}n",
-        "meas tran phase3_peak max v(phase3)",
+        f"meas tran phase3_peak max v(phase3) from=0 to={fall_start + MILLER_NS}n",
         "print qgd_pc phase3_peak",
         "wrdata miller.txt v(vgnd) q_gate",
     ], ["v(vgnd)", "i(vsl)", "v(phase3)"])
     return "\n".join(lines) + "\n"
-
-
-def gate_drain_capacitance(folder, vdd):
-    """C_gd at each drain step of the DC grid, from the charge against the drain ramp."""
-    data = measure.read_wrdata(folder / "miller.txt", ["v(vgnd)", "q_gate"])
-    fall_start = (WAKE_NS + 10) * 1e-9
-    falling = (data["time"] > fall_start + 0.05e-9) & (data["time"] < fall_start + (MILLER_NS - 0.05) * 1e-9)
-    drain, charge = data["v(vgnd)"][falling][::-1], data["q_gate"][falling][::-1]
-    steps = np.arange(DRAIN_STEPS + 1) * vdd / DRAIN_STEPS
-    half = 0.5 * vdd / DRAIN_STEPS
-    low = np.clip(steps - half, drain[0], drain[-1])
-    high = np.clip(steps + half, drain[0], drain[-1])
-    capacitance = (np.interp(high, drain, charge) - np.interp(low, drain, charge)) / (high - low)
-    if np.any(capacitance <= 0):
-        raise BenchError(f"gate-drain capacitance not positive at every step: {capacitance}")
-    return capacitance
-
-
-def plateau_gate(gate, drain, current, vdd):
-    """Gate voltage at which the switch carries the plateau current with VDD/2 across it."""
-    column = np.isclose(drain, round(DRAIN_STEPS / 2) * vdd / DRAIN_STEPS)
-    curve_gate, curve_current = gate[column], current[column]
-    if not np.any(curve_current > PLATEAU_A):
-        raise BenchError(f"the switch never reaches {PLATEAU_A * 1e3:g} mA")
-    return float(np.interp(PLATEAU_A, curve_current, curve_gate))
 
 
 def domain_deck(settings):
@@ -306,22 +282,39 @@ def run_deck(folder, name, text, expect):
 
 
 def switch_grid(folder, vdd):
-    """The DC grid of the switch deck: gate swept inside, drain outside."""
+    """Gate, drain and drain current of every point of the switch deck's DC grid."""
     gate, current = model_fit.read_sweep(folder / "switch_dc.txt", "i(vdrain)")
-    inner = int(round(vdd / GATE_STEP)) + 1
-    outer = DRAIN_STEPS + 1
-    if gate.size != inner * outer:
-        raise BenchError(f"switch grid has {gate.size} points, expected {inner} x {outer}")
-    drain = np.repeat(np.arange(outer) * vdd / DRAIN_STEPS, inner)
-    return gate, drain, -current
+    return gate, model_fit.drain_grid(gate, vdd, GATE_STEP, DRAIN_STEPS), -current
+
+
+def plateau_gate(gate, drain, current, vdd):
+    """Gate voltage at which the switch carries the plateau current with VDD/2 across it."""
+    column = np.isclose(drain, round(DRAIN_STEPS / 2) * vdd / DRAIN_STEPS)
+    return model_fit.level_for(PLATEAU_A, gate[column], current[column])
+
+
+def gate_drain_capacitance(folder, vdd):
+    """C_gd of switch and core at each drain step of the grid, from the charge against VGND."""
+    data = measure.read_wrdata(folder / "miller.txt", ["v(vgnd)", "q_gate"])
+    fall_start = (WAKE_NS + 10) * 1e-9
+    falling = (data["time"] > fall_start + 0.05e-9) & (data["time"] < fall_start + (MILLER_NS - 0.05) * 1e-9)
+    steps = np.arange(DRAIN_STEPS + 1) * vdd / DRAIN_STEPS
+    capacitance = model_fit.slope_at(steps, data["v(vgnd)"][falling], data["q_gate"][falling],
+                                     0.5 * vdd / DRAIN_STEPS)
+    if np.any(capacitance <= 0):
+        raise BenchError(f"gate-drain capacitance not positive at every step: {capacitance}")
+    return capacitance
 
 
 def charge_step(folder, vdd):
     """Extra gate capacitance of the switch above VDD/2 with its drain at 0 against VDD."""
     data = measure.read_wrdata(folder / "switch_charge.txt", ["v(gate_sat)", "q_sat", "q_on"])
     gate = data["v(gate_sat)"]
-    span = [np.interp(level, gate, data[name]) for name in ("q_on", "q_sat") for level in (0.5 * vdd, 0.999 * vdd)]
-    return ((span[1] - span[0]) - (span[3] - span[2])) / (0.499 * vdd)
+    rising = data["time"] <= 20e-9
+    middle = [0.75 * vdd]
+    on = model_fit.slope_at(middle, gate[rising], data["q_on"][rising], 0.25 * vdd)[0]
+    saturated = model_fit.slope_at(middle, gate[rising], data["q_sat"][rising], 0.25 * vdd)[0]
+    return on - saturated
 
 
 def parameters(settings, folder, phase, legs, trips, switch, domain):
@@ -368,8 +361,7 @@ def parameters(settings, folder, phase, legs, trips, switch, domain):
 
 def params_file(params, leg_ua, injection_fc, switch_id, c_gd, corner_name):
     """The parameters as SystemVerilog declarations for the model."""
-    lines = [f"// Generated by benches/model.py from the block decks at {corner_name}; do not edit.",
-             f"// Remake with: make model-params (corner {corner_name})."]
+    lines = [f"// Generated by benches/model.py from the block decks at {corner_name}; do not edit."]
     lines += [f"real {name} = {value:.6g};" for name, value in params.items()]
     lines.append("real leg_level[0:2] = '{" + ", ".join(f"{level:.6g}" for level in LEG_LEVELS) + "};")
     lines.append("real leg_ua[0:47] = '{" + ", ".join(f"{value:.6g}" for value in leg_ua) + "};")
@@ -435,7 +427,7 @@ def reference(settings, folder, code, vgnd_start):
 def main():
     settings = corner()
     settings["temp"] = float(os.environ.get("SIGNOFF_TEMP", CORNERS.get(settings["name"], (0, 0, 0, 0, 27))[4]))
-    levels = int(os.environ.get("SIGNOFF_LEVELS", "4"))
+    levels = int(float(os.environ.get("SIGNOFF_LEVELS", "4")))
     if levels < 4:
         fail(f"at least four starting levels of VGND are needed, not {levels}")
     folder = settings["dir"]
@@ -453,6 +445,8 @@ def main():
                              "p3_strong_ns"])
             if trip["flag_ns"] >= trip["ramp_end_ns"]:
                 raise BenchError(f"p3sense trips only after Sleep_Local stops at {fraction * vdd:.3f} V")
+            if trip["i_p3_first_ua"] <= 0 or trip["p3_first_ns"] >= trip["p3_strong_ns"]:
+                raise BenchError(f"P3A does not conduct before P3B at {fraction * vdd:.3f} V")
             trip.update(hold=fraction * vdd, rate=rate)
             trips.append(trip)
         run_deck(folder, "switch", switch_deck(settings), ["qg_sat_pc"])

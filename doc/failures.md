@@ -130,3 +130,24 @@ The energy row, 1.42 pJ on the first schematic, read 6.0 pJ at tt on the first e
 | SN 24 um, P3B 16 um, SK_N 6 um | 521 fF (385 fF) | 2.95 pJ |
 
 A bias cut to two thirds again (RA and RB in 18 segments, a replica of two units) was tried and dropped, because the leg current then took 5.8 ns at tt and 7.7 ns at ss_n40C_1v62 to reach 90% (`make review-p2-step`), against 2 ns.
+
+## Model trip taken as a fixed level
+The first model flagged phase 3 as soon as Sleep_Local minus VGND passed one level, read from a deck that ramped VGND down at a single rate. It put the flag up to 2.3 ns late at code 0 and 2.4 ns late at code 15 at tt (model bench, 2026-12-24). The transistor waveforms show why: the effective trip ran from 0.85 V at code 0, where VGND approaches slowly, to 1.01 V at code 15, so p3sense behaves as a trip plus a delay of about 2 ns. The trip deck now ramps Sleep_Local through the trip at two rates with VGND held at 0, and the model takes a static trip and a delay from the pair.
+
+## Model with a constant gate-drain capacitance
+With one gate-drain capacitance (the switch's Miller charge over VDD), the model's Sleep_Local kept rising at the end of the plateau while the transistors' stalled, and the flag came about 2 ns early at code 0. The gate-drain capacitance of the switch and the core together triples below a drain voltage of about 0.2 V, where the switch enters its linear region. The Miller deck now holds Sleep_Local at the plateau with phase 2 on and ramps VGND down, and the model reads the capacitance at each drain step of the DC grid.
+
+## Fitted switch current
+An EKV fit with DIBL and mobility loss left 6.7% rms error over the switch's DC grid and up to 25% near threshold at full drain voltage, which moved the plateau current by about 10% in opposite directions at code 0 and code 15. The model now interpolates the DC grid itself (gate in 20 mV steps, drain in VDD/18 steps).
+
+## Legs turning on
+The transistors' Sleep_Local jumped about 70 mV above the model's within 1 ns of the legs turning on at code 15, because the bias node and the leg enables deliver extra charge at turn-on. The legs deck now measures that charge at each code (10 to 43 fC at tt, 2 to 9 fC at ss_n40C_1v62 and 25 to 90 fC at ff_85C_1v98) and the model spreads it over the first 4 ns of phase 2.
+
+## P3A read before it conducts
+At ss_n40C_1v62 the P3A current, read 1 to 2 ns after the flag, came out negative (-12 uA), because P3A had not turned on yet there, and the model pulled Sleep_Local down in phase 3. The window now ends 0.4 ns before P3B reaches half its current, and the bench fails if P3A does not conduct before P3B.
+
+## Corner slack of the flow
+OpenROAD 26Q2 times its corners as scenes, so `report_worst_slack` has no `-corner` option. The flow's final report hook reads `sta::worst_slack_scene` for each corner instead.
+
+## Empty router report
+The detailed router leaves its DRC report empty when the route is clean. The flow bench counts markers and checks them against the route step's own count, so an empty file counts as zero only when the flow also reports zero.
