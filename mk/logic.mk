@@ -17,11 +17,19 @@ YOSYS ?= yosys
 all: logic
 test: test-logic
 
-logic: $(LOGIC_BUILD)/trim_sar.vvp
+logic: $(LOGIC_BUILD)/trim_sar.vvp $(LOGIC_BUILD)/logic_model_tb.vvp
 
 $(LOGIC_BUILD)/trim_sar.vvp: $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+# Search around the real-number model, at the typical parameters
+LOGIC_MODEL_PARAMS := censlew_params_tt.svh
+
+$(LOGIC_BUILD)/logic_model_tb.vvp: benches/logic_model_tb.sv $(LOGIC_RTL) model/censlew_model.sv model/$(LOGIC_MODEL_PARAMS)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -DCENSLEW_PARAMS='"$(LOGIC_MODEL_PARAMS)"' -I model -s logic_model_tb -o $@ \
+	  $(LOGIC_RTL) model/censlew_model.sv $<
 
 $(LOGIC_BUILD)/%.vvp: tests/logic/%.sv $(LOGIC_RTL)
 	@mkdir -p $(@D)
