@@ -151,3 +151,6 @@ OpenROAD 26Q2 times its corners as scenes, so `report_worst_slack` has no `-corn
 
 ## Empty router report
 The detailed router leaves its DRC report empty when the route is clean. The flow bench counts markers and checks them against the route step's own count, so an empty file counts as zero only when the flow also reports zero.
+
+## Model parameters made by a rule of their own file
+The typical parameter set was first a make rule of model/censlew_params_tt.svh whose recipe built the logic, and the logic bench's build needs that file, so `make model-params` called itself without end once both parts were merged. The parameter set is now remade only by the model-params target, and the logic build reads the committed file.
