@@ -463,8 +463,11 @@ def main():
         grid = run_model(folder, levels)
 
         pairs = []
+        grid_levels = sorted({level for _, level in grid})
         for code, fraction in REFERENCE_POINTS:
-            vgnd_start = round(vdd * fraction, 4)
+            # the starting level of the grid nearest the point, so that any
+            # number of levels holds the transistor points
+            vgnd_start = min(grid_levels, key=lambda level: abs(level - vdd * fraction))
             model_flag, model_wake, model_bounce = grid[(code, vgnd_start)]
             flag, wake, bounce = reference(settings, folder, code, vgnd_start)
             pairs.append((model_wake, wake))

@@ -130,3 +130,8 @@ CORE is schematic or extracted.
      - medium
      - The review targets take CORE=extracted, which puts the extracted core in place of the modulator level, and the mismatch target runs through ``signoff sim`` on either view. The extracted core moved the phase-1 loop most: the wiring of p1t_b and p1_g (about 27 and 30 fF against estimates of 3 and 4 fF) let Sleep_Local climb past the trip, so B2_N of p1sense went to 1.68 um and G1_PB of nonoverlap to 3.36 um.
      - On the extracted core (doc/corners.md): the abort sweep gives at most 13.6, 11.4 and 14.5 mV at the three corners, the overlap is 6.9 to 15.7 uA over the corners and crossings, and the ten flag samples at tt in the signoff run put P1 off at 3.7 to 3.9 ns with Sleep_Local 163 to 176 mV above the switch threshold. The trim bench at the six crossings on the extracted core passes every figure (flag 24.96 to 26.00 ns, wake-up at most 33.19 ns, bounce at most 14.3 mV), with ss_85C_1v62 ending at code 15. On the final extracted core, after the energy steps, the runs were made once more (doc/corners.md): abort sweep at most 13.6, 12.4 and 15.5 mV, overlap 2.5 to 10.7 uA and standby at most 2.69 nA over the corners and crossings, every crossing trim inside its limits, and the trim bench of the mismatch target (10 samples at tt, 5 at each other corner) inside every limit. Its cycle and flag parts then ran with 10 samples at each corner (``make mismatch CORE=extracted`` with MISMATCH_RUNS set to those parts, 2026-12-24): the overlap is 3.27 to 7.17 uA in every sample, inside the 25 uA target, and P1 turns off 162 to 183 mV above the switch threshold in every sample, which R13 keeps open. doc/corners.md holds schematic tables of the phase-1 stop, the search end and the abort, and extracted-core tables of every one of these runs. It holds no schematic table of the crossing cycle, standby and trim runs or of the mismatch target.
+   * - R18
+     - The model bench needs leaf cells that the flat extraction removes: with the modulator as one drawn cell, block decks on p2pull, p3sense or driver have nothing to instantiate, or take the model's parameters from the schematic while the reference is the extracted core.
+     - high
+     - The model bench lists the modulator and the switch unit as its cells and runs every block deck on the extracted core at its ports, with Sleep_Local or VGND held by a bench source where a parameter needs it, and at the nets p1_g and p2en_g labelled in the core's top cell; phase3 marks the trip and the current into Sleep_Local gives the leg and P3 strengths. The switch's DC grid and gate-drain charge come from the switch unit at the corner.
+     - The model bench at the three corners (``make model-table``, 2026-12-24, and the model bench of the signoff run): the worst wake-up error against the whole circuit on the extracted core is 1.93% at tt, 5.57% at ss_n40C_1v62 and 7.29% at ff_85C_1v98, inside 10%. The table "Real-number model over the trim codes and starting levels of VGND" holds the 16 codes by eight starting levels of VGND at each corner.

@@ -29,4 +29,5 @@ model-table: deps netlists layout
 	    --out $(BUILD)/model/$$corner > $(BUILD)/model/$$corner.log 2>&1 & \
 	done; wait
 	$(PYTHON) tools/model_table.py --out doc/model_table.md --plot doc/model_code.png \
+	  --run "make model-table (signoff sim of the model bench with --at levels=$(MODEL_LEVELS) --samples 0 at each corner), $$(date -u +%F)" \
 	  $(foreach corner,$(MODEL_CORNERS),$(corner)=$(BUILD)/model/$(corner)/spec/model/$(corner)_levels_$(MODEL_LEVELS).0/command.log)

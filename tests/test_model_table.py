@@ -23,8 +23,9 @@ def test_reads_a_whole_run():
 
 def test_markdown_names_the_source():
     run = model_table.read_log(CASES / "model_bench_tt.log")
-    text = model_table.markdown({"tt": run}, {"tt": "x.log"})
+    text = model_table.markdown({"tt": run}, {"tt": "x.log"}, "make model-table, 2026-12-24")
     assert "Log: x.log" in text
+    assert "Run: make model-table, 2026-12-24." in text
     flag, wake, bounce = run["grid"][(15, 1.8)]
     assert f"\n| 15 | {wake:.1f} / {flag:.1f} / {bounce:.1f} |" in text
 

@@ -50,11 +50,15 @@ switch array and the kit cells are schematics.
 | overlap of the core alone (core_cycle) | 50 uA or less | 3.7 to 5.4 uA over the three corners | | | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | met |
 | worst ground bounce over the four trials | reported | 12.3 mV | 14.1 mV | 13.3 mV | reported |
-| model agreement on wake-up time | 10% or less | | | | pending, no model yet |
-| logic bench around the model, flow slack and violations | | | | | pending, not built yet |
+| model against transistors, worst wake-up error | 10% or less | 1.93% | 5.57% | 7.29% | met |
+| failures of the logic bench around the model | 0 | 0 | | | met |
+| flow violations after routing | 0 | 0 | | | met |
+| flow setup slack (slow corner) and hold slack (fast corner), 5% derate | 0 ns or more | 0.80 ns, 0.22 ns | | | met |
 
-Rows that are not built yet (the real-number model, the logic bench around it
-and the flow of the trim logic) stand in signoff/pending with their reasons.
+The censlew datasheet has the same table with its runs, the real-number model, the
+trim procedure and the limits of use. Two review findings stay open in
+signoff/pending with their best figures: the largest code step that a search can
+reach (2.95 ns against 2.5 ns at ff_n40C_1v98) and the turn-off of P1.
 
 ## Getting started
 
@@ -64,6 +68,16 @@ Two commands set up a fresh machine and exercise the design:
 |---|---|
 | `make wake` | installs the Python packages, netlists the schematics, draws and extracts the modulator core, compiles the trim logic, and runs one typical search and two requested wake-ups on the drawn core, printing their figures |
 | `make test` | runs the tests of the measurements, the leaf netlists against their references, the trim logic in Icarus, and the co-simulation from a folder whose name has capitals |
+
+Longer runs are make targets whose results are recorded in doc/:
+
+| command | what it does |
+|---|---|
+| `make model-table` | the model bench at three corners over every code and eight starting levels of VGND, written to doc/model_table.md and doc/model_code.png |
+| `make model-params` | remakes the model's typical parameter set, model/censlew_params_tt.svh, from the block decks at tt; run it whenever the core changes |
+| `make restart-run` | the trim bench with a search restarted while the domain is awake, at three corners (doc/corners.md) |
+| `make flow` | the stock OpenROAD flow of the trim logic for sky130hd at 200 MHz |
+| `make mismatch CORE=extracted` and the review-* targets | mismatch samples and the design-review sweeps (doc/corners.md, doc/design_review.rst) |
 
 The tools themselves (ngspice, xschem, Magic, netgen, KLayout, Icarus, Yosys and
 the SKY130 PDK under `$PDK_ROOT`) are those of the machine. The Python packages go
@@ -79,9 +93,9 @@ signoff/censlew.limits.toml and judges every row on the whole circuit, with the
 modulator core simulated from its extracted layout. signoff/modulator.toml (kind
 analog) includes signoff/modulator.limits.toml and adds DRC, LVS and capacitance
 extraction of the drawn core and the overlap of the core alone. Only a last line
-of SIGNOFF PASS means signed off. Today censlew.toml ends in SIGNOFF OPEN,
-because of the open items in signoff/pending: the model, the logic bench and the
-flow are not built yet.
+of SIGNOFF PASS means signed off. censlew.toml also runs the model bench, the logic
+bench around the model and the flow of the trim logic. It ends in SIGNOFF OPEN
+while the two review findings stand in signoff/pending.
 
 ## Layout of the sources
 
@@ -91,7 +105,9 @@ flow are not built yet.
 | layout/ | the Magic script that draws the modulator core, and its picture script |
 | spice/ | modulator, switch_array and censlew levels, the gated adder load, bench parts and the co-simulation wrapper of the trim logic |
 | rtl/trim_sar.sv | the successive-approximation trim |
-| benches/ | trim (command bench), flag, cycle and standby decks, and the design-review decks under benches/review |
+| model/ | the real-number model of the wake-up and its typical parameter set |
+| flow/ | the script and settings of the stock OpenROAD flow of the trim logic |
+| benches/ | trim, model and logic (command benches), flag, cycle and standby decks, and the design-review decks under benches/review |
 | tools/ | measurements, deck assembly, the review runner and the plots |
 | tests/ | pytest and Icarus tests, their cases, and the planted faults |
 | doc/ | datasheet, design review table and failure notes |

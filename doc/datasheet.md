@@ -1,29 +1,39 @@
 # censlew datasheet
 
-Censlew drives the gate of a 200 um nfet_01v8 footer switch (Sleep_Local) so that
-a gated domain of 100 pF wakes in under 40 ns with little ground bounce. When
-sleep_global rises, the sensors are released from their held levels and P1 pulls
-Sleep_Local up through a 9 kohm poly resistor, which keeps its rate nearly the
-same over the corners, until the lvt ratioed inverter of p1sense trips near the
-switch threshold. The phase-2 legs then take over. They are 0.42/0.5 PMOS units
-biased from a replica of three units, and the code selects 5 + code of them. The
-replica current is the difference of two resistor branches, (VDD - Vgs)/R and
-(VDD - Vsg)/R with R about 350 kohm, so the supply cancels. The bias draws about
-8 uA while it is on, from sleep_global rising to phase 3 (schematic at tt, a
-supply split of p2pull outside the project, 2026-12-24). The switch current follows the Miller
-plateau, so VGND falls at a nearly constant slope. p3sense compares Sleep_Local
-with VGND, and when their difference passes its trip the p3_det latch sets,
-phase3 goes high, and P3 pulls Sleep_Local to VDD through a soft start. On sleep
-every pull-up gate is confirmed high before the weak discharge stage turns on,
-and the strong stage takes over only once Sleep_Local is below the switch
-threshold, also when a wake-up is aborted.
+Censlew wakes a power-gated domain through a footer switch in SKY130. It drives
+the gate of a 200 um nfet_01v8 footer switch (Sleep_Local) so that a gated domain
+of 100 pF wakes in under 40 ns while the always-on ground moves by 25 mV at most.
+A 4-bit code sets the phase-2 pull-up, and a successive-approximation search in
+SystemVerilog (rtl/trim_sar.sv) finds the code on the tester or at boot. A
+real-number SystemVerilog model (model/censlew_model.sv) stands in for the
+circuit in SoC simulation.
 
-The modulator core (driver, p2pull, p1sense, p3sense and nonoverlap) is drawn
-in Magic by layout/modulator.tcl, and every figure marked "extracted core" comes
-from its extracted netlist with capacitance. The switch array stays a schematic
-with estimated wire loads.
+## Operation
 
-![Modulator core layout](modulator_layout.png)
+When sleep_global rises, the sensors are released from their held levels and P1
+pulls Sleep_Local up through a 9 kohm poly resistor, which keeps its rate nearly
+the same over the corners, until the lvt ratioed inverter of p1sense trips near
+the switch threshold. The phase-2 legs then take over. They are 0.42/0.5 PMOS
+units biased from a replica of three units, and the code selects 5 + code of
+them. The replica current is the difference of two resistor branches,
+(VDD - Vgs)/R and (VDD - Vsg)/R with R about 350 kohm, so the supply cancels.
+The bias draws about 8 uA while it is on, from sleep_global rising to phase 3
+(schematic at tt, a supply split of p2pull outside the project, 2026-12-24). The
+switch current follows the Miller plateau, so VGND falls at a nearly constant
+slope. p3sense compares Sleep_Local with VGND, and when their difference passes
+its trip the p3_det latch sets, phase3 goes high, and P3 pulls Sleep_Local to VDD
+through a soft start. On sleep every pull-up gate is confirmed high before the
+weak discharge stage turns on, and the strong stage takes over only once
+Sleep_Local is below the switch threshold, also when a wake-up is aborted.
+
+The modulator core (driver, p2pull, p1sense, p3sense and nonoverlap) is drawn in
+Magic by layout/modulator.tcl. Every figure marked "extracted core" comes from its
+extracted netlist with capacitance; the switch array and the kit cells stay
+schematics, the array with estimated wire loads. The drawn core passes DRC and
+LVS, with 521 fF of extracted wiring on 6,113 um2 (signoff run of
+signoff/modulator.toml by .ci/run, 2026-12-24).
+
+![Modulator core layout, drawn by layout/modulator.tcl and pictured by layout/plot.py (make layout-png)](modulator_layout.png)
 
 ## Ports
 
@@ -42,7 +52,7 @@ named gnd as node 0.
 
 ## Trim logic
 
-rtl/trim_sar.sv runs at 200 MHz.
+rtl/trim_sar.sv runs at 200 MHz on the always-on supply.
 
 | port | direction | function |
 |---|---|---|
@@ -55,15 +65,22 @@ rtl/trim_sar.sv runs at 200 MHz.
 | code[3:0] | output | to the IP, 4'b1000 after reset |
 | trim_done | output | high once the code is final |
 
+The stock OpenROAD flow places and routes it for sky130hd at 200 MHz with a 5%
+derate: 191 cells at 35% utilisation, no routing, DRC or antenna violation, a
+worst setup slack of 0.80 ns at the slow corner (ss, -40 C, 1.60 V) and a worst
+hold slack of 0.22 ns at the fast corner (ff, 100 C, 1.95 V) (flow bench,
+`signoff sim signoff/censlew.toml flow`, 2026-12-24; `make flow` runs the same
+script).
+
 ## Trim procedure for the tester
 
 1. Hold rst_n low for at least one clock cycle with the clock running, then release it. The search starts by itself.
 2. The logic keeps sleep_global low for 120 cycles (600 ns) so that VGND can recover through the domain's return path.
 3. Four trials follow, most significant bit first. Each trial sets its bit while asleep, raises sleep_global for 16 cycles, and samples phase3 on the fifth edge after the rise (25 ns). A flag that is still low is late, and the bit is kept. Each trial is followed by 120 cycles asleep.
 4. After about 3.3 us trim_done goes high and the code is held. From then on sleep_global follows wake_request one clock later.
-5. A high trim_start on a clock edge starts a new search, with its 120-cycle wait, and clears trim_done.
+5. A high trim_start on a clock edge starts a new search, also while the domain is awake: the logic puts the domain to sleep on that edge, waits 120 cycles and runs four trials again. The domain's state is lost, so the SoC saves what it needs before it raises trim_start.
 
-The search ends late by at most one code step, so the trimmed flag lies between 25 ns less the edge-to-pin delay and 25 ns plus one step. On the extracted core the largest step that a search reaches is 2.95 ns, at ff_n40C_1v98 between codes 2 and 3 (`make review-crossing-trim CORE=extracted`, 2026-12-24), and with mismatch the end code spans 1 to 15 over the corners (`make mismatch CORE=extracted`).
+The search ends late by at most one code step, so the trimmed flag lies between 25 ns less the edge-to-pin delay and 25 ns plus one step. On the extracted core the largest step that a search reaches is 2.95 ns, at ff_n40C_1v98 between codes 2 and 3 (`make review-crossing-trim CORE=extracted`, 2026-12-24), and with mismatch the end code spans 1 to 15 over the corners (`make mismatch CORE=extracted`). A search restarted while awake ends at the first search's code at all three corners, with the wake-up after it within 0.1 ns and 0.1 mV of the plain trim bench (`make restart-run`, extracted core, 2026-12-24; Corners, crossings and mismatch, section "Search restarted while awake, extracted core").
 
 ## Main curves
 
@@ -71,13 +88,22 @@ The search ends late by at most one code step, so the trimmed flag lies between 
 
 ![Search at tt](search_tt.png)
 
-Both plots were made by tools/plot_wake.py from the waveforms of the trim bench at
-tt in the signoff run named in the results table, on the extracted core. The
-layout picture was made by layout/plot.py (make layout-png) from the same layout.
+Both plots were made by tools/plot_wake.py from the waveforms of
+the trim bench at tt in the signoff run of the results table, on the extracted
+core.
+
+![Flag and bounce against code at three corners, and the model against the transistors](model_code.png)
+
+The flag and bounce curves against code are the real-number model's, with VGND
+starting at VDD, at the three corners; the third panel sets the model's wake-up
+against the extracted core at the transistor points of the model bench. The plot
+was made by tools/model_table.py from the model bench runs of `make model-table`
+on 2026-12-24, which also wrote the full table of every code and eight
+starting levels of VGND ("Real-number model over the trim codes and starting levels of VGND").
 
 ## Results
 
-The figures come from `signoff run` of signoff/censlew.toml and signoff/modulator.toml on 2026-12-24, made by .ci/run in a fresh clone, with the modulator core simulated from its extracted layout (capacitance only) and the switch array and kit cells from their schematics. The trim bench took 958 to 973 s per corner in that run. The drawn core passes DRC and LVS, with 655 fF of extracted wiring on 9,673 um2.
+The figures come from `signoff run` of signoff/censlew.toml and signoff/modulator.toml on 2026-12-24, made by .ci/run in a fresh clone, with the modulator core simulated from its extracted layout (capacitance only) and the switch array and kit cells from their schematics.
 
 | row | limit | tt | ss_n40C_1v62 | ff_85C_1v98 | status |
 |---|---|---|---|---|---|
@@ -92,21 +118,73 @@ The figures come from `signoff run` of signoff/censlew.toml and signoff/modulato
 | standby current | 200 nA or less | | | 2.7 nA | met |
 | pull-up and discharge overlap | 50 uA or less | 4.4 uA | 3.5 uA | 6.6 uA | met |
 | overlap of the core alone (core_cycle) | 50 uA or less | 3.7 to 5.4 uA over the three corners | | | met |
+| model against transistors, worst wake-up error | 10% or less | 1.93% | 5.57% | 7.29% | met |
+| failures of the logic bench around the model | 0 | 0 | | | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | met |
+| flow violations (routing, DRC, antenna, slew, fanout, capacitance) | 0 | 0 | | | met |
+| flow setup slack, slow corner, 5% derate | 0 ns or more | 0.80 ns | | | met |
+| flow hold slack, fast corner, 5% derate | 0 ns or more | 0.22 ns | | | met |
 | worst ground bounce over the four trials | reported | 12.3 mV | 14.1 mV | 13.3 mV | reported |
-| model agreement on wake-up time | 10% or less | | | | pending, no model yet |
-| logic bench around the model, flow slack and violations | | | | | pending, not built yet |
 
 The mismatch target (`make mismatch CORE=extracted`, 2026-12-24, 10 fixed-seed samples per corner on the extracted core) puts the flag spread before trim at sigma 2.02 ns at tt, 2.48 ns at ss_n40C_1v62 and 1.67 ns at ff_85C_1v98, and the overlap at 3.3 to 7.2 uA in every sample. Its tables are in Corners, crossings and mismatch, under Mismatch, extracted core.
 
+Two review findings stay open in signoff/pending with their best figures: the
+largest code step that a search can reach (2.95 ns against 2.5 ns, at
+ff_n40C_1v98) and the turn-off of P1 (3.39 ns after sleep_global at tt against
+2.5 ns, with Sleep_Local about 170 mV above the switch threshold at stop). Neither
+moves a row of the table above.
+
+## Real-number model
+
+model/censlew_model.sv has the IP's ports (sleep_global, code, phase3) and
+integrates Sleep_Local and VGND in 5 ps steps:
+
+- Phase 1: Sleep_Local rises at the P1 rate to the stop level.
+- Phase 2: the leg current of the code, read at the Sleep_Local level, charges
+  the switch gate against its gate-drain (Miller) capacitance, which the model
+  reads at the present drain voltage. VGND follows the domain capacitance
+  against the switch current, taken from the switch array's DC grid.
+- Phase 3: once Sleep_Local minus VGND has passed the p3sense trip for the
+  sensor's delay, phase3 rises and P3 pulls the gate up, first through P3A and
+  then with the saturating strength of P3B.
+- Asleep, the domain returns toward VDD through its return resistance.
+- The ground bounce is 1 ohm times the switch current plus 0.5 nH times its
+  rate of change, the board path of the benches.
+
+After each wake-up it holds flag_ns, wake_ns and bounce_peak_mv, and the task
+start(v) sets the starting level of VGND. The parameters come from short decks
+that the model bench runs on the extracted core at the corner (benches/model.py);
+the typical set is model/censlew_params_tt.svh, a generated file that
+`make model-params` remakes. Compile with
+`iverilog -g2012 -I model -DCENSLEW_PARAMS='"censlew_params_tt.svh"'`.
+
+The model bench compares the model with the extracted core at five points: codes
+0 and 15 with VGND starting at VDD and at a quarter of VDD, and code 8 near half of
+VDD. The worst wake-up error is in the results table; the model's bounce runs up
+to 42% above the transistors' (27.4 against 19.3 mV at ff_85C_1v98, code 15,
+VGND from VDD; 19.5 against 17.6 mV at tt), so it is a pessimistic estimate of
+the bounce, and the bounce rows are judged on the transistors alone. The table "Real-number model over the trim codes and starting levels of VGND" holds every code at eight starting
+levels of VGND, at the three corners.
+
 ## Limits of use
 
-A wake-up may be aborted at any time by lowering sleep_global. The strong discharge
-takes over only below the switch threshold, so an abort anywhere in the first 32 ns
-put at most 15.5 mV on the always-on ground on the extracted core at the three
-corners (`make review-abort CORE=extracted`, 2026-12-24, reset code).
-A sleep shorter than the 120-cycle wait of the trim logic leaves VGND below VDD at
-the next wake-up, because the domain returns to VDD only through its own path. Such
-a wake-up moves less charge, so its flag is expected earlier than at trim. That case
-was not simulated in this revision, and a search must start from a full sleep,
-which the logic enforces.
+- Supply 1.62 to 1.98 V and -40 to 85 C, the corners of the results table.
+- The code may change only while sleep_global is low. The trim logic does so.
+- Aborted wake-up: a wake-up may be aborted at any time by lowering sleep_global.
+  The strong discharge takes over only below the switch threshold, so an abort
+  anywhere in the first 32 ns put at most 15.5 mV on the always-on ground on the
+  extracted core at the three corners (`make review-abort CORE=extracted`,
+  2026-12-24, reset code). phase3 falls with sleep_global.
+- Short sleep: the domain returns to VDD only through its own path, about
+  1 kohm against 100 pF in the benches (100 ns). A sleep shorter than a few
+  hundred ns leaves VGND low at the next wake-up, which then moves less charge:
+  the flag comes early and the wake-up is shorter, with less bounce.
+  On the extracted core at tt (model bench, `make model-table`, 2026-12-24),
+  code 0 from a quarter of VDD flags at 21.18 ns and wakes at 25.17 ns, against
+  40.45 and 44.44 ns from VDD, and code 15 flags at 10.98 ns and wakes at
+  14.93 ns, against 17.05 and 20.99 ns, with 10.1 against 17.6 mV of bounce. The
+  model's table gives the levels in between.
+  The flag of such a wake-up is not the trimmed one, so a search must start from a
+  full sleep, which the logic enforces with its 120 cycles.
+- Restart: trim_start while awake puts the domain to sleep at once (see the trim
+  procedure).
