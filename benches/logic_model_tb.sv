@@ -250,27 +250,23 @@ module logic_model_tb;
     end
   endtask
 
-  // Search from reset
-  task automatic search_from_reset(input string name, input int lowest, input int highest,
-                                   output int found);
+  // Follows a search from its start: the sleep before the first trial, the
+  // trials up to trim_done, and the code that it ends at. what names the
+  // search and since its start in the messages.
+  task automatic follow_search(input string name, input string what, input string since,
+                               output int found);
     int edges = 0;
     int rises = 1;
     logic last = 1'b1;
 
-    @(negedge clk);
-    sweeping = 1'b0;
-    model.start(model.vdd);
-    repeat (2) @(negedge clk);
-    rst_n = 1'b1;
     gearing = FastSleep;
-
     while (edges < SearchCycles && sleep_global !== 1'b1) begin
       @(negedge clk);
       edges++;
     end
     check(edges >= SleepCycles && edges <= SleepCycles + SleepSlack,
-          $sformatf("%s: first trial rose %0d cycles after reset (want %0d)", name, edges,
-                    SleepCycles));
+          $sformatf("%s: first trial of the %s rose %0d cycles after %s (want %0d)", name, what, edges,
+                    since, SleepCycles));
 
     edges = 0;
     while (edges < SearchCycles && trim_done !== 1'b1) begin
@@ -281,19 +277,28 @@ module logic_model_tb;
     end
     gearing = 1'b0;
     found = code;
-    check(trim_done === 1'b1, $sformatf("%s: no trim_done %0d cycles after the first trial", name,
-                                        SearchCycles));
-    check(rises == Trials, $sformatf("%s: search ran %0d trials (want %0d)", name, rises, Trials));
-    check(code >= lowest && code <= highest,
-          $sformatf("%s: search ended at code %0d (want %0d)", name, code, highest));
+    check(trim_done === 1'b1, $sformatf("%s: no trim_done %0d cycles after the first trial of the %s",
+                                        name, SearchCycles, what));
+    check(rises == Trials, $sformatf("%s: %s ran %0d trials (want %0d)", name, what, rises, Trials));
+  endtask
+
+  // Search from reset
+  task automatic search_from_reset(input string name, input int lowest, input int highest,
+                                   output int found);
+    @(negedge clk);
+    sweeping = 1'b0;
+    model.start(model.vdd);
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    follow_search(name, "search", "reset", found);
+    check(found >= lowest && found <= highest,
+          $sformatf("%s: search ended at code %0d (want %0d)", name, found, highest));
   endtask
 
   // Restart while awake
   task automatic restart(input string name, input int lowest, input int highest, input int first,
                          output int found);
     int edges = 0;
-    int rises = 1;
-    logic last = 1'b1;
 
     @(negedge clk);
     wake_request = 1'b1;
@@ -311,31 +316,9 @@ module logic_model_tb;
     check(sleep_global === 1'b0 && trim_done === 1'b0,
           $sformatf("%s: sleep_global %b and trim_done %b after trim_start (want 0 and 0)", name,
                     sleep_global, trim_done));
-    gearing = FastSleep;
-
-    edges = 0;
-    while (edges < SearchCycles && sleep_global !== 1'b1) begin
-      @(negedge clk);
-      edges++;
-    end
-    check(edges >= SleepCycles && edges <= SleepCycles + SleepSlack,
-          $sformatf("%s: first trial of the restart rose %0d cycles after trim_start (want %0d)",
-                    name, edges, SleepCycles));
-
-    edges = 0;
-    while (edges < SearchCycles && trim_done !== 1'b1) begin
-      @(negedge clk);
-      edges++;
-      if (sleep_global === 1'b1 && last !== 1'b1) rises++;
-      last = sleep_global;
-    end
-    gearing = 1'b0;
-    found = code;
-    check(trim_done === 1'b1, $sformatf("%s: no trim_done %0d cycles into the restart", name,
-                                        SearchCycles));
-    check(rises == Trials, $sformatf("%s: restart ran %0d trials (want %0d)", name, rises, Trials));
-    check(code >= lowest && code <= highest && (lowest == highest || code == first),
-          $sformatf("%s: restart ended at code %0d (want %0d)", name, code,
+    follow_search(name, "restart", "trim_start", found);
+    check(found >= lowest && found <= highest && (lowest == highest || found == first),
+          $sformatf("%s: restart ended at code %0d (want %0d)", name, found,
                     lowest == highest ? highest : first));
 
     @(negedge clk);

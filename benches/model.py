@@ -20,10 +20,10 @@ from collect_figures import figures                            # noqa: E402
 
 WAKE_NS = 2.0
 LEG_LEVELS = (0.7, 1.0, 1.3)
-# Sleep_Local ramps (V/ns) through the p3sense trip, and the levels it then holds for P3
 INJECTION_NS = 4
 MILLER_NS = 20
 PLATEAU_A = 8e-3
+# Sleep_Local ramps (V/ns) through the p3sense trip, and the levels it then holds for P3
 TRIP_RAMPS = ((0.02, 0.62), (0.08, 0.85))
 GATE_STEP = 0.02
 DRAIN_STEPS = 18
@@ -36,9 +36,9 @@ def control(body, save):
             "save " + " ".join(save), *body, ".endc", ".end"]
 
 
-def sleep_source(rise_ns=WAKE_NS):
+def sleep_source(rise_ns=WAKE_NS, ground="0"):
     return [f"vsleep sleep_source 0 pwl(0 0 {rise_ns}n 0 {rise_ns + 0.1}n {{vdd}})",
-            "xsleep sleep_source sleep_global vdd 0 sleep_drive"]
+            f"xsleep sleep_source sleep_global vdd {ground} sleep_drive"]
 
 
 def reference_deck(settings, code, vgnd_start, wave_file, stop_ns=120):
@@ -49,8 +49,7 @@ def reference_deck(settings, code, vgnd_start, wave_file, stop_ns=120):
         "vsupply vdd 0 {vdd}",
         "rboard vss board 1",
         "lboard board 0 0.5n",
-        f"vsleep sleep_source 0 pwl(0 0 {WAKE_NS}n 0 {WAKE_NS + 0.1}n {{vdd}})",
-        "xsleep sleep_source sleep_global vdd vss sleep_drive",
+        *sleep_source(ground="vss"),
     ]
     lines += [f"vlevel{bit} level{bit} 0 {{vdd*{value}}}" for bit, value in zip((3, 2, 1, 0), bits)]
     lines += [

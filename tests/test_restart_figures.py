@@ -10,21 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 from censlew.measure import MeasureError                  # noqa: E402
 from censlew.restart_figures import summarise_restart     # noqa: E402
+from synthetic_waves import NS, STEP, VDD, square          # noqa: E402
 
-VDD = 1.8
-NS = 1e-9
-STEP = 0.05 * NS
 # a 1 ns clock keeps the 120-cycle wait short
 CLOCK = 1 * NS
-
-
-def square(t, intervals):
-    """A 0/VDD level that is high inside each (start, stop) interval, with 0.1 ns edges."""
-    v = np.zeros_like(t)
-    for start, stop in intervals:
-        v = np.maximum(v, VDD * np.clip((t - start) / (0.1 * NS), 0, 1)
-                       * np.clip((stop - t) / (0.1 * NS), 0, 1))
-    return v
 
 
 def synthetic(flag=25 * NS, wait=120, trials=4, codes=(5, 5), restart_bounce=0.021,

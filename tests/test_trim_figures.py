@@ -10,20 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 from censlew.measure import MeasureError          # noqa: E402
 from censlew.trim_figures import summarise         # noqa: E402
-
-VDD = 1.8
-NS = 1e-9
-STEP = 0.05 * NS
-
-
-def square(t, intervals):
-    """A 0/VDD level that is high inside each (start, stop) interval, with 0.1 ns edges."""
-    v = np.zeros_like(t)
-    for start, stop in intervals:
-        v = np.maximum(v, VDD * np.clip((t - start) / (0.1 * NS), 0, 1)
-                       * np.clip((stop - t) / (0.1 * NS), 0, 1))
-    return v
-
+from synthetic_waves import NS, STEP, VDD, square          # noqa: E402
 
 def synthetic(flags, wake_bounce=(0.012, 0.015), trial_bounce=0.02, sums=(256, 255), code=5):
     """Four trials, then two requested wake-ups whose flags come flags[i] after the rise."""

@@ -1,15 +1,10 @@
 """Figures of the trim bench's restart run from its waveforms."""
 
 from .measure import MeasureError, flag_time, intervals, peak_abs, wake_time
-from .trim_figures import (EXPECTED_SUMS, REQUEST_SLACK, SLEEP_TAIL, TRIALS, _at, _code,
-                           _early_latch, _sum)
+from .trim_figures import (EXPECTED_SUMS, SLEEP_TAIL, TRIALS, _asleep_at_end, _code, _early_latch,
+                           _follows, _sum)
 
 WAIT_CYCLES = 120
-
-
-def _follows(interval, request):
-    rise, fall = interval
-    return fall is not None and 0 <= rise - request < REQUEST_SLACK
 
 
 def summarise_restart(waves, vdd, request_rises, clock):
@@ -84,8 +79,7 @@ def summarise_restart(waves, vdd, request_rises, clock):
     codes_held = (_code(waves, first_wake[0], vdd) == first_code
                   and _code(waves, rise, vdd) == second_code)
     early = sum(_early_latch(waves, start, vdd) for start, _ in awake)
-    asleep = (_at(waves, "sleep_local", t[-1]) < 0.05 * vdd
-              and _at(waves, "phase3", t[-1]) < 0.1 * vdd)
+    asleep = _asleep_at_end(waves, vdd)
 
     ok = (awake_at_start and sleep_on_start and wait >= WAIT_CYCLES - 0.5
           and len(second_trials) == TRIALS and ends_done and second_code == first_code

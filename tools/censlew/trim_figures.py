@@ -32,6 +32,18 @@ def _early_latch(waves, rise, vdd):
     return worst > vdd / 2
 
 
+def _follows(interval, request):
+    """True if an awake interval ends and rises within the slack after its request."""
+    rise, fall = interval
+    return fall is not None and 0 <= rise - request < REQUEST_SLACK
+
+
+def _asleep_at_end(waves, vdd):
+    """True if Sleep_Local and phase3 are low at the end of the run."""
+    end = waves["time"][-1]
+    return _at(waves, "sleep_local", end) < 0.05 * vdd and _at(waves, "phase3", end) < 0.1 * vdd
+
+
 def summarise(waves, vdd, request_rises):
     """Figures and note lines for a search of four trials and two requested wake-ups."""
     t = waves["time"]
@@ -43,9 +55,9 @@ def summarise(waves, vdd, request_rises):
         raise MeasureError(f"{len(trials)} trial wake-ups before trim_done, expected {TRIALS}")
     if len(wakes) != len(request_rises):
         raise MeasureError(f"{len(wakes)} wake-ups after trim_done, expected {len(request_rises)}")
-    for (rise, fall), request in zip(wakes, request_rises):
-        if fall is None or not 0 <= rise - request < REQUEST_SLACK:
-            raise MeasureError(f"wake-up at {rise:g} s does not follow the request at {request:g} s")
+    for wake, request in zip(wakes, request_rises):
+        if not _follows(wake, request):
+            raise MeasureError(f"wake-up at {wake[0]:g} s does not follow the request at {request:g} s")
 
     notes = []
     trial_bounce = []
@@ -70,8 +82,7 @@ def summarise(waves, vdd, request_rises):
         codes.append(_code(waves, rise, vdd))
     early = sum(_early_latch(waves, rise, vdd) for rise, _ in trials + wakes)
     vgnd_at_flag = _at(waves, "vgnd", wakes[0][0] + flags[0])
-    asleep = (_at(waves, "sleep_local", t[-1]) < 0.05 * vdd
-              and _at(waves, "phase3", t[-1]) < 0.1 * vdd)
+    asleep = _asleep_at_end(waves, vdd)
 
     ok = (tuple(sums) == EXPECTED_SUMS and all(code == final_code for code in codes)
           and early == 0 and asleep)
