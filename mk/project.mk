@@ -23,10 +23,10 @@ $(VENV)/ready:
 	$(PYTHON) -m pip install -q $(PIP_PACKAGES)
 	@touch $@
 
-# One typical search and wake-up with its figures, on the drawn core
+# One typical search and wake-up with its figures, on the drawn core, through
+# signoff sim like every other run
 wake: deps netlists logic layout
-	signoff extract signoff/modulator.toml modulator
-	CENSLEW_CORE=extracted SIGNOFF_DIR=$(abspath $(BUILD)/wake/tt) $(PYTHON) benches/trim.py
+	signoff sim signoff/censlew.toml trim --corner tt --samples 0 --out $(BUILD)/wake
 
 .PHONY: test-figures
 test: test-figures

@@ -33,7 +33,9 @@ Section II).
 Every figure below comes from `signoff run` on 2026-12-24, made by .ci/run in a
 fresh clone, at the corners tt (1.8 V, 27 C), ss_n40C_1v62 and ff_85C_1v98. The
 modulator core is simulated from its extracted layout (capacitance only); the
-switch array and the kit cells are schematics.
+switch array and the kit cells are schematics. The model row sets the real-number
+model against that circuit; the logic rows come from Icarus and the flow rows
+from the stock OpenROAD flow of the trim logic.
 
 | row | limit | tt | ss_n40C_1v62 | ff_85C_1v98 | status |
 |---|---|---|---|---|---|
@@ -66,7 +68,7 @@ Two commands set up a fresh machine and exercise the design:
 
 | command | what it does |
 |---|---|
-| `make wake` | installs the Python packages, netlists the schematics, draws and extracts the modulator core, compiles the trim logic, and runs one typical search and two requested wake-ups on the drawn core, printing their figures |
+| `make wake` | installs the Python packages, netlists the schematics, draws the modulator core, compiles the trim logic, and runs the trim bench at tt through `signoff sim` (one search and two requested wake-ups on the extracted core), printing its figures |
 | `make test` | runs the tests of the measurements, the leaf netlists against their references, the trim logic in Icarus, and the co-simulation from a folder whose name has capitals |
 
 Longer runs are make targets whose results are recorded in doc/:

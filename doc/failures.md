@@ -154,3 +154,6 @@ The detailed router leaves its DRC report empty when the route is clean. The flo
 
 ## Model parameters made by a rule of their own file
 The typical parameter set was first a make rule of model/censlew_params_tt.svh whose recipe built the logic, and the logic bench's build needs that file, so `make model-params` called itself without end once both parts were merged. The parameter set is now remade only by the model-params target, and the logic build reads the committed file.
+
+## Model table with eight levels
+The first `make model-table` stopped at every corner with a missing grid point: the model bench looked up its code-8 transistor point at exactly half of VDD, which a grid of eight levels from VDD down to a quarter of it does not hold. The point now starts from the grid level nearest half of VDD (0.9 V with four levels, 0.836 V at tt with eight).
