@@ -28,11 +28,17 @@ $(VENV)/ready:
 wake: deps netlists logic layout
 	signoff sim signoff/censlew.toml trim --corner tt --samples 0 --out $(BUILD)/wake
 
+# Wiring of the drawn core, in total and on signal nets, by net
+.PHONY: wiring
+wiring: deps layout
+	signoff extract signoff/censlew.toml modulator
+	PYTHONPATH=tools $(PYTHON) -m censlew.wiring build/extracted/modulator.spice
+
 .PHONY: test-figures
 test: test-figures
 
 test-figures: deps
-	$(PYTHON) -m pytest -q tests/test_trim_figures.py tests/test_collect_figures.py
+	$(PYTHON) -m pytest -q tests/test_trim_figures.py tests/test_collect_figures.py tests/test_wiring.py
 
 # Design-review runs, recorded in doc/design_review.rst. CORE=extracted runs
 # them on the drawn core in place of the modulator level of the schematic.

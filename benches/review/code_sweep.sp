@@ -12,10 +12,10 @@ lboard board 0 0.5n
 
 vsleep sleep_source 0 pwl(0 0 20n 0 20.1n {vdd})
 xsleep sleep_source sleep_global vdd vss sleep_drive
-vlevel3 level3 0 {vdd*b3}
-vlevel2 level2 0 {vdd*b2}
-vlevel1 level1 0 {vdd*b1}
-vlevel0 level0 0 {vdd*b0}
+vlevel3 level3 0 {vdd*(floor(code/8))}
+vlevel2 level2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vlevel1 level1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vlevel0 level0 0 {vdd*(code-2*floor(code/2))}
 xcode level3 level2 level1 level0 code3 code2 code1 code0 vdd vss code_tie
 
 xdut vdd vdd vss vgnd sleep_global code3 code2 code1 code0 phase3 censlew
