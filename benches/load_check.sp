@@ -1,19 +1,16 @@
-censlew gated load check at tt
+censlew gated load check
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../spice/gated_load.spice
-.include ../spice/bench_parts.spice
-.temp 27
+.include $ROOT/spice/gated_load.spice
+.include $ROOT/spice/bench_parts.spice
 
 * supplies
-vsupply vdd 0 1.8
+vsupply vdd 0 {vdd}
 vlow vdd_low 0 1.62
 
 * adder patterns, 1 until 20 ns and 2 after
-vpattern_a va 0 pwl(0 1.8 20n 1.8 20.1n 0)
-vpattern_b vb 0 pwl(0 0 20n 0 20.1n 1.8)
-vpattern_c vc 0 1.8
+vpattern_a va 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+vpattern_b vb 0 pwl(0 0 20n 0 20.1n {vdd})
+vpattern_c vc 0 {vdd}
 xdrive vdd 0 va vb vc a7 a6 a5 a4 a3 a2 a1 a0 b7 b6 b5 b4 b3 b2 b1 b0 cin adder_drive
 xload vdd vgnd 0 a7 a6 a5 a4 a3 a2 a1 a0 b7 b6 b5 b4 b3 b2 b1 b0 cin
 + s7 s6 s5 s4 s3 s2 s1 s0 cout gated_load
@@ -23,7 +20,7 @@ xload vdd vgnd 0 a7 a6 a5 a4 a3 a2 a1 a0 b7 b6 b5 b4 b3 b2 b1 b0 cin
 * while the sums are read, then takes vgnd up to vdd and back down in 20 ns, the order of
 * a phase-2 discharge.
 xtie vgnd step sky130_fd_pr__res_generic_po w=50 l=1
-vstep step 0 pwl(0 0 40n 0 50n 1.8 70n 1.8 90n 0)
+vstep step 0 pwl(0 0 40n 0 50n {vdd} 70n {vdd} 90n 0)
 
 * return path, on at both supplies and off
 xreturn_on vdd return_on 0 0 vgnd_return
@@ -54,13 +51,14 @@ let sum2_expected = 255
 
 * domain capacitance from the charge that leaves vgnd on the way down
 meas tran charge_down integ i(vstep) from=70n to=110n
-let cdomain_pf = charge_down / 1.8 * 1e12
+let supply = v(vdd)[0]
+let cdomain_pf = charge_down / supply * 1e12
 
 * return resistance
 meas tran i_return_on find i(vreturn_on) at=18n
 meas tran i_return_low find i(vreturn_low) at=18n
 meas tran i_return_off find i(vreturn_off) at=18n
-let vgnd_return_ohm = 1.8 / i_return_on
+let vgnd_return_ohm = supply / i_return_on
 let vgnd_return_ohm_1v62 = 1.62 / i_return_low
 let vgnd_return_off_na = i_return_off * 1e9
 

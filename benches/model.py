@@ -15,7 +15,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 from censlew import measure                                   # noqa: E402
 from censlew import model_fit                                 # noqa: E402
 from censlew.bench import ROOT, BenchError, corner, fail, preamble, run_ngspice   # noqa: E402
-from censlew.corners import CORNERS                            # noqa: E402
 from collect_figures import figures                            # noqa: E402
 
 WAKE_NS = 2.0
@@ -425,7 +424,6 @@ def reference(settings, folder, code, vgnd_start):
 
 def main():
     settings = corner()
-    settings["temp"] = float(os.environ.get("SIGNOFF_TEMP", CORNERS.get(settings["name"], (0, 0, 0, 0, 27))[4]))
     levels = int(float(os.environ.get("SIGNOFF_LEVELS", "4")))
     if levels < 4:
         fail(f"at least four starting levels of VGND are needed, not {levels}")

@@ -5,12 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .corners import CORNERS, header
 from .kit import KIT_CELLS
 
 ROOT = Path(__file__).resolve().parents[2]
-LEAVES = ROOT / "build/xschem/leaves.spice"
-DRAWN_CORE = ROOT / "build/extracted/modulator.spice"
 LEVELS = ["spice/modulator.spice", "spice/switch_array.spice", "spice/censlew.spice",
           "spice/gated_load.spice", "spice/bench_parts.spice", "spice/trim_cosim.spice"]
 
@@ -20,47 +17,30 @@ class BenchError(RuntimeError):
 
 
 def corner():
-    """Corner settings from signoff's environment, or typical when run by hand."""
-    name = os.environ.get("SIGNOFF_CORNER", "tt")
-    if "SIGNOFF_VDD" in os.environ:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    elif name in CORNERS:
-        vdd = CORNERS[name][3]
-    else:
-        raise BenchError(f"unknown corner {name} and no SIGNOFF_VDD")
+    """Corner settings that signoff hands a command bench."""
+    names = ["CORNER", "VDD", "TEMP", "HEADER", "NETLIST", "DIR"]
+    missing = [f"SIGNOFF_{name}" for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise BenchError(f"{' '.join(missing)} unset; run the bench through signoff sim or signoff run")
     return {
-        "name": name,
-        "vdd": vdd,
-        "header": os.environ.get("SIGNOFF_HEADER"),
-        "netlist": os.environ.get("SIGNOFF_NETLIST"),
-        "core": os.environ.get("CENSLEW_CORE", "schematic"),
-        "dir": Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/run" / name)),
+        "name": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
     }
 
 
 def preamble(settings):
     """Model, cell and level includes for a deck at the given corner."""
-    lines = []
-    if settings["header"]:
-        lines.append(f".include {settings['header']}")
-    else:
-        lines += header(settings["name"])
-    if settings["netlist"]:
-        cells = [Path(settings["netlist"])]
-    elif settings["core"] == "extracted":
-        cells = [LEAVES, DRAWN_CORE]
-    elif settings["core"] == "schematic":
-        cells = [LEAVES]
-    else:
-        raise BenchError(f"unknown core {settings['core']}, expected schematic or extracted")
-    for path in cells:
-        if not path.is_file():
-            raise BenchError(f"cell netlist {path} is missing; run make netlists, or make layout and signoff extract")
-    lines += [f".include {path}" for path in cells]
-    lines.append(f".include {KIT_CELLS}")
+    cells = Path(settings["netlist"])
+    if not cells.is_file():
+        raise BenchError(f"cell netlist {cells} is missing")
+    lines = [f".include {settings['header']}", f".include {cells}", f".include {KIT_CELLS}"]
 
     # The drawn core replaces the modulator level of the schematic.
-    drawn = any(".subckt modulator " in path.read_text().lower() for path in cells)
+    drawn = ".subckt modulator " in cells.read_text().lower()
     lines += [f".include {ROOT / level}" for level in LEVELS
               if not (drawn and level == "spice/modulator.spice")]
     return lines

@@ -1,0 +1,107 @@
+# Design-review runs through signoff sim on the review configuration, which
+# adds the crossings and per-sample rows to the signed-off one. Each target
+# leaves $(REVIEW_BUILD)/NAME.csv with the figures of every run. Add
+# REVIEW_FLAGS=--schematic to simulate the schematic in place of the drawn core.
+
+REVIEW_CONFIG := review/censlew.toml
+REVIEW_BUILD := $(BUILD)/review
+REVIEW_JOBS ?= 6
+REVIEW_FLAGS ?=
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CORNERS := tt ss_n40C_1v62 ff_85C_1v98
+CROSSINGS := ss_85C_1v62 ss_n40C_1v62_rclow ff_85C_1v62 ff_n40C_1v98 ff_85C_1v98_rchigh
+ALL_CORNERS := $(subst $(space),$(comma),$(CORNERS) $(CROSSINGS))
+MAIN_CORNERS := $(subst $(space),$(comma),$(CORNERS))
+CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+ABORT_TIMES := 0.5,1,1.5,2,2.5,3,3.5,4,4.5,5,5.5,6,6.5,7,7.5,8,10,12,14,16,18,20,22,24,26,28,30,32
+
+# review_sim NAME, BENCH, CORNERS, FIGURES, LOG, EXTRA: one signoff sim and its
+# table. A missed row, a crash or a missing figure fails the target.
+define review_sim
+	@mkdir -p $(REVIEW_BUILD); rm -f $(REVIEW_BUILD)/$(1).status
+	@status=0; signoff sim $(REVIEW_CONFIG) $(2) --corner $(3) --samples 0 $(6) -j $(REVIEW_JOBS) \
+	  --out $(REVIEW_BUILD)/$(1) $(REVIEW_FLAGS) > $(REVIEW_BUILD)/$(1).log 2>&1 || status=1; \
+	grep '^row ' $(REVIEW_BUILD)/$(1).log; \
+	runs=$$(for log in $(REVIEW_BUILD)/$(1)/spec/$(2)/*/$(5); do echo "$$(basename $$(dirname $$log))=$$log"; done); \
+	$(PYTHON) tools/collect_figures.py --out $(REVIEW_BUILD)/$(1).csv --names $(4) $$runs || status=1; \
+	[ $$status = 0 ] || echo "$(1): signoff sim or a figure failed, see $(REVIEW_BUILD)/$(1).log"; \
+	echo $$status > $(REVIEW_BUILD)/$(1).status
+endef
+
+# review_status NAMES: fails unless every named run ended clean
+define review_status
+	@bad=0; for name in $(1); do \
+	  [ "$$(cat $(REVIEW_BUILD)/$$name.status 2>/dev/null)" = 0 ] || { echo "review run $$name failed"; bad=1; }; \
+	done; exit $$bad
+endef
+
+.PHONY: review review-ready review-p2-step review-abort review-phase1-stop review-code-sweep \
+  review-power-up review-crossings review-crossing-trim load-check mismatch
+
+review: review-p2-step review-abort review-phase1-stop review-code-sweep review-power-up \
+  review-crossings review-crossing-trim
+
+review-ready: deps netlists logic layout
+
+review-p2-step: review-ready
+	$(call review_sim,p2_step,p2_step,$(MAIN_CORNERS),t90_ns$(comma)t_band_ns$(comma)i_leg_ua$(comma)q_excess_fc,run.log)
+	$(call review_status,p2_step)
+
+# The worst abort bounce of each corner is printed after the table.
+review-abort: review-ready
+	$(call review_sim,abort,abort,$(MAIN_CORNERS),bounce_wake_mv$(comma)bounce_abort_mv$(comma)sl_end_mv,run.log,--at tabort=$(ABORT_TIMES))
+	@awk -F, 'NR == 1 { for (i = 1; i <= NF; i++) column[$$i] = i; next } \
+	  { corner = $$1; sub(/_tabort_.*/, "", corner); at = $$1; sub(/.*_tabort_/, "", at); \
+	    bounce = $$column["bounce_abort_mv"]; if (!(corner in worst) || bounce > worst[corner]) { worst[corner] = bounce; when[corner] = at } } \
+	  END { for (corner in worst) printf "%s: worst abort bounce %.1f mV at tabort %s ns\n", corner, worst[corner], when[corner] }' \
+	  $(REVIEW_BUILD)/abort.csv
+	$(call review_status,abort)
+
+review-phase1-stop: review-ready
+	$(call review_sim,flag,flag,$(ALL_CORNERS),t_flag_ns$(comma)t_p1_off_ns$(comma)sl_p1_off_mv$(comma)p1_overshoot_mv,run.log)
+	$(call review_sim,switch_threshold,switch_threshold,$(ALL_CORNERS),vth_switch_mv,run.log)
+	$(call review_status,flag switch_threshold)
+
+review-code-sweep: review-ready
+	$(call review_sim,code_sweep,code_sweep,$(ALL_CORNERS),code$(comma)t_flag_ns$(comma)t_wake_ns$(comma)bounce_mv$(comma)t_p2_ns,run.log,--at code=$(CODES))
+	$(call review_status,code_sweep)
+
+review-power-up: review-ready
+	$(call review_sim,power_up,power_up,tt$(comma)ss_n40C_1v62,sl_peak_mv$(comma)ground_peak_ua,run.log,--at tramp=1$(comma)100)
+	$(call review_status,power_up)
+
+review-crossings: review-ready
+	$(call review_sim,crossing_cycle,crossing_cycle,$(ALL_CORNERS),energy_pj$(comma)gate_pj$(comma)i_overlap_ua,run.log)
+	$(call review_sim,standby,standby,$(ALL_CORNERS),i_standby_na$(comma)i_domain_na,run.log)
+	$(call review_status,crossing_cycle standby)
+
+review-crossing-trim: review-ready
+	$(call review_sim,trim,trim,$(subst $(space),$(comma),$(CROSSINGS)),function_ok$(comma)code$(comma)t_flag_ns$(comma)t_wake_ns$(comma)bounce_mv$(comma)bounce_trials_mv,command.log)
+	$(call review_status,trim)
+
+load-check: deps netlists
+	$(call review_sim,load_check,load_check,tt,sum1$(comma)sum2$(comma)unresolved_bits$(comma)cdomain_pf$(comma)vgnd_return_ohm$(comma)load_ok,run.log)
+	$(call review_status,load_check)
+
+# Mismatch: ten fixed-seed samples of the trim bench at each corner, judged
+# sample by sample by the review rows (function, wake-up, bounce, flag, end
+# code), the cycle energy of ten samples at tt, and the untrimmed flag spread
+# of the signed-off configuration.
+define mismatch_sim
+	@mkdir -p $(REVIEW_BUILD); rm -f $(REVIEW_BUILD)/$(1).status
+	@status=0; signoff sim $(REVIEW_CONFIG) $(2) --corner $(3) --samples 10 -j $(REVIEW_JOBS) \
+	  --out $(REVIEW_BUILD)/$(1) $(REVIEW_FLAGS) > $(REVIEW_BUILD)/$(1).log 2>&1 || status=1; \
+	grep '^row ' $(REVIEW_BUILD)/$(1).log; \
+	runs=$$(for log in $(REVIEW_BUILD)/$(1)/spec/$(2)/*/$(5); do echo "$$(basename $$(dirname $$log))=$$log"; done); \
+	$(PYTHON) tools/collect_figures.py --out $(REVIEW_BUILD)/$(1).csv --names $(4) $$runs || status=1; \
+	[ $$status = 0 ] || echo "$(1): a sample missed a row or failed, see $(REVIEW_BUILD)/$(1).log"; \
+	echo $$status > $(REVIEW_BUILD)/$(1).status
+endef
+
+mismatch: review-ready
+	$(call mismatch_sim,mismatch_trim,trim,$(MAIN_CORNERS),function_ok$(comma)code$(comma)t_flag_ns$(comma)t_wake_ns$(comma)bounce_mv,command.log)
+	$(call mismatch_sim,mismatch_cycle,cycle,tt,energy_pj$(comma)i_overlap_ua,run.log)
+	$(call mismatch_sim,mismatch_flag,flag,$(MAIN_CORNERS),t_flag_ns$(comma)sl_p1_off_mv,run.log)
+	$(call review_status,mismatch_trim mismatch_cycle mismatch_flag)
