@@ -38,7 +38,7 @@ define review_status
 endef
 
 .PHONY: review review-ready review-p2-step review-abort review-phase1-stop review-code-sweep \
-  review-power-up review-crossings review-crossing-trim load-check mismatch
+  review-power-up review-crossings review-crossing-trim review-energy load-check mismatch
 
 review: review-p2-step review-abort review-phase1-stop review-code-sweep review-power-up \
   review-crossings review-crossing-trim
@@ -105,3 +105,7 @@ mismatch: review-ready
 	$(call mismatch_sim,mismatch_cycle,cycle,tt,energy_pj$(comma)i_overlap_ua,run.log)
 	$(call mismatch_sim,mismatch_flag,flag,$(MAIN_CORNERS),t_flag_ns$(comma)sl_p1_off_mv,run.log)
 	$(call review_status,mismatch_trim mismatch_cycle mismatch_flag)
+# Cycle energy by leaf, each leaf on its own supply, on the schematic
+review-energy: review-ready
+	$(call review_sim,energy_leaves,energy_leaves,tt,e_nonoverlap_pj$(comma)e_p1sense_pj$(comma)e_p3sense_pj$(comma)e_driver_pj$(comma)e_p2pull_pj$(comma)gate_pj$(comma)energy_pj,run.log)
+	$(call review_status,energy_leaves)

@@ -62,6 +62,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=Path)
     parser.add_argument("--top", type=int, default=12, help="largest nets to list")
+    parser.add_argument("--vdd", type=float, default=1.8, help="supply for the energy of one full swing")
     args = parser.parse_args()
     try:
         cards = capacitors(args.netlist)
@@ -71,7 +72,7 @@ def main():
     print(f"wiring_ff = {sum(value for _, _, value in cards) * 1e15:.1f}")
     print(f"signal_wiring_ff = {total:.1f}")
     for net, value in sorted(by_net.items(), key=lambda item: -item[1])[:args.top]:
-        print(f"  {net:24s} {value:7.1f} fF")
+        print(f"  {net:24s} {value:7.1f} fF {value * args.vdd ** 2:7.1f} fJ a swing")
 
 
 if __name__ == "__main__":
