@@ -7,9 +7,12 @@ case. A second reading of the plan added three cases (I1 to I3), and a review of
 the first circuit added R9 to R20. The table keeps each finding, what was done
 about it and the run that covers it. R1 to R8 and I1 to I3 were run on 2026-12-23
 on the schematic of that time. R9 to R20 were run on 2026-12-24, on the schematic
-unless a row names the extracted core. The review decks live in benches/review and
-run through tools/run_review.py, which writes build/review/CORE/DECK.csv, where
-CORE is schematic or extracted.
+unless a row names the extracted core. R21 to R25 come from a review of the drawn
+core. The review decks live in benches/review. Until R23 they ran through a runner
+of the project's own outside signoff; since then every review run is a make target
+that calls ``signoff sim`` on the review configuration (review/censlew.toml), which
+adds the crossings and per-sample rows to the signed-off configuration and writes
+build/review/NAME.csv.
 
 .. list-table::
    :header-rows: 1

@@ -79,7 +79,7 @@ Longer runs are make targets whose results are recorded in doc/:
 | `make model-params` | remakes the model's typical parameter set, model/censlew_params_tt.svh, from the block decks at tt; run it whenever the core changes |
 | `make restart-run` | the trim bench with a search restarted while the domain is awake, at three corners (doc/corners.md) |
 | `make flow` | the stock OpenROAD flow of the trim logic for sky130hd at 200 MHz |
-| `make mismatch CORE=extracted` and the review-* targets | mismatch samples and the design-review sweeps (doc/corners.md, doc/design_review.rst) |
+| `make mismatch` and the review-* targets | mismatch samples and the design-review sweeps through `signoff sim` on review/censlew.toml, which adds the crossings and per-sample rows (doc/corners.md, doc/design_review.rst); `make wiring` prints the extracted core's wiring by net |
 
 The tools themselves (ngspice, xschem, Magic, netgen, KLayout, Icarus, Yosys and
 the SKY130 PDK under `$PDK_ROOT`) are those of the machine. The Python packages go
@@ -110,6 +110,7 @@ while the two review findings stand in signoff/pending.
 | model/ | the real-number model of the wake-up and its typical parameter set |
 | flow/ | the script and settings of the stock OpenROAD flow of the trim logic |
 | benches/ | trim, model and logic (command benches), flag, cycle and standby decks, and the design-review decks under benches/review |
-| tools/ | measurements, deck assembly, the review runner and the plots |
+| review/ | the review configuration, run by the review-* and mismatch targets and never by CI |
+| tools/ | measurements, deck assembly and the plots |
 | tests/ | pytest and Icarus tests, their cases, and the planted faults |
 | doc/ | datasheet, design review table and failure notes |
