@@ -1,869 +1,35 @@
-# Modulator core, drawn with the kit's device generators
+# Modulator core, placed by hand with the kit's device generators
+
+# Each strip is a row of NMOS over its vss tap, a routing channel and a row of
+# PMOS under its n-tap. Devices stand in columns, a bottom and a top device
+# sharing the column's x, and face the channel with their gate contacts.
+# Signal pads are strapped on met1 into the channel, where each net runs on
+# its own met2 track. Nets between strips rise on met3.
 
 # geometry, um
-set strap 0.14
-set wide_strap 0.26
-set track_width 0.14
-set rail_width 0.3
-set trunk_width 0.3
-set via 0.26
-set track_pitch 0.5
-set trunk_pitch 0.8
-set track_gap 0.3
-set half [expr {$via / 2.0}]
-set device_gap 0.35
-set kind_gap 1.2
-set resistor_pitch 1.2
-set channel_margin 0.35
-set channel_min 1.5
-set tap_height 1.0
-set resistor_lift 0.4
-set column_gap 4.5
-
-set rows {}
+set tap_half 0.205
+set rail_half 0.15
+set track_pitch 0.6
+set track_margin 0.8
+set column_space 0.16
+set well_gap 3.5
+set strip_gap 1.2
 
 proc on_grid {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
 
 proc paint_box {layer x0 y0 x1 y1} {
-    box [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
+    box [on_grid [expr {min($x0, $x1)}]]um [on_grid [expr {min($y0, $y1)}]]um \
+        [on_grid [expr {max($x0, $x1)}]]um [on_grid [expr {max($y0, $y1)}]]um
     paint $layer
 }
 
-# leaf cells and rows
-proc leaf {name ports nets} {
-    global port_map
-    foreach port $ports net $nets { set port_map($name,$port) $net }
-}
-
-proc block {name} {
-    global block
-    set block $name
-}
-
-# Nets inside a leaf get the flattened schematic name (xp1sense_raw).
-proc net {name} {
-    global block port_map
-    if {[info exists port_map($block,$name)]} { return $port_map($block,$name) }
-    return x${block}_$name
-}
-
-# A row runs across the core. Columns start at the same x in every row, and
-# each column of a row has its own body tap, well and rail.
-proc row {{orientation upright}} {
-    global rows row row_items row_flipped
-    set row [llength $rows]
-    lappend rows $row
-    set row_flipped($row) [expr {$orientation eq "flipped"}]
-    set row_items($row) {}
-}
-
-proc column {name well} {
-    global row row_items column_well column_name
-    set column_well $well
-    set column_name $name
-    lappend row_items($row) [list column $name $well]
-}
-
-# A device of W total split into equal fingers, each its own nf=1 instance.
-proc device {name kind w l fingers nets} {
-    global row row_items block column_well cluster_alias
-    lassign $nets d g s b
-    set body [net $b]
-    set is_pmos [string match p* $kind]
-    if {$body ne $column_well || ($is_pmos == ($body eq "vss"))} {
-        error "$name: body $body does not fit the column in row $row (well $column_well)"
-    }
-    set finger_w [expr {double($w) / $fingers}]
-    set cluster $block/[lindex [split $name _] 0]
-    if {[info exists cluster_alias($cluster)]} { set cluster $cluster_alias($cluster) }
-    for {set k 0} {$k < $fingers} {incr k} {
-        lappend row_items($row) [list mos ${block}_${name}_$k $kind $finger_w $l \
-            [list [net $s] [net $g] [net $d]] $cluster]
-    }
-}
-
-# Gates of one cluster start at the x of another cluster, in any row.
-proc align {block name other} {
-    global cluster_alias
-    set cluster_alias($block/$name) $block/$other
-}
-
-# A poly resistor of L total as equal straight segments in series.
-proc resistor {name kind w l segments nets} {
-    global row row_items block
-    lassign $nets a b
-    lappend row_items($row) [list res ${block}_$name $kind $w [expr {double($l) / $segments}] \
-        [list [net $a] [net $b]] $segments $block/$name]
-}
-
-# Units of one size with their own drains, in a common-centroid array over
-# the current row and the row below it, each group split between the two
-# (the row below takes the odd unit of an odd group).
-# In each row half of every group lies left of the centre in interleaved
-# order and is mirrored right, with odd units in the middle and dummies at
-# both ends. The upper row takes its odd units in reverse order.
-proc unit_array {kind w l source gate groups dummies} {
-    global row row_items column_name
-    set k 0
-    foreach r [list [expr {$row - 1}] $row] share {larger smaller} {
-        set keyed {}
-        set middle {}
-        foreach {drain count} $groups {
-            set count [expr {$share eq "larger" ? ($count + 1) / 2 : $count / 2}]
-            set half [expr {$count / 2}]
-            for {set j 0} {$j < $half} {incr j} {
-                lappend keyed [list [expr {($j + 0.5) / $half}] $drain]
-            }
-            if {$count % 2} { lappend middle $drain }
-        }
-        if {$r == $row} { set middle [lreverse $middle] }
-        set left {}
-        foreach item [lsort -real -index 0 $keyed] { lappend left [lindex $item 1] }
-        set order [concat $left $middle [lreverse $left]]
-        set dummy [lrepeat $dummies $source]
-        set units {}
-        foreach drain [concat $dummy $order $dummy] {
-            set drain_net [net $drain]
-            set gate_net [expr {$drain eq $source ? [net $source] : [net $gate]}]
-            lappend units [list mos unit_$k $kind $w $l \
-                [list [net $source] $gate_net $drain_net] units]
-            incr k
-        }
-
-        # at the end of the same column in the row below
-        set at [llength $row_items($r)]
-        set inside 0
-        for {set j 0} {$j < [llength $row_items($r)]} {incr j} {
-            set item [lindex $row_items($r) $j]
-            if {[lindex $item 0] ne "column"} continue
-            if {$inside} {
-                set at $j
-                break
-            }
-            set inside [expr {[lindex $item 1] eq $column_name}]
-        }
-        set row_items($r) [concat [lrange $row_items($r) 0 [expr {$at - 1}]] $units \
-            [lrange $row_items($r) $at end]]
-    }
-}
-
-# leaf ports, in .subckt order, and the modulator nets on them
-leaf driver {p1_g p3_g p3b_g dis_on sl vdd vdd_pu vss} {p1_g p3_g p3b_g dis_on sl vdd vdd_pu vss}
-leaf p2pull {p2en_g bias_on en1 c3 c2 c1 c0 sl vdd vdd_pu vss} \
-    {p2en_g bias_on en1 code3 code2 code1 code0 sl vdd vdd_pu vss}
-leaf p1sense {sl en1 out vdd vss} {sl en1 p1t_b vdd vss}
-leaf p3sense {sl vgnd en3 out vdd vss} {sl vgnd en3 p3t_b vdd vss}
-leaf nonoverlap {sg p1t_b p3t_b p1_g p3_g p3b_g p2en_g dis_on en1 en3 bias_on phase3 vdd vss p1_done p3_det} \
-    {sleep_global p1t_b p3t_b p1_g p3_g p3b_g p2en_g dis_on en1 en3 bias_on phase3 vdd vss p1_done p3_det}
-
-# Devices, one line each: name, kind, W, L, fingers, d g s b. Rows go from
-# the bottom up and columns from the left. An upright row has its tap at the
-# bottom and its gates facing up, a flipped row the reverse, so an NMOS row
-# and the flipped PMOS row over it share one channel for their gates.
-
-# nonoverlap latches between the gates they feed
-row
-column sense vss
-block nonoverlap
-device EB_NA nfet_01v8 0.42 0.15 1 {bias_on sgb vss vss}
-device EB_NB nfet_01v8 0.42 0.15 1 {bias_on p3_det vss vss}
-device E1_NA nfet_01v8 0.42 0.15 1 {en1 sgb vss vss}
-device E1_NB nfet_01v8 0.42 0.15 1 {en1 p1_done vss vss}
-device E3_NA nfet_01v8 0.42 0.15 1 {en3 sgb vss vss}
-device E3_NB nfet_01v8 0.42 0.15 1 {en3 p1_done_b vss vss}
-device E3_NC nfet_01v8 0.42 0.15 1 {en3 p3_det vss vss}
-device O1_N nfet_01v8 0.42 0.15 1 {phase3 p3_det_b vss vss}
-column latch vss
-device I0_N nfet_01v8 0.42 0.15 1 {sgb sg vss vss}
-device S1_N nfet_01v8 0.42 0.15 1 {p1_set p1t_b vss vss}
-device L1A_NA nfet_01v8 0.42 0.15 1 {p1_done sgb vss vss}
-device L1A_NB nfet_01v8 0.42 0.15 1 {p1_done p1_done_b vss vss}
-device L1B_NA nfet_01v8 0.42 0.15 1 {p1_done_b p1_set vss vss}
-device L1B_NB nfet_01v8 0.42 0.15 1 {p1_done_b p1_done vss vss}
-device S3_NA nfet_01v8 0.42 0.15 1 {p3_set p1_done_b vss vss}
-device S3_NB nfet_01v8 0.42 0.15 1 {p3_set p3t_b vss vss}
-device L3A_NA nfet_01v8 0.42 0.15 1 {p3_det sgb vss vss}
-device L3A_NB nfet_01v8 0.42 0.15 1 {p3_det p3_det_b vss vss}
-device L3B_NA nfet_01v8 0.42 0.15 1 {p3_det_b p3_set vss vss}
-device L3B_NB nfet_01v8 0.42 0.15 1 {p3_det_b p3_det vss vss}
-column gates vss
-device G2_NA nfet_01v8 0.42 0.15 1 {p2en_g pu_ok g2_m1 vss}
-device G2_NB nfet_01v8 0.42 0.15 1 {g2_m1 p1_done g2_m2 vss}
-device G2_NC nfet_01v8 0.42 0.15 1 {g2_m2 p3_det_b vss vss}
-device G1_NA nfet_01v8 0.42 0.15 1 {p1_g pu_ok g1_m1 vss}
-device G1_NB nfet_01v8 0.42 0.15 1 {g1_m1 p1t_b g1_m2 vss}
-device G1_NC nfet_01v8 0.42 0.15 1 {g1_m2 p1_done_b vss vss}
-device G3_NA nfet_01v8 0.42 0.15 1 {p3_g pu_ok g3_m vss}
-device G3_NB nfet_01v8 0.42 0.15 1 {g3_m p3_det vss vss}
-device OK_NA nfet_01v8 0.42 0.15 1 {pu_ok sgb vss vss}
-device OK_NB nfet_01v8 0.42 0.15 1 {pu_ok dis_on vss vss}
-device DR_NA nfet_01v8 0.42 0.15 1 {dis_on sg vss vss}
-device DR_NB nfet_01v8 0.42 0.15 1 {dis_on pu_any vss vss}
-device PA_NA nfet_01v8 0.64 0.15 1 {pu_any p1_g pa_m1 vss}
-device PA_NB nfet_01v8 0.64 0.15 1 {pa_m1 p3_g pa_m2 vss}
-device PA_NC nfet_01v8 0.64 0.15 1 {pa_m2 p3b_g pa_m3 vss}
-device PA_ND nfet_01v8 0.64 0.15 1 {pa_m3 p2en_g vss vss}
-
-row flipped
-column sense vdd
-block nonoverlap
-device EB_PA pfet_01v8_hvt 1.68 0.15 1 {eb_m sgb vdd vdd}
-device EB_PB pfet_01v8_hvt 1.68 0.15 1 {bias_on p3_det eb_m vdd}
-device E1_PA pfet_01v8_hvt 0.84 0.15 1 {e1_m sgb vdd vdd}
-device E1_PB pfet_01v8_hvt 0.84 0.15 1 {en1 p1_done e1_m vdd}
-device E3_PA pfet_01v8_hvt 0.84 0.15 1 {e3_m1 sgb vdd vdd}
-device E3_PB pfet_01v8_hvt 0.84 0.15 1 {e3_m2 p1_done_b e3_m1 vdd}
-device E3_PC pfet_01v8_hvt 0.84 0.15 1 {en3 p3_det e3_m2 vdd}
-device O1_P pfet_01v8_hvt 0.84 0.15 1 {phase3 p3_det_b vdd vdd}
-column latch vdd
-device I0_P pfet_01v8_hvt 0.84 0.15 1 {sgb sg vdd vdd}
-device S1_P pfet_01v8_hvt 0.84 0.15 1 {p1_set p1t_b vdd vdd}
-device L1A_PA pfet_01v8_hvt 0.84 0.15 1 {l1a_m sgb vdd vdd}
-device L1A_PB pfet_01v8_hvt 0.84 0.15 1 {p1_done p1_done_b l1a_m vdd}
-device L1B_PA pfet_01v8_hvt 0.84 0.15 1 {l1b_m p1_set vdd vdd}
-device L1B_PB pfet_01v8_hvt 0.84 0.15 1 {p1_done_b p1_done l1b_m vdd}
-device S3_PA pfet_01v8_hvt 0.84 0.15 1 {s3_m p1_done_b vdd vdd}
-device S3_PB pfet_01v8_hvt 0.84 0.15 1 {p3_set p3t_b s3_m vdd}
-device L3A_PA pfet_01v8_hvt 0.84 0.15 1 {l3a_m sgb vdd vdd}
-device L3A_PB pfet_01v8_hvt 0.84 0.15 1 {p3_det p3_det_b l3a_m vdd}
-device L3B_PA pfet_01v8_hvt 0.84 0.15 1 {l3b_m p3_set vdd vdd}
-device L3B_PB pfet_01v8_hvt 0.84 0.15 1 {p3_det_b p3_det l3b_m vdd}
-column gates vdd
-device G2_PA pfet_01v8_hvt 0.84 0.15 1 {p2en_g pu_ok vdd vdd}
-device G2_PB pfet_01v8_hvt 0.84 0.15 1 {p2en_g p1_done vdd vdd}
-device G2_PC pfet_01v8_hvt 0.84 0.15 1 {p2en_g p3_det_b vdd vdd}
-device G1_PA pfet_01v8_hvt 0.84 0.15 1 {p1_g pu_ok vdd vdd}
-device G1_PB pfet_01v8_hvt 3.36 0.15 2 {p1_g p1t_b vdd vdd}
-device G1_PC pfet_01v8_hvt 0.84 0.15 1 {p1_g p1_done_b vdd vdd}
-device G3_PA pfet_01v8_hvt 0.84 0.15 1 {p3_g pu_ok vdd vdd}
-device G3_PB pfet_01v8_hvt 0.84 0.15 1 {p3_g p3_det vdd vdd}
-device OK_PA pfet_01v8_hvt 0.84 0.15 1 {ok_m sgb vdd vdd}
-device OK_PB pfet_01v8_hvt 0.84 0.15 1 {pu_ok dis_on ok_m vdd}
-device DR_PA pfet_01v8_hvt 0.84 0.15 1 {dr_m sg vdd vdd}
-device DR_PB pfet_01v8_hvt 0.84 0.15 1 {dis_on pu_any dr_m vdd}
-device PA_PA pfet_01v8_hvt 0.84 0.15 1 {pu_any p1_g vdd vdd}
-device PA_PB pfet_01v8_hvt 0.84 0.15 1 {pu_any p3_g vdd vdd}
-device PA_PC pfet_01v8_hvt 0.84 0.15 1 {pu_any p3b_g vdd vdd}
-device PA_PD pfet_01v8_hvt 0.84 0.15 1 {pu_any p2en_g vdd vdd}
-
-# sensors over the latches, the driver and the code gates over the nonoverlap
-# gates, with N2 at the far end from the sensors
-row
-column sense vss
-block p2pull
-device BI_N nfet_01v8 0.42 0.15 1 {bias_off bias_on vss vss}
-block p1sense
-device B2_N nfet_01v8 1.68 0.15 1 {out rawb vss vss}
-device B1_N nfet_01v8 0.42 0.5 1 {rawb raw vss vss}
-device EN nfet_01v8 1 0.15 1 {x en1 vss vss}
-device SN nfet_01v8_lvt 24 0.15 8 {raw sl x vss}
-block p3sense
-device SN nfet_01v8_lvt 0.42 0.15 1 {x sl vgnd vss}
-device EN nfet_01v8 1 0.15 1 {raw en3 x vss}
-device B1_N nfet_01v8 0.42 0.15 1 {rawb raw vss vss}
-device B2_N nfet_01v8 0.42 0.15 1 {out rawb vss vss}
-column logic vss
-block driver
-device D0_N nfet_01v8 0.42 0.15 1 {p3on p3_g vss vss}
-device D1_N nfet_01v8 0.42 1 1 {d1 p3on vss vss}
-device D2_N nfet_01v8 0.42 1 1 {d2 d1 vss vss}
-device D3_NA nfet_01v8 0.42 0.15 1 {p3b_g p3on d3_m vss}
-device D3_NB nfet_01v8 0.42 0.15 1 {d3_m d2 vss vss}
-device SK2_N nfet_01v8 0.42 0.15 1 {dis_b dis_on vss vss}
-device N1 nfet_01v8 0.42 1 1 {sl dis_on vss vss}
-device N2G_NA nfet_01v8 0.42 0.15 1 {n2g dis_b vss vss}
-device N2G_NB nfet_01v8 0.42 0.15 1 {n2g slhi vss vss}
-device SK3_N nfet_01v8 0.42 0.15 1 {slhi sllo vss vss}
-device SK_N nfet_01v8 6 0.15 4 {sllo sl vss vss}
-device N2 nfet_01v8 4 0.15 2 {sl n2g vss vss}
-block p2pull
-device P2ON_N nfet_01v8 0.42 0.15 1 {p2on p2en_g vss vss}
-device C0_NA nfet_01v8 0.42 0.15 1 {g0 p2on c0_m vss}
-device C0_NB nfet_01v8 0.42 0.15 1 {c0_m c0 vss vss}
-device C1_NA nfet_01v8 0.42 0.15 1 {g1 p2on c1_m vss}
-device C1_NB nfet_01v8 0.42 0.15 1 {c1_m c1 vss vss}
-device C2_NA nfet_01v8 0.42 0.15 1 {g2 p2on c2_m vss}
-device C2_NB nfet_01v8 0.42 0.15 1 {c2_m c2 vss vss}
-device C3_NA nfet_01v8 0.42 0.15 1 {g3 p2on c3_m vss}
-device C3_NB nfet_01v8 0.42 0.15 1 {c3_m c3 vss vss}
-device GB_N nfet_01v8 0.42 0.15 1 {gb p2on vss vss}
-
-row flipped
-column sense vdd
-block p2pull
-device BI_P pfet_01v8_hvt 0.84 0.15 1 {bias_off bias_on vdd vdd}
-block p1sense
-device B2_P pfet_01v8_hvt 0.84 0.15 1 {out rawb vdd vdd}
-device B1_P pfet_01v8_hvt 2 0.15 1 {rawb raw vdd vdd}
-device LD pfet_01v8_hvt 0.55 4 1 {raw vss vdd vdd}
-block p3sense
-device LD pfet_01v8_hvt 0.42 1 1 {raw vss vdd vdd}
-device B1_P pfet_01v8_hvt 0.84 0.15 1 {rawb raw vdd vdd}
-device B2_P pfet_01v8_hvt 0.84 0.15 1 {out rawb vdd vdd}
-column logic vdd
-block driver
-device D0_P pfet_01v8_hvt 0.84 0.15 1 {p3on p3_g vdd vdd}
-device D1_P pfet_01v8_hvt 0.42 1 1 {d1 p3on vdd vdd}
-device D2_P pfet_01v8_hvt 0.42 1 1 {d2 d1 vdd vdd}
-device D3_PA pfet_01v8_hvt 0.84 0.15 1 {p3b_g p3on vdd vdd}
-device D3_PB pfet_01v8_hvt 0.84 0.15 1 {p3b_g d2 vdd vdd}
-device SK2_P pfet_01v8_hvt 0.84 0.15 1 {dis_b dis_on vdd vdd}
-device N2G_PA pfet_01v8_hvt 1.68 0.15 1 {n2g_m dis_b vdd vdd}
-device N2G_PB pfet_01v8_hvt 1.68 0.15 1 {n2g slhi n2g_m vdd}
-device SK3_P pfet_01v8_hvt 0.84 0.15 1 {slhi sllo vdd vdd}
-device SK_P pfet_01v8_hvt 0.42 4 1 {sllo sl skm vdd}
-device SK_L pfet_01v8_hvt 0.55 8 1 {skm vss vdd vdd}
-block p2pull
-device P2ON_P pfet_01v8_hvt 0.84 0.15 1 {p2on p2en_g vdd vdd}
-device C0_PA pfet_01v8_hvt 0.84 0.15 1 {g0 p2on vdd vdd}
-device C0_PB pfet_01v8_hvt 0.84 0.15 1 {g0 c0 vdd vdd}
-device C1_PA pfet_01v8_hvt 0.84 0.15 1 {g1 p2on vdd vdd}
-device C1_PB pfet_01v8_hvt 0.84 0.15 1 {g1 c1 vdd vdd}
-device C2_PA pfet_01v8_hvt 0.84 0.15 1 {g2 p2on vdd vdd}
-device C2_PB pfet_01v8_hvt 0.84 0.15 1 {g2 c2 vdd vdd}
-device C3_PA pfet_01v8_hvt 0.84 0.15 1 {g3 p2on vdd vdd}
-device C3_PB pfet_01v8_hvt 0.84 0.15 1 {g3 c3 vdd vdd}
-device GB_P pfet_01v8_hvt 0.84 0.15 1 {gb p2on vdd vdd}
-
-# Bias branch, then the phase-2 array over two rows whose drains face across
-# one channel, then the output stage and the phase-2 enables, each enable
-# over its code gate
-row flipped
-column bias vss
-block p2pull
-device PARK nfet_01v8 0.42 0.15 1 {vb bias_off vss vss}
-device NAM nfet_01v8_lvt 1 0.5 1 {vb na vss vss}
-device NA nfet_01v8_lvt 1 0.5 1 {na na vss vss}
-device SB nfet_01v8 2 0.15 1 {pb bias_on rb0 vss}
-column array vdd_pu
-device ER pfet_01v8_hvt 0.42 0.15 1 {vb bias_off dr vdd_pu}
-column output vdd_pu
-align p2pull EB GB
-align p2pull E3 C3
-align p2pull E2 C2
-align p2pull E1 C1
-align p2pull E0 C0
-block driver
-device P3A pfet_01v8_hvt 0.42 0.15 1 {sl p3_g vdd_pu vdd_pu}
-device P1 pfet_01v8_hvt 2 0.15 1 {p1r p1_g vdd_pu vdd_pu}
-device P3B pfet_01v8_hvt 16 0.15 4 {sl p3b_g vdd_pu vdd_pu}
-block p2pull
-device E0 pfet_01v8_hvt 0.42 0.15 1 {sl g0 d0 vdd_pu}
-device E1 pfet_01v8_hvt 0.42 0.15 1 {sl g1 d1 vdd_pu}
-device E2 pfet_01v8_hvt 0.42 0.15 1 {sl g2 d2 vdd_pu}
-device E3 pfet_01v8_hvt 0.42 0.15 1 {sl g3 d3 vdd_pu}
-device EB pfet_01v8_hvt 0.42 0.15 1 {sl gb db vdd_pu}
-
-row
-column bias vdd
-block p2pull
-device SA pfet_01v8_hvt 4 0.15 2 {ra0 bias_off vdd vdd}
-device PB pfet_01v8_hvt 0.42 1 1 {pb pb vdd vdd}
-device PBM pfet_01v8_hvt 0.42 1 1 {vb pb vdd vdd}
-
-# phase-2 units, base leg and replica
-column array vdd_pu
-unit_array pfet_01v8 0.42 0.5 vdd_pu vb {dr 3 db 5 d0 1 d1 2 d2 4 d3 8} 1
-
-# bias resistors over the bias branch, as straight segments, and the series
-# resistor of P1
-row
-column bias vss
-block p2pull
-resistor RA res_high_po_0p35 0.35 348 12 {ra0 na}
-resistor RB res_high_po_0p35 0.35 348 12 {rb0 vss}
-column output vss
-block driver
-resistor RP1 res_high_po_0p35 0.35 9 1 {sl p1r}
-
-# Placement. Generator cells have no pad data, so the pads are found from the
-# generator's own offsets: the diffusion starts 0.13 um over the bbox for an
-# NMOS and 0.31 um for a PMOS (its n-well), and source and drain pads sit
-# l/2 + 0.145 um either side of the centre. With the gate contact at the
-# bottom the generator draws the exact mirror image.
-proc mos_size {kind w l} {
-    if {[string match p* $kind]} {
-        return [list [expr {$l + 0.94}] [expr {$w + 0.81}] 0.31]
-    }
-    return [list [expr {$l + 0.58}] [expr {$w + 0.57}] 0.13]
-}
-
-# Columns, and clusters with the same key, start at the same x in every row,
-# so the passes repeat until the pushed starts settle.
-set settled 0
-for {set pass 0} {!$settled} {incr pass} {
-    if {$pass == 12} { error "placement: column and cluster starts do not settle" }
-    set settled [expr {$pass > 0}]
-    foreach r $rows {
-        set x 0.0
-        set previous ""
-        set previous_cluster ""
-        set height 0.0
-        set placed($r) {}
-        set row_segments($r) {}
-        foreach item $row_items($r) {
-            set type [lindex $item 0]
-            if {$type eq "column"} {
-                lassign $item type name well
-                if {[llength $row_segments($r)]} {
-                    lset row_segments($r) end 1 $x
-                    set x [expr {$x + $column_gap}]
-                }
-                if {![info exists column_x($name)] || $column_x($name) < $x} {
-                    set column_x($name) $x
-                    set settled 0
-                }
-                set x $column_x($name)
-                lappend row_segments($r) [list $x $x $well]
-                set previous ""
-                set previous_cluster ""
-                continue
-            }
-            set kind [lindex $item 2]
-            set cluster [lindex $item end]
-            if {$previous ne ""} {
-                set x [expr {$x + ($previous eq $kind ? $device_gap : $kind_gap)}]
-            }
-            if {$cluster ne $previous_cluster} {
-                if {[info exists cluster_x($cluster)] && $cluster_x($cluster) > $x} {
-                    set x $cluster_x($cluster)
-                } elseif {![info exists cluster_x($cluster)] || $cluster_x($cluster) < $x} {
-                    set settled 0
-                    set cluster_x($cluster) $x
-                }
-            }
-            set previous $kind
-            set previous_cluster $cluster
-            if {$type eq "mos"} {
-                lassign $item type name kind w l nets
-                lassign [mos_size $kind $w $l] width tall diff_offset
-                lappend placed($r) [list mos $name $kind $w $l $nets $x $width $tall $diff_offset]
-                set x [expr {$x + $width}]
-            } else {
-                lassign $item type name kind w l nets segments
-                # contact heads of 2.08 um at both ends
-                set tall [expr {$l + 4.16 + $resistor_lift}]
-                lappend placed($r) [list res $name $kind $w $l $nets $x $segments $tall]
-                set x [expr {$x + $segments * $resistor_pitch - $device_gap}]
-            }
-            set height [expr {max($height, $tall)}]
-        }
-        lset row_segments($r) end 1 $x
-        set row_end($r) $x
-        set row_height($r) [expr {$tap_height + $height}]
-    }
-}
-
-# Source and drain sides. Each device turns so that its left pad meets the
-# right pad of its left neighbour where they share a net, or else so that
-# its right pad meets the next device; such pads are bridged on met1.
-foreach r $rows {
-    set items $placed($r)
-    set count [llength $items]
-    set left_net ""
-    for {set k 0} {$k < $count} {incr k} {
-        set item [lindex $items $k]
-        if {[lindex $item 0] ne "mos"} {
-            set left_net ""
-            continue
-        }
-        lassign [lindex $item 5] source gate drain
-        set turn 0
-        if {$drain eq $left_net && $source ne $left_net} {
-            set turn 1
-        } elseif {$source ne $left_net && $k + 1 < $count} {
-            set next [lindex $items [expr {$k + 1}]]
-            if {[lindex $next 0] eq "mos"} {
-                lassign [lindex $next 5] next_source next_gate next_drain
-                set next_pads [list $next_source $next_drain]
-                if {$source in $next_pads && $drain ni $next_pads} { set turn 1 }
-            }
-        }
-        if {$turn} {
-            lset items $k 5 [list $drain $gate $source]
-            set left_net $source
-        } else {
-            set left_net $drain
-        }
-    }
-    set placed($r) $items
-}
-
-# Terminals relative to the row base, as for an upright row: x, y where the
-# strap leaves the pad, direction, net. Down straps end in the channel below
-# the row, up straps in the channel above. A flipped row mirrors them.
-set supplies {vdd vdd_pu vss}
-set ports {vdd vdd_pu vss vgnd sleep_global code3 code2 code1 code0 phase3 sl}
-set probes {p1_done p3_det dis_on}
-
-foreach r $rows {
-    set terms($r) {}
-    set bridges($r) {}
-    set previous ""
-    set previous_gate ""
-    foreach item $placed($r) {
-        if {[lindex $item 0] eq "mos"} {
-            lassign $item type name kind w l nets x width tall diff_offset
-            lassign $nets source gate drain
-            set centre [expr {$x + $width / 2.0}]
-            set pad [expr {$l / 2.0 + 0.145}]
-            set middle [expr {$tap_height + $diff_offset + $w / 2.0}]
-            set gate_y [expr {$tap_height + $diff_offset + $w + 0.3}]
-            lappend terms($r) [list [expr {$centre - $pad}] $middle down $source $name/left]
-            lappend terms($r) [list [expr {$centre + $pad}] $middle down $drain $name/right]
-            # A device with all three pads on one supply (a dummy) is covered
-            # with met1 and needs no gate strap.
-            if {$source eq $gate && $drain eq $gate && $gate in $supplies} {
-                lappend bridges($r) [list [expr {$centre - $pad - 0.115}] [expr {$centre + $pad + 0.115}] \
-                    [expr {($middle + $gate_y + 0.1) / 2.0}] [expr {($gate_y + 0.1 - $middle) / 2.0}]]
-            } else {
-                lappend terms($r) [list $centre $gate_y up $gate $name/gate]
-            }
-            if {$previous ne "" && [lindex $previous 0] eq $source
-                    && $centre - $pad - [lindex $previous 1] < 2.5} {
-                lassign $previous net previous_x previous_w
-                set bridge_y [expr {$tap_height + $diff_offset + min($w, $previous_w) / 2.0}]
-                lappend bridges($r) [list [expr {$previous_x - 0.115}] [expr {$centre - $pad + 0.115}] \
-                    $bridge_y 0.13]
-                set joined($r,$name/left) $previous_pad
-            }
-            set previous [list $drain [expr {$centre + $pad}] $w]
-            set previous_pad $name/right
-
-            # neighbouring gates of one net at one height share a bar over the pads
-            if {$previous_gate ne "" && [lindex $previous_gate 0] eq $gate
-                    && abs([lindex $previous_gate 2] - $gate_y) < 0.001
-                    && $centre - [lindex $previous_gate 1] < 2.5} {
-                lappend bridges($r) [list [lindex $previous_gate 1] $centre $gate_y 0.1]
-                set joined($r,$name/gate) [lindex $previous_gate 3]
-            }
-            set previous_gate [list $gate $centre $gate_y $name/gate]
-        } else {
-            set previous ""
-            set previous_gate ""
-            lassign $item type name kind w l nets x segments tall
-            lassign $nets a b
-            set centre [expr {$x + $w / 2.0}]
-            set bottom [expr {$tap_height + $resistor_lift + 1.0}]
-            set top [expr {$tap_height + $tall - 1.0}]
-            lappend terms($r) [list $centre $bottom down $a end]
-            set last [expr {$centre + ($segments - 1) * $resistor_pitch}]
-            if {$segments % 2} {
-                lappend terms($r) [list $last $top up $b end]
-            } else {
-                lappend terms($r) [list $last $bottom down $b end]
-            }
-        }
-    }
-    foreach term $terms($r) {
-        incr terminal_count([lindex $term 3])
-    }
-}
-
-# Bridged pads form groups. A group keeps one strap if its net goes
-# anywhere else, and none if it holds the whole net.
-foreach r $rows {
-    foreach term $terms($r) {
-        set id [lindex $term 4]
-        set root $id
-        while {[info exists joined($r,$root)]} { set root $joined($r,$root) }
-        set group($r,$id) $root
-        incr group_size($r,$root)
-    }
-}
-foreach r $rows {
-    set row_terms($r) {}
-    foreach term $terms($r) {
-        lassign $term x y direction net id
-        set to_rail [expr {$net in $supplies && $direction eq "down"}]
-        if {$id ne "end" && !$to_rail} {
-            set root $group($r,$id)
-            if {$root ne $id} continue
-            if {$group_size($r,$root) == $terminal_count($net) && $net ni $ports && $net ni $probes} continue
-        }
-        if {$row_flipped($r)} {
-            set y [expr {$row_height($r) - $y}]
-            set direction [expr {$direction eq "down" ? "up" : "down"}]
-        }
-        lappend row_terms($r) [list $x $y $direction $net $to_rail]
-    }
-}
-
-# Channels: channel c lies under row c and takes the straps of the row below
-# (up) and of the row above (down). A net has one track per channel, unless
-# its straps from both sides cannot share one (see below).
-set channel_count [expr {[llength $rows] + 1}]
-foreach r $rows {
-    foreach term $row_terms($r) {
-        lassign $term x y direction net to_rail
-        if {$to_rail} continue
-        set c [expr {$direction eq "down" ? $r : $r + 1}]
-        lappend channel_pads($c) [list $x $direction $net]
-        lappend net_x($net) $x
-    }
-}
-
-# A strap from below and one from above of another net that lie closer than
-# met1 allows must not overlap, so the lower strap's track goes below. When
-# those rules form a loop the net is split into an up and a down track.
-proc track_of {c direction net} {
-    global split
-    if {[info exists split($c,$net)]} { return $c,$net,$direction }
-    return $c,$net
-}
-
-proc pack_channel {c} {
-    global channel_pads track_x track_slot track_count span_left span_right
-    global trunk_x half track_gap supplies edge_x split
-    set keys {}
-    foreach pad $channel_pads($c) {
-        lassign $pad x direction net
-        set key [track_of $c $direction $net]
-        if {$key ni $keys} {
-            lappend keys $key
-            set xs($key) {}
-        }
-        lappend xs($key) $x
-        lappend sides($key) $direction
-    }
-    foreach key $keys {
-        set net [lindex [split $key ,] 1]
-        set track_x($key) $xs($key)
-        set ends $xs($key)
-        if {[info exists trunk_x($net)]} { lappend ends $trunk_x($net) }
-        if {$net in $supplies} { lappend ends $edge_x($net,[nearest_edge $net [lindex $xs($key) 0]]) }
-        set ends [lsort -real $ends]
-        set span_left($key) [expr {[lindex $ends 0] - $half - 0.2}]
-        set span_right($key) [expr {[lindex $ends end] + $half + 0.2}]
-        set below($key) {}
-    }
-    foreach low $channel_pads($c) {
-        lassign $low x_low side_low net_low
-        if {$side_low ne "up"} continue
-        foreach high $channel_pads($c) {
-            lassign $high x_high side_high net_high
-            if {$side_high ne "down" || $net_high eq $net_low} continue
-            if {abs($x_low - $x_high) >= 0.44} continue
-            set key_high [track_of $c down $net_high]
-            set key_low [track_of $c up $net_low]
-            if {$key_low ni $below($key_high)} { lappend below($key_high) $key_low }
-        }
-    }
-
-    # left-edge packing, a track only above every track that must lie below
-    set order {}
-    foreach key $keys { lappend order [list $span_left($key) $key] }
-    set waiting {}
-    foreach item [lsort -real -index 0 $order] { lappend waiting [lindex $item 1] }
-    set done {}
-    set slot 0
-    while {[llength $waiting]} {
-        if {$slot > [llength $keys]} { error "channel $c: packing does not end" }
-        set end -1e9
-        set placed {}
-        set rest {}
-        foreach key $waiting {
-            set ready [expr {$span_left($key) >= $end + $track_gap}]
-            foreach other $below($key) {
-                if {$other ni $done} { set ready 0 }
-            }
-            if {$ready} {
-                set track_slot($key) $slot
-                set end $span_right($key)
-                lappend placed $key
-            } else {
-                lappend rest $key
-            }
-        }
-        if {![llength $placed]} {
-            foreach key $rest {
-                set net [lindex [split $key ,] 1]
-                if {[llength [lsort -unique $sides($key)]] == 2} {
-                    set split($c,$net) 1
-                    return 0
-                }
-            }
-            error "channel $c: no order for its tracks"
-        }
-        set done [concat $done $placed]
-        set waiting $rest
-        incr slot
-    }
-    set track_count($c) $slot
-    return 1
-}
-
-# Supplies run on met2 rails over the row taps and on met3 trunks at the
-# edges of the core. A supply strap on the gate side goes to the nearer edge
-# trunk that its rails reach.
-set core_right 0.0
-foreach r $rows { set core_right [expr {max($core_right, $row_end($r))}] }
-set k 0
-foreach net $supplies {
-    set edge_x($net,left) [expr {-1.6 - $k * $trunk_pitch}]
-    set edge_x($net,right) [expr {$core_right + 1.6 + $k * $trunk_pitch}]
-    incr k
-}
-
-# Rails. A column's rail runs out to the core edge on the side where no
-# column of another well lies, and across the whole core where the row has
-# one well.
-foreach r $rows {
-    set wells {}
-    foreach segment $row_segments($r) { lappend wells [lindex $segment 2] }
-    set rail_sides($r) {}
-    set k 0
-    foreach well $wells {
-        set sides {}
-        if {[lsort -unique [lrange $wells 0 $k]] eq $well} { lappend sides left }
-        if {[lsort -unique [lrange $wells $k end]] eq $well} { lappend sides right }
-        if {![llength $sides]} { error "row $r: the $well rail has no way out" }
-        foreach side $sides { set edge_used($well,$side) 1 }
-        if {[llength $sides] == 2} { set edge_joined($well) 1 }
-        lappend rail_sides($r) $sides
-        incr k
-    }
-}
-foreach net $supplies {
-    if {[info exists edge_used($net,left)] && [info exists edge_used($net,right)]
-            && ![info exists edge_joined($net)]} {
-        error "$net: no rail joins its two edge trunks"
-    }
-}
-
-proc nearest_edge {net x} {
-    global edge_x edge_used
-    if {![info exists edge_used($net,right)]} { return left }
-    if {![info exists edge_used($net,left)]} { return right }
-    if {$x - $edge_x($net,left) < $edge_x($net,right) - $x} { return left }
-    return right
-}
-
-# Trunks for signal nets in more than one track, on met3 over the rows. Each
-# goes as near the median of its net's pads as the trunks already placed
-# allow, long ones first.
-proc net_tracks_of {net} {
-    global channel_pads channel_count
-    set keys {}
-    for {set c 0} {$c < $channel_count} {incr c} {
-        if {![info exists channel_pads($c)]} continue
-        foreach pad $channel_pads($c) {
-            lassign $pad x direction pad_net
-            if {$pad_net ne $net} continue
-            set key [track_of $c $direction $net]
-            if {$key ni $keys} { lappend keys $key }
-        }
-    }
-    return $keys
-}
-
-proc channel_span {net} {
-    set channels {}
-    foreach key [net_tracks_of $net] { lappend channels [lindex [split $key ,] 0] }
-    set channels [lsort -integer $channels]
-    return [list [lindex $channels 0] [lindex $channels end]]
-}
-
-proc trunk_fits {net x} {
-    global trunk_x trunk_pitch net_x edge_x
-    foreach edge [array names edge_x] {
-        if {abs($edge_x($edge) - $x) < $trunk_pitch} { return 0 }
-    }
-    lassign [channel_span $net] low high
-    foreach other [array names trunk_x] {
-        if {abs($trunk_x($other) - $x) >= $trunk_pitch} continue
-        lassign [channel_span $other] other_low other_high
-        if {$other_low <= $high && $other_high >= $low} { return 0 }
-    }
-    # keep the via2 clear of the net's own via1s
-    foreach pad $net_x($net) {
-        if {abs($pad - $x) < 0.45} { return 0 }
-    }
-    return 1
-}
-
-proc place_trunks {} {
-    global trunk_x trunk_nets net_x supplies trunk_pitch
-    array unset trunk_x
-    set trunk_nets {}
-    set by_span {}
-    foreach net [lsort [array names net_x]] {
-        if {$net in $supplies || [llength [net_tracks_of $net]] < 2} continue
-        lappend trunk_nets $net
-        lassign [channel_span $net] low high
-        lappend by_span [list [expr {$high - $low}] $net]
-    }
-    foreach item [lsort -integer -decreasing -index 0 $by_span] {
-        set net [lindex $item 1]
-        set xs [lsort -real $net_x($net)]
-        set median [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $trunk_pitch) * $trunk_pitch}]
-        for {set k 0} {![info exists trunk_x($net)]} {incr k} {
-            if {$k == 400} { error "no place for the trunk of $net" }
-            set step [expr {($k % 2 ? 1 : -1) * (($k + 1) / 2) * $trunk_pitch}]
-            if {[trunk_fits $net [expr {$median + $step}]]} {
-                set trunk_x($net) [expr {$median + $step}]
-            }
-        }
-    }
-}
-
-# Splits change the trunks and the trunks change the spans, so packing
-# starts over until every channel packs.
-set packed 0
-for {set pass 0} {!$packed} {incr pass} {
-    if {$pass == 40} { error "the channels do not pack" }
-    place_trunks
-    array unset track_slot
-    set packed 1
-    for {set c 0} {$c < $channel_count} {incr c} {
-        if {![info exists channel_pads($c)]} {
-            set track_count($c) 0
-            continue
-        }
-        if {![pack_channel $c]} {
-            set packed 0
-            break
-        }
-    }
-}
-
-set y 0.0
-for {set c 0} {$c < $channel_count} {incr c} {
-    foreach key [array names track_slot $c,*] {
-        set track_y($key) [expr {$y + $channel_margin + $track_slot($key) * $track_pitch}]
-        lappend net_tracks([lindex [split $key ,] 1]) $track_y($key)
-    }
-    set height [expr {2 * $channel_margin + ($track_count($c) - 1) * $track_pitch}]
-    set y [expr {$y + max($height, $channel_min)}]
-    if {$c < [llength $rows]} {
-        set row_y($c) $y
-        set y [expr {$y + $row_height($c)}]
-    }
-}
-set core_top $y
-
-# Drawing
-load modulator
-select top cell
-
-# Supply straps and the Sleep_Local wiring carry the output current, so they
-# keep the wider straps and tracks.
-set wide_nets {sl}
-
-proc strap_to {x y0 y1 {width 0.14}} {
-    set side [expr {$width / 2.0}]
-    paint_box metal1 [expr {$x - $side}] [expr {min($y0, $y1)}] [expr {$x + $side}] [expr {max($y0, $y1)}]
-}
-
-# Straps and tracks are of minimum width, so each via gets pads along the
-# track to meet the enclosure rules.
-proc via_at {x y} {
-    global half
-    paint_box metal1 [expr {$x - 0.215}] [expr {$y - 0.13}] [expr {$x + 0.215}] [expr {$y + 0.13}]
-    paint_box metal2 [expr {$x - 0.215}] [expr {$y - 0.13}] [expr {$x + 0.215}] [expr {$y + 0.13}]
-    paint_box via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+# contacts, with their met1 and met2 pads standing along a vertical strap
+proc via1_at {x y} {
+    paint_box metal1 [expr {$x - 0.13}] [expr {$y - 0.215}] [expr {$x + 0.13}] [expr {$y + 0.215}]
+    paint_box metal2 [expr {$x - 0.13}] [expr {$y - 0.215}] [expr {$x + 0.13}] [expr {$y + 0.215}]
+    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via2_at {x y} {
@@ -872,194 +38,582 @@ proc via2_at {x y} {
     paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# Tap contact with a via1 to the rail over it. The met1 pad is wider than a
-# strap to meet the enclosure rules of both cuts.
-proc rail_contact_at {x y} {
-    paint_box metal1 [expr {$x - 0.16}] [expr {$y - 0.25}] [expr {$x + 0.16}] [expr {$y + 0.25}]
-    paint_box viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+proc strap {x y0 y1 {half 0.07}} {
+    paint_box metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
 }
 
-foreach r $rows {
-    set base $row_y($r)
-    set top [expr {$base + $row_height($r)}]
-    set flipped $row_flipped($r)
-    if {$flipped} {
-        set tap_y($r) [expr {$top - $tap_height / 2.0}]
-    } else {
-        set tap_y($r) [expr {$base + $tap_height / 2.0}]
-    }
-    set ty $tap_y($r)
+# Device kinds and their generator margins: across the gate (diffusion or
+# well beyond the channel length), and from the diffusion to the cell edge on
+# the side without and with the gate contact.
+set kinds {
+    n {nfet_01v8 vss}  nl {nfet_01v8_lvt vss}
+    p {pfet_01v8_hvt vdd}  pu {pfet_01v8 vdd_pu}
+}
+proc is_pmos {kind} { return [string match p* $kind] }
+proc cell_width {kind l} { return [expr {$l + ([is_pmos $kind] ? 0.94 : 0.58)}] }
+proc plain_margin {kind} { return [expr {[is_pmos $kind] ? 0.31 : 0.13}] }
+proc contact_margin {kind} { return [expr {[is_pmos $kind] ? 0.5 : 0.44}] }
+proc gate_offset {kind} { return [expr {[is_pmos $kind] ? 0.32 : 0.275}] }
 
-    # Body tap strip on li under a met2 rail, n-well over PMOS. The rail runs
-    # out to the core edge on the side where no column of another well lies.
-    set k 0
-    foreach segment $row_segments($r) {
-        lassign $segment start end well
-        set x0 [expr {$start - 1.0}]
-        set x1 [expr {$end + 1.0}]
-        if {$well eq "vss"} {
-            set tap psubdiff
-            set contact psubdiffcont
-        } else {
-            set tap nsubdiff
-            set contact nsubdiffcont
-            paint_box nwell [expr {$x0 - 0.5}] $base [expr {$x1 + 0.5}] $top
-        }
-        paint_box $tap [expr {$x0 - 0.12}] [expr {$ty - 0.205}] [expr {$x1 + 0.12}] [expr {$ty + 0.205}]
-        paint_box $contact $x0 [expr {$ty - 0.085}] $x1 [expr {$ty + 0.085}]
-        paint_box locali [expr {$x0 - 0.1}] [expr {$ty - 0.085}] [expr {$x1 + 0.1}] [expr {$ty + 0.085}]
-        foreach x [list [expr {$start - 0.5}] [expr {$end + 0.5}]] {
-            rail_contact_at $x $ty
-        }
-        set sides [lindex $rail_sides($r) $k]
-        set rail_x0 [expr {$start - 0.7}]
-        set rail_x1 [expr {$end + 0.7}]
-        if {"left" in $sides} { set rail_x0 [expr {$edge_x($well,left) - 0.2}] }
-        if {"right" in $sides} { set rail_x1 [expr {$edge_x($well,right) + 0.2}] }
-        paint_box metal2 $rail_x0 [expr {$ty - $rail_width / 2.0}] $rail_x1 [expr {$ty + $rail_width / 2.0}]
-        foreach side $sides {
-            via2_at $edge_x($well,$side) $ty
-            lappend supply_ys($well,$side) $ty
-        }
-        incr k
-    }
+# Strips and columns. A device is {name kind w l left gate right}; a
+# resistor is {name res l top bottom}.
+proc strip {name x} {
+    global strip strips strip_x columns wells tracks risers
+    set strip $name
+    lappend strips $name
+    set strip_x($name) $x
+    set columns($name) {}
+    set wells($name) {}
+    set tracks($name) {}
+}
 
-    # met1 bridges between neighbouring pads of one net
-    foreach bridge $bridges($r) {
-        lassign $bridge xa xb y half_height
-        if {$flipped} { set y [expr {$row_height($r) - $y}] }
-        set y [expr {$base + $y}]
-        paint_box metal1 $xa [expr {$y - $half_height}] $xb [expr {$y + $half_height}]
-    }
+proc well {net} {
+    global strip columns wells
+    if {[llength $columns($strip)]} { lappend columns($strip) gap }
+    lappend wells($strip) $net
+}
 
-    # Devices. gencell with a name already in the cell edits that instance in
-    # place, so every name carries its row and leaf.
-    foreach item $placed($r) {
-        if {[lindex $item 0] eq "mos"} {
-            lassign $item type name kind w l nets x width tall
-            if {$flipped} {
-                set y [expr {$top - $tap_height - $tall}]
-            } else {
-                set y [expr {$base + $tap_height}]
+proc col {bottom {top {}}} {
+    global strip columns
+    lappend columns($strip) [list $bottom $top]
+}
+
+# Fingers of one device, turned so that neighbours share a pad
+proc fingers {count bottom top} {
+    for {set k 0} {$k < $count} {incr k} {
+        set pair {}
+        foreach device [list $bottom $top] {
+            if {[llength $device] && $k % 2} {
+                lassign $device name kind w l left gate right
+                set device [list $name $kind $w $l $right $gate $left]
             }
-            box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
-            magic::gencell sky130::sky130_fd_pr__$kind r${r}_$name \
-                w $w l $l nf 1 m 1 guard 0 topc [expr {!$flipped}] botc $flipped
-        } else {
-            lassign $item type name kind w l nets x segments tall
-            if {$flipped} { error "$name: resistors go in upright rows" }
-            set bottom [expr {$base + $tap_height + $resistor_lift}]
-            set tall [expr {$tall - $resistor_lift}]
-            for {set k 0} {$k < $segments} {incr k} {
-                set sx [expr {$x + $k * $resistor_pitch}]
-                box [on_grid $sx]um [on_grid $bottom]um [on_grid $sx]um [on_grid $bottom]um
-                magic::gencell sky130::sky130_fd_pr__$kind r${r}_${name}_$k \
-                    w $w l $l nx 1 m 1 guard 0
-            }
-            # series links, alternately over the top and bottom contacts
-            set centre [expr {$x + $w / 2.0}]
-            for {set k 0} {$k < $segments - 1} {incr k} {
-                set xa [expr {$centre + $k * $resistor_pitch - $half}]
-                set xb [expr {$centre + ($k + 1) * $resistor_pitch + $half}]
-                if {$k % 2 == 0} {
-                    set ya [expr {$bottom + $tall - 1.6}]
-                } else {
-                    set ya [expr {$bottom + 0.4}]
-                }
-                paint_box metal1 $xa $ya $xb [expr {$ya + 1.2}]
-            }
+            if {[llength $device]} { lset device 0 [lindex $device 0]_$k }
+            lappend pair $device
         }
+        col {*}$pair
     }
 }
 
-# straps, tracks and trunks
-foreach r $rows {
-    foreach term $row_terms($r) {
-        lassign $term x y direction net to_rail
-        set y [expr {$row_y($r) + $y}]
-        if {$to_rail} {
-            strap_to $x $y [expr {$tap_y($r) + ($direction eq "down" ? -0.15 : 0.15)}] $wide_strap
-            rail_contact_at $x $tap_y($r)
+# tracks from the bottom of the channel up, each a list of nets
+proc tracks {args} {
+    global strip tracks
+    set tracks($strip) $args
+}
+
+proc riser {net x from to} {
+    global risers track_vias
+    lappend risers [list $net $x $from $to]
+    lappend track_vias($from,$net) $x
+    lappend track_vias($to,$net) $x
+    lappend ::riser_x($from,$net) $x
+    lappend ::riser_x($to,$net) $x
+}
+
+proc device_extent {device} {
+    if {![llength $device]} { return 0 }
+    if {[lindex $device 1] eq "res"} { return 0.6 }
+    return [expr {[lindex $device 3] / 2.0 + 0.415}]
+}
+
+proc device_height {device} {
+    if {[lindex $device 1] eq "res"} { return [expr {[lindex $device 2] + 4.66}] }
+    lassign $device name kind w
+    return [expr {$w + [plain_margin $kind]}]
+}
+
+# Placement: column x from the device sizes, row heights from the tallest
+# device, the channel from the track count
+proc place_strip {name y0} {
+    global columns wells tracks column_space well_gap track_margin track_pitch
+    global slots bottom_y top_y tap_y track_y strip_top strip_right strip_x
+    set x $strip_x($name)
+    set previous -1
+    set spacing $column_space
+    set well 0
+    set slots($name) {}
+    set bottom_height 0.0
+    set top_height 0.0
+    foreach item $columns($name) {
+        if {$item eq "gap"} {
+            set spacing $well_gap
+            incr well
             continue
         }
-        set c [expr {$direction eq "down" ? $r : $r + 1}]
-        set key [track_of $c $direction $net]
-        set ty $track_y($key)
-        strap_to $x $y [expr {$ty + ($direction eq "down" ? -$half : $half)}] \
-            [expr {$net in $wide_nets ? $wide_strap : $strap}]
-        via_at $x $ty
-        lappend track_pads($key) [list $x 0.215 via1]
+        lassign $item bottom top
+        set extent [expr {max([device_extent $bottom], [device_extent $top])}]
+        set x [expr {$x + $extent + ($previous < 0 ? 0 : $previous + $spacing)}]
+        lappend slots($name) [list $x $bottom $top [lindex $wells($name) $well] $extent]
+        set previous $extent
+        set spacing $column_space
+        if {[llength $bottom]} { set bottom_height [expr {max($bottom_height, [device_height $bottom])}] }
+        if {[llength $top]} { set top_height [expr {max($top_height, [device_height $top])}] }
     }
+    set strip_right($name) [expr {$x + $previous}]
+    set tap_y($name,bottom) [expr {$y0 + 0.5}]
+    set bottom_y($name) [expr {$y0 + 1.0 + $bottom_height}]
+    set k 0
+    foreach nets $tracks($name) {
+        foreach net $nets { set track_y($name,$net) [expr {$bottom_y($name) + $track_margin + $k * $track_pitch}] }
+        incr k
+    }
+    set top_y($name) [expr {$bottom_y($name) + 2 * $track_margin + ($k - 1) * $track_pitch}]
+    set tap_y($name,top) [expr {$top_y($name) + $top_height + 0.5}]
+    set strip_top($name) [expr {$tap_y($name,top) + 0.5}]
 }
-foreach key [array names track_y] {
-    set net [lindex [split $key ,] 1]
-    if {[info exists trunk_x($net)]} {
-        via2_at $trunk_x($net) $track_y($key)
-        lappend track_pads($key) [list $trunk_x($net) 0.225 via2]
-    }
-    if {$net in $supplies} {
-        set side [nearest_edge $net [lindex $track_x($key) 0]]
-        set edge $edge_x($net,$side)
-        via2_at $edge $track_y($key)
-        lappend track_pads($key) [list $edge 0.225 via2]
-        lappend supply_ys($net,$side) $track_y($key)
-    }
-    set width [expr {$net in $wide_nets ? $rail_width : $track_width}]
-    paint_box metal2 $span_left($key) [expr {$track_y($key) - $width / 2.0}] \
-        $span_right($key) [expr {$track_y($key) + $width / 2.0}]
 
-    # Pads of one track that nearly touch leave a notch, so the gap is filled.
-    set previous ""
-    foreach pad [lsort -real -index 0 $track_pads($key)] {
-        lassign $pad x reach type
-        if {$previous ne ""} {
-            lassign $previous previous_x previous_reach previous_type
-            if {$x - $reach - $previous_x - $previous_reach < 0.3} {
-                set y0 [expr {$track_y($key) - 0.13}]
-                set y1 [expr {$track_y($key) + 0.13}]
-                paint_box metal2 $previous_x $y0 $x $y1
-                if {$type eq "via1" && $previous_type eq "via1"} { paint_box metal1 $previous_x $y0 $x $y1 }
+proc track_of {name net} {
+    global track_y
+    if {![info exists track_y($name,$net)]} { error "$name: $net has no track" }
+    return $track_y($name,$net)
+}
+
+# a strap from a pad edge into the channel, ending in a via on the net's track
+proc to_track {name net x y} {
+    global track_vias
+    set ty [track_of $name $net]
+    set end [expr {$ty + ($ty > $y ? 0.215 : -0.215)}]
+    strap $x $y $end
+    via1_at $x $ty
+    lappend track_vias($name,$net) $x
+    claim $name $net $x $y $end
+}
+
+# Straps of two nets must not meet in the channel: the track of a bottom
+# device's pad lies below that of a top device's pad in the same place.
+proc claim {name net x y0 y1} {
+    global claims
+    if {![info exists claims($name)]} { set claims($name) {} }
+    foreach other $claims($name) {
+        lassign $other other_net ox oy0 oy1
+        if {$other_net ne $net && abs($ox - $x) < 0.3
+                && min($y0, $y1) < max($oy0, $oy1) + 0.14 && max($y0, $y1) > min($oy0, $oy1) - 0.14} {
+            error "$name: straps of $net and $other_net meet at x [on_grid $x]"
+        }
+    }
+    lappend claims($name) [list $net $x $y0 $y1]
+}
+
+proc rail_strap {x y0 y1} { strap $x $y0 $y1 0.115 }
+
+# Devices and their straps
+proc draw_strip {name} {
+    global slots bottom_y top_y tap_y supplies kinds rails
+    set yb $bottom_y($name)
+    set yt $top_y($name)
+    set rails($name) {}
+    foreach row {bottom top} { set last($row) {} }
+    foreach slot $slots($name) {
+        lassign $slot x bottom top well
+        foreach row {bottom top} device [list $bottom $top] other [list $top $bottom] {
+            if {![llength $device]} continue
+            set supply [expr {$row eq "bottom" ? "vss" : $well}]
+            set toward [expr {$row eq "bottom" ? 1 : -1}]
+            set edge [expr {$row eq "bottom" ? $yb : $yt}]
+            lappend rails($name) [list $row $supply $x]
+
+            if {[lindex $device 1] eq "res"} {
+                lassign $device res_name kind l top_net bottom_net
+                set low [expr {$yb - $l - 4.16}]
+                box [on_grid [expr {$x - 0.175}]]um [on_grid $low]um [on_grid [expr {$x - 0.175}]]um [on_grid $low]um
+                magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ${name}_$res_name \
+                    w 0.35 l $l nx 1 m 1 guard 0
+                to_track $name $top_net $x [expr {$yb - 1.0}]
+                paint_box metal1 [expr {$x - 0.125}] [expr {$low + 0.78}] [expr {$x + 0.52}] [expr {$low + 1.38}]
+                to_track $name $bottom_net [expr {$x + 0.45}] [expr {$low + 0.8}]
+                set last($row) {}
+                continue
+            }
+
+            lassign $device device_name kind w l left gate right
+            lassign [dict get $kinds $kind] model
+            set width [cell_width $kind $l]
+            set pad [expr {$l / 2.0 + 0.145}]
+            if {$row eq "bottom"} {
+                set y [expr {$yb - $w - [plain_margin $kind]}]
+                set diff_far [expr {$yb - $w}]
+            } else {
+                set y [expr {$yt - [contact_margin $kind]}]
+                set diff_far [expr {$yt + $w}]
+            }
+            box [on_grid [expr {$x - $width / 2.0}]]um [on_grid $y]um [on_grid [expr {$x - $width / 2.0}]]um [on_grid $y]um
+            magic::gencell sky130::sky130_fd_pr__$model ${name}_$device_name \
+                w $w l $l nf 1 m 1 guard 0 topc [expr {$row eq "bottom"}] botc [expr {$row eq "top"}]
+
+            # source and drain: rail, bridge to the neighbour, or track
+            foreach side {-1 1} net [list $left $right] {
+                set px [expr {$x + $side * $pad}]
+                if {$net in $supplies} {
+                    if {$net ne $supply} { error "$name: $device_name has $net on a $supply row" }
+                    rail_strap $px [expr {$edge - $toward * 0.1}] $tap_y($name,$row)
+                    continue
+                }
+                if {$side < 0 && [lindex $last($row) 0] eq $net} {
+                    set bridge_y [expr {$edge - $toward * 0.115}]
+                    paint_box metal1 [expr {[lindex $last($row) 1] - 0.115}] [expr {$bridge_y - 0.115}] \
+                        [expr {$px + 0.115}] [expr {$bridge_y + 0.115}]
+                    continue
+                }
+                set strap_x [expr {$px + $side * 0.14}]
+                if {[track_exists $name $net]} { to_track $name $net $strap_x [expr {$edge - $toward * 0.2}] }
+                if {$side > 0} { set last($row) [list $net $px] }
+            }
+
+            # gate: tied to its own pad, through the empty slot to a rail,
+            # shared with the other device of the column, or to its track
+            set gy [expr {$edge + $toward * [gate_offset $kind]}]
+            set gx [expr {max(0.145, $l / 2.0 - 0.02)}]
+            if {$gate eq $left || $gate eq $right} {
+                set side [expr {$gate eq $left ? -1 : 1}]
+                paint_box metal1 [expr {$x + $side * ($pad + 0.115)}] [expr {$gy - 0.115}] [expr {$x - $side * $gx}] [expr {$gy + 0.115}]
+                paint_box metal1 [expr {$x + $side * ($pad + 0.115)}] $gy [expr {$x + $side * ($pad - 0.115)}] [expr {$edge - $toward * 0.1}]
+            } elseif {$gate in $supplies} {
+                if {[llength $other] || $row ne "top" || $gate ne "vss"} { error "$name: no way from $device_name to $gate" }
+                strap $x $gy $tap_y($name,bottom)
+                claim $name $gate $x $gy $tap_y($name,bottom)
+            } elseif {$row eq "bottom" && [llength $top] && [lindex $top 5] eq $gate} {
+                strap $x $gy [expr {$yt - [gate_offset [lindex $top 1]]}]
+                claim $name $gate $x $gy [expr {$yt - [gate_offset [lindex $top 1]]}]
+                if {[track_exists $name $gate]} {
+                    via1_at $x [track_of $name $gate]
+                    lappend ::track_vias($name,$gate) $x
+                }
+            } elseif {!($row eq "top" && [llength $bottom] && [lindex $bottom 5] eq $gate)} {
+                to_track $name $gate $x $gy
             }
         }
-        set previous $pad
-    }
-}
-foreach net $trunk_nets {
-    set ys [lsort -real $net_tracks($net)]
-    paint_box metal3 [expr {$trunk_x($net) - $trunk_width / 2.0}] [expr {[lindex $ys 0] - 0.35}] \
-        [expr {$trunk_x($net) + $trunk_width / 2.0}] [expr {[lindex $ys end] + 0.35}]
-}
-foreach net $supplies {
-    foreach side {left right} {
-        if {![info exists supply_ys($net,$side)]} continue
-        set ys [lsort -real $supply_ys($net,$side)]
-        paint_box metal3 [expr {$edge_x($net,$side) - 0.2}] [expr {[lindex $ys 0] - 0.35}] \
-            [expr {$edge_x($net,$side) + 0.2}] [expr {[lindex $ys end] + 0.35}]
     }
 }
 
-# labels
+proc track_exists {name net} {
+    global track_y
+    return [info exists track_y($name,$net)]
+}
+
+# Body taps under met1 rails, one for each well of a row. The first well of
+# a row reaches its spine on the left, a second one its spine on the right.
+proc draw_rails {name} {
+    global rails tap_y tap_half rail_half spine_x top_y strip_top
+    foreach entry $rails($name) {
+        lassign $entry row supply x
+        set key $row,$supply
+        if {![info exists span($key)]} {
+            set span($key) [list $x $x]
+            lappend order($row) $supply
+        }
+        lset span($key) 1 $x
+    }
+    foreach row {bottom top} {
+        if {![info exists order($row)]} continue
+        set k 0
+        foreach supply $order($row) {
+            lassign $span($row,$supply) x0 x1
+            set x0 [expr {$x0 - 1.2}]
+            set x1 [expr {$x1 + 1.2}]
+            set y $tap_y($name,$row)
+            if {$supply eq "vss"} {
+                set tap psubdiff
+                set contact psubdiffcont
+            } else {
+                set tap nsubdiff
+                set contact nsubdiffcont
+                set low [expr {$row eq "top" ? $top_y($name) - 0.6 : $y - 0.6}]
+                set high [expr {$row eq "top" ? $strip_top($name) : $y + 0.6}]
+                paint_box nwell [expr {$x0 - 0.4}] $low [expr {$x1 + 0.4}] $high
+            }
+            paint_box $tap $x0 [expr {$y - $tap_half}] $x1 [expr {$y + $tap_half}]
+            paint_box $contact [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
+            paint_box locali [expr {$x0 + 0.02}] [expr {$y - 0.085}] [expr {$x1 - 0.02}] [expr {$y + 0.085}]
+            paint_box viali [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
+            set spine $spine_x($supply)
+            set end [expr {$k == 0 ? $x0 : $x1}]
+            if {($k == 0) != ($spine < $end)} { error "$name: the $supply rail of the $row row does not reach its spine" }
+            set inner [expr {$spine + ($spine < $end ? 0.7 : -0.7)}]
+            paint_box metal1 [expr {$k == 0 ? $inner : $x0}] [expr {$y - $rail_half}] [expr {$k == 0 ? $x1 : $inner}] [expr {$y + $rail_half}]
+            via1_at $inner $y
+            paint_box metal2 $spine [expr {$y - 0.14}] $inner [expr {$y + 0.14}]
+            via2_at $spine $y
+            lappend ::spine_ys($supply) $y
+            incr k
+        }
+    }
+}
+
+# Met2 tracks over their vias and risers; nets that share a track must
+# keep apart.
+proc draw_tracks {name} {
+    global tracks track_vias track_y track_span
+    foreach nets $tracks($name) {
+        set spans {}
+        foreach net $nets {
+            if {![info exists track_vias($name,$net)]} { error "$name: track of $net has no via" }
+            set xs [lsort -real $track_vias($name,$net)]
+            set x0 [expr {[lindex $xs 0] - 0.225}]
+            set x1 [expr {[lindex $xs end] + 0.225}]
+            set y $track_y($name,$net)
+            foreach other $spans {
+                lassign $other other_net a b
+                if {$x0 < $b + 0.3 && $x1 > $a - 0.3} { error "$name: $net ([on_grid $x0] [on_grid $x1]) and $other_net ([on_grid $a] [on_grid $b]) overlap on one track" }
+            }
+            lappend spans [list $net $x0 $x1]
+            set track_span($name,$net) [list $x0 $x1]
+            paint_box metal2 $x0 [expr {$y - 0.07}] $x1 [expr {$y + 0.07}]
+            foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+                if {$b - $a < 0.7} {
+                    set risen [expr {[info exists ::riser_x($name,$net)] ? $::riser_x($name,$net) : {}}]
+                    if {$a ni $risen && $b ni $risen} { paint_box metal1 $a [expr {$y - 0.215}] $b [expr {$y + 0.215}] }
+                    paint_box metal2 $a [expr {$y - 0.215}] $b [expr {$y + 0.215}]
+                }
+            }
+        }
+    }
+}
+
+proc draw_risers {} {
+    global risers track_y
+    foreach riser $risers {
+        lassign $riser net x from to
+        set y0 [track_of $from $net]
+        set y1 [track_of $to $net]
+        via2_at $x $y0
+        via2_at $x $y1
+        paint_box metal3 [expr {$x - 0.15}] [expr {min($y0, $y1) - 0.165}] [expr {$x + 0.15}] [expr {max($y0, $y1) + 0.165}]
+    }
+}
+
 proc label_net {net} {
-    global trunk_x net_tracks half track_y track_x supplies edge_x supply_ys
-    if {$net in $supplies} {
-        set side [nearest_edge $net 0]
-        set x $edge_x($net,$side)
-        set y [lindex [lsort -real $supply_ys($net,$side)] 0]
-        set layer metal3
-    } elseif {[info exists trunk_x($net)]} {
-        set x $trunk_x($net)
-        set y [expr {[lindex [lsort -real $net_tracks($net)] 0] - 0.25}]
+    global strips track_span track_y spine_x spine_ys
+    if {[info exists spine_x($net)]} {
+        set x $spine_x($net)
+        set y [lindex [lsort -real $spine_ys($net)] 0]
         set layer metal3
     } else {
-        set key [lindex [array names track_y *,$net*] 0]
-        set y $track_y($key)
-        set x [expr {[lindex [lsort -real $track_x($key)] 0] - $half - 0.1}]
+        foreach name $strips {
+            if {[info exists track_span($name,$net)]} break
+        }
+        set x [expr {[lindex $track_span($name,$net) 0] + 0.1}]
+        set y $track_y($name,$net)
         set layer metal2
     }
     box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
     label $net c $layer
 }
+
+set supplies {vdd vdd_pu vss}
+set ports {vdd vdd_pu vss vgnd sleep_global code3 code2 code1 code0 phase3 sl}
+set probes {p1_done p3_det dis_on}
+set strips {}
+
+# Nonoverlap: latches, enables and gates in signal order. Gates of a column
+# are shared; pads are {left gate right}.
+strip nonoverlap 0
+well vdd
+col {S1_N n 0.42 0.15 vss p1t_b p1_set} {S1_P p 0.84 0.15 vdd p1t_b p1_set}
+col {L1B_NA n 0.42 0.15 vss p1_set p1_done_b} {L1B_PA p 0.84 0.15 vdd p1_set l1b_m}
+col {L1B_NB n 0.42 0.15 p1_done_b p1_done vss} {L1B_PB p 0.84 0.15 l1b_m p1_done p1_done_b}
+col {L1A_NA n 0.42 0.15 vss sgb p1_done} {L1A_PA p 0.84 0.15 vdd sgb l1a_m}
+col {L1A_NB n 0.42 0.15 p1_done p1_done_b vss} {L1A_PB p 0.84 0.15 l1a_m p1_done_b p1_done}
+col {E1_NA n 0.42 0.15 vss sgb en1} {E1_PA p 0.84 0.15 vdd sgb e1_m}
+col {E1_NB n 0.42 0.15 en1 p1_done vss} {E1_PB p 0.84 0.15 e1_m p1_done en1}
+col {G1_NA n 0.42 0.15 p1_g pu_ok g1_m1} {G1_PA p 0.84 0.15 vdd pu_ok p1_g}
+col {G1_NB n 0.42 0.15 g1_m1 p1t_b g1_m2} {G1_PB_0 p 1.68 0.15 p1_g p1t_b vdd}
+col {} {G1_PB_1 p 1.68 0.15 vdd p1t_b p1_g}
+col {G1_NC n 0.42 0.15 g1_m2 p1_done_b vss} {G1_PC p 0.84 0.15 p1_g p1_done_b vdd}
+col {S3_NA n 0.42 0.15 vss p1_done_b p3_set} {S3_PA p 0.84 0.15 vdd p1_done_b s3_m}
+col {S3_NB n 0.42 0.15 p3_set p3t_b vss} {S3_PB p 0.84 0.15 s3_m p3t_b p3_set}
+col {L3B_NA n 0.42 0.15 vss p3_set p3_det_b} {L3B_PA p 0.84 0.15 vdd p3_set l3b_m}
+col {L3B_NB n 0.42 0.15 p3_det_b p3_det vss} {L3B_PB p 0.84 0.15 l3b_m p3_det p3_det_b}
+col {L3A_NA n 0.42 0.15 vss sgb p3_det} {L3A_PA p 0.84 0.15 vdd sgb l3a_m}
+col {L3A_NB n 0.42 0.15 p3_det p3_det_b vss} {L3A_PB p 0.84 0.15 l3a_m p3_det_b p3_det}
+col {O1_N n 0.42 0.15 vss p3_det_b phase3} {O1_P p 0.84 0.15 vdd p3_det_b phase3}
+col {E3_NA n 0.42 0.15 vss sgb en3} {E3_PA p 0.84 0.15 vdd sgb e3_m1}
+col {E3_NB n 0.42 0.15 en3 p1_done_b vss} {E3_PB p 0.84 0.15 e3_m1 p1_done_b e3_m2}
+col {E3_NC n 0.42 0.15 vss p3_det en3} {E3_PC p 0.84 0.15 e3_m2 p3_det en3}
+col {EB_NA n 0.42 0.15 vss sgb bias_on} {EB_PA p 1.68 0.15 vdd sgb eb_m}
+col {EB_NB n 0.42 0.15 bias_on p3_det vss} {EB_PB p 1.68 0.15 eb_m p3_det bias_on}
+col {I0_N n 0.42 0.15 vss sleep_global sgb} {I0_P p 0.84 0.15 vdd sleep_global sgb}
+col {DR_NA n 0.42 0.15 vss sleep_global dis_on} {DR_PA p 0.84 0.15 vdd sleep_global dr_m}
+col {DR_NB n 0.42 0.15 dis_on pu_any vss} {DR_PB p 0.84 0.15 dr_m pu_any dis_on}
+col {PA_NA n 0.64 0.15 pu_any p1_g pa_m1} {PA_PA p 0.84 0.15 vdd p1_g pu_any}
+col {PA_NB n 0.64 0.15 pa_m1 p3_g pa_m2} {PA_PB p 0.84 0.15 pu_any p3_g vdd}
+col {PA_NC n 0.64 0.15 pa_m2 p3b_g pa_m3} {PA_PC p 0.84 0.15 vdd p3b_g pu_any}
+col {PA_ND n 0.64 0.15 pa_m3 p2en_g vss} {PA_PD p 0.84 0.15 pu_any p2en_g vdd}
+col {OK_NA n 0.42 0.15 vss sgb pu_ok} {OK_PA p 0.84 0.15 vdd sgb ok_m}
+col {OK_NB n 0.42 0.15 pu_ok dis_on vss} {OK_PB p 0.84 0.15 ok_m dis_on pu_ok}
+col {G3_NA n 0.42 0.15 p3_g pu_ok g3_m} {G3_PA p 0.84 0.15 vdd pu_ok p3_g}
+col {G3_NB n 0.42 0.15 g3_m p3_det vss} {G3_PB p 0.84 0.15 p3_g p3_det vdd}
+col {G2_NA n 0.42 0.15 p2en_g pu_ok g2_m1} {G2_PA p 0.84 0.15 vdd pu_ok p2en_g}
+col {G2_NB n 0.42 0.15 g2_m1 p1_done g2_m2} {G2_PB p 0.84 0.15 p2en_g p1_done vdd}
+col {G2_NC n 0.42 0.15 g2_m2 p3_det_b vss} {G2_PC p 0.84 0.15 vdd p3_det_b p2en_g}
+tracks {p1t_b p3_set phase3 sleep_global p3_g} {p1_set p1_g p2en_g} {p1_done_b bias_on dis_on} {p1_done} \
+    {sgb} {en1 p3_det} {pu_ok} {p3t_b en3 pu_any} {p3_det_b} {p3b_g}
+
+# Sensors, the discharge and phase-3 driver, and the output stage under
+# vdd_pu. Sleep_Local gates the sensors and the low detector.
+strip sense_drive 0
+well vdd
+col {B2_N1 n 1.68 0.15 vss p1_rawb p1t_b} {B2_P1 p 0.84 0.15 vdd p1_rawb p1t_b}
+col {B1_N1 n 0.42 0.5 vss p1_raw p1_rawb} {B1_P1 p 2 0.15 vdd p1_raw p1_rawb}
+col {} {LD1 p 0.55 4 vdd vss p1_raw}
+col {EN1 n 1 0.15 vss en1 p1_x} {}
+fingers 8 {SN1 nl 3 0.15 p1_x sl p1_raw} {}
+col {SN3 nl 0.42 0.15 vgnd sl p3_x} {}
+col {EN3 n 1 0.15 p3_x en3 p3_raw} {}
+col {} {LD3 p 0.42 1 vdd vss p3_raw}
+col {B1_N3 n 0.42 0.15 vss p3_raw p3_rawb} {B1_P3 p 0.84 0.15 vdd p3_raw p3_rawb}
+col {B2_N3 n 0.42 0.15 vss p3_rawb p3t_b} {B2_P3 p 0.84 0.15 vdd p3_rawb p3t_b}
+col {} {SK_L p 0.55 8 vdd vss skm}
+col {SK_N_0 n 1.5 0.15 vss sl sllo} {SK_P p 0.42 4 skm sl sllo}
+col {SK_N_1 n 1.5 0.15 sllo sl vss}
+col {SK_N_2 n 1.5 0.15 vss sl sllo}
+col {SK_N_3 n 1.5 0.15 sllo sl vss}
+col {SK3_N n 0.42 0.15 vss sllo slhi} {SK3_P p 0.84 0.15 vdd sllo slhi}
+col {SK2_N n 0.42 0.15 vss dis_on dis_b} {SK2_P p 0.84 0.15 vdd dis_on dis_b}
+col {N2G_NA n 0.42 0.15 vss dis_b n2g} {N2G_PA p 1.68 0.15 vdd dis_b n2g_m}
+col {N2G_NB n 0.42 0.15 n2g slhi vss} {N2G_PB p 1.68 0.15 n2g_m slhi n2g}
+col {D0_N n 0.42 0.15 vss p3_g p3on} {D0_P p 0.84 0.15 vdd p3_g p3on}
+col {D1_N n 0.42 1 vss p3on drv_d1} {D1_P p 0.42 1 vdd p3on drv_d1}
+col {D2_N n 0.42 1 vss drv_d1 drv_d2} {D2_P p 0.42 1 vdd drv_d1 drv_d2}
+col {D3_NA n 0.42 0.15 p3b_g p3on d3_m} {D3_PA p 0.84 0.15 vdd p3on p3b_g}
+col {D3_NB n 0.42 0.15 d3_m drv_d2 vss} {D3_PB p 0.84 0.15 p3b_g drv_d2 vdd}
+well vdd_pu
+col {N1 n 0.42 1 vss dis_on sl} {P3A p 0.42 0.15 sl p3_g vdd_pu}
+fingers 2 {N2 n 2 0.15 vss n2g sl} {P3B_A p 4 0.15 vdd_pu p3b_g sl}
+fingers 2 {} {P3B_B p 4 0.15 vdd_pu p3b_g sl}
+col {RP1 res 9 p1r sl} {P1 p 2 0.15 p1r p1_g vdd_pu}
+tracks {p1_rawb p1_x p3_raw sllo dis_on} {p1t_b en1 vgnd p3_rawb slhi p3on p1r} {sl} \
+    {p1_raw p3t_b dis_b drv_d1} {en3 n2g} {p3_g} {drv_d2} {p3b_g} {p1_g}
+
+# Phase-2 pull-up: code gates, the supply-cancelling bias, the enables and
+# the unit array in common-centroid order with a dummy at each end
+strip phase2 30
+well vdd
+col {BI_N n 0.42 0.15 vss bias_on bias_off} {BI_P p 0.84 0.15 vdd bias_on bias_off}
+col {P2ON_N n 0.42 0.15 vss p2en_g p2on} {P2ON_P p 0.84 0.15 vdd p2en_g p2on}
+col {GB_N n 0.42 0.15 vss p2on gb} {GB_P p 0.84 0.15 vdd p2on gb}
+foreach k {0 1 2 3} {
+    col [list C${k}_NA n 0.42 0.15 g$k p2on c${k}_m] [list C${k}_PA p 0.84 0.15 vdd p2on g$k]
+    col [list C${k}_NB n 0.42 0.15 c${k}_m code$k vss] [list C${k}_PB p 0.84 0.15 g$k code$k vdd]
+}
+set bias_n {nl 1 0.5}
+set bias_p {p 0.42 1}
+col {PARK n 0.42 0.15 vb bias_off vss} {SA_0 p 2 0.15 vdd bias_off ra0}
+col {} {SA_1 p 2 0.15 ra0 bias_off vdd}
+col {SB n 2 0.15 rb0 bias_on pb} [list PB {*}$bias_p vdd pb pb]
+col [list NAM {*}$bias_n vb na vss] [list PBM {*}$bias_p vb pb vdd]
+col [list NA {*}$bias_n vss na na] {}
+well vdd_pu
+col {} {EB p 0.42 0.15 db gb sl}
+col {} {E0 p 0.42 0.15 sl g0 d0}
+col {} {E1 p 0.42 0.15 d1 g1 sl}
+col {} {E2 p 0.42 0.15 sl g2 d2}
+col {} {E3 p 0.42 0.15 d3 g3 sl}
+col {} {ER p 0.42 0.15 vb bias_off dr}
+set unit {pu 0.42 0.5}
+set replica {pu 0.42 0.5}
+set units {d3 d2 db d3 d1 d3 d2 db dr d3 db d0 dr d3 dr db d2 d3 d1 d3 db d2 d3}
+col {} [list DUMMY_L {*}$unit vdd_pu vdd_pu vdd_pu]
+set k 0
+foreach drain $units {
+    col {} [list U$k {*}[expr {$drain eq "dr" ? $replica : $unit}] vdd_pu vb $drain]
+    incr k
+}
+col {} [list DUMMY_R {*}$unit vdd_pu vdd_pu vdd_pu]
+tracks {bias_on sl} {p2en_g code0 code1 code2 code3 na} {bias_off} {p2on pb} {ra0} {gb} {g0} {g1} {g2} {g3} \
+    {rb0 dr} {db} {d0} {d1} {d2} {d3} {vb}
+
+# Bias resistors as straight segments in series over the phase-2 strip
+set resistor_length 29
+set resistor_segments 12
+
+# Drawing
+load modulator
+select top cell
+set y 0.0
+foreach name $strips {
+    place_strip $name $y
+    set y [expr {$strip_top($name) + $strip_gap}]
+}
+set core_right 0.0
+foreach name $strips { set core_right [expr {max($core_right, $strip_right($name))}] }
+array set spine_x [list vss -2.0 vdd -3.0 vdd_pu [expr {$core_right + 2.5}]]
+
+proc at {name device} {
+    global slots
+    foreach slot $slots($name) {
+        foreach item [lrange $slot 1 2] {
+            if {[lindex $item 0] eq $device} { return [lindex $slot 0] }
+        }
+    }
+    error "$name: no device $device"
+}
+
+# Resistor segments stand at a 1.2 um pitch and are joined alternately over
+# the top and the bottom contacts, so both ends of a chain of an even count
+# lie at the bottom. Each end drops on met3 to its track in the phase-2 strip.
+set bank_y [expr {$strip_top(phase2) + 2.0}]
+set bank_x [expr {[at phase2 SB] - ($resistor_segments - 1) * 1.2}]
+set head [expr {$resistor_length + 4.16}]
+set k 0
+foreach chain {RB RA} first {vss ra0} last {rb0 na} {
+    for {set j 0} {$j < $resistor_segments} {incr j} {
+        set x [expr {$bank_x + ($k + $j) * 1.2}]
+        box [on_grid [expr {$x - 0.175}]]um [on_grid $bank_y]um [on_grid [expr {$x - 0.175}]]um [on_grid $bank_y]um
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ${chain}_$j \
+            w 0.35 l $resistor_length nx 1 m 1 guard 0
+        if {$j < $resistor_segments - 1} {
+            set link_y [expr {$j % 2 ? $bank_y + 0.4 : $bank_y + $head - 1.6}]
+            paint_box metal1 [expr {$x - 0.125}] $link_y [expr {$x + 1.325}] [expr {$link_y + 1.2}]
+        }
+    }
+    set ends($first) [expr {$bank_x + $k * 1.2}]
+    set ends($last) [expr {$bank_x + ($k + $resistor_segments - 1) * 1.2}]
+    incr k $resistor_segments
+}
+set end_y [expr {$bank_y + 1.0}]
+foreach net {ra0 rb0 na} {
+    set x $ends($net)
+    via1_at $x $end_y
+    via2_at $x $end_y
+    set ty [track_of phase2 $net]
+    via2_at $x $ty
+    paint_box metal3 [expr {$x - 0.15}] [expr {$ty - 0.165}] [expr {$x + 0.15}] [expr {$end_y + 0.165}]
+    lappend track_vias(phase2,$net) $x
+    lappend riser_x(phase2,$net) $x
+}
+set x $ends(vss)
+set spine $spine_x(vss)
+paint_box metal1 [expr {$spine + 0.6}] [expr {$end_y - 0.15}] [expr {$x + 0.125}] [expr {$end_y + 0.15}]
+via1_at [expr {$spine + 0.7}] $end_y
+paint_box metal2 $spine [expr {$end_y - 0.14}] [expr {$spine + 0.7}] [expr {$end_y + 0.14}]
+via2_at $spine $end_y
+lappend spine_ys(vss) $end_y
+
+# nets between strips
+riser p1t_b 1.4 nonoverlap sense_drive
+riser en1 8.9 nonoverlap sense_drive
+riser en3 20.3 nonoverlap sense_drive
+riser p3t_b 19.0 nonoverlap sense_drive
+riser p1_g 30.5 nonoverlap sense_drive
+riser dis_on 43.5 nonoverlap sense_drive
+riser p3_g 47.0 nonoverlap sense_drive
+riser p3b_g 51.5 nonoverlap sense_drive
+riser bias_on 26.0 nonoverlap phase2
+riser p2en_g 33.5 nonoverlap phase2
+riser sl 58.0 sense_drive phase2
+
+foreach name $strips { draw_strip $name }
+foreach name $strips {
+    draw_rails $name
+    draw_tracks $name
+}
+draw_risers
+foreach net $supplies {
+    set ys [lsort -real $spine_ys($net)]
+    paint_box metal3 [expr {$spine_x($net) - 0.2}] [expr {[lindex $ys 0] - 0.3}] \
+        [expr {$spine_x($net) + 0.2}] [expr {[lindex $ys end] + 0.3}]
+}
+
+# labels
 set index 1
 foreach net $ports {
     label_net $net
