@@ -476,9 +476,10 @@ col {D2_N n 0.42 1 vss drv_d1 drv_d2} {D2_P p 0.42 1 vdd drv_d1 drv_d2}
 col {D3_NA n 0.42 0.15 p3b_g p3on d3_m} {D3_PA p 0.84 0.15 vdd p3on p3b_g}
 col {D3_NB n 0.42 0.15 d3_m drv_d2 vss} {D3_PB p 0.84 0.15 p3b_g drv_d2 vdd}
 well vdd_pu
+set p3b_finger 4
 col {N1 n 0.42 1 vss dis_on sl} {P3A p 0.42 0.15 sl p3_g vdd_pu}
-fingers 2 {N2 n 2 0.15 vss n2g sl} {P3B_A p 4 0.15 vdd_pu p3b_g sl}
-fingers 2 {} {P3B_B p 4 0.15 vdd_pu p3b_g sl}
+fingers 2 {N2 n 2 0.15 vss n2g sl} [list P3B_A p $p3b_finger 0.15 vdd_pu p3b_g sl]
+fingers 2 {} [list P3B_B p $p3b_finger 0.15 vdd_pu p3b_g sl]
 col {RP1 res 9 p1r sl} {P1 p 2 0.15 p1r p1_g vdd_pu}
 tracks {p1_rawb p1_x p3_raw sllo dis_on} {p1t_b en1 vgnd p3_rawb slhi p3on p1r} {sl} \
     {p1_raw p3t_b dis_b drv_d1} {en3 n2g} {p3_g} {drv_d2} {p3b_g} {p1_g}

@@ -128,6 +128,7 @@ The energy row, 1.42 pJ on the first schematic, read 6.0 pJ at tt on the first e
 | phase-2 bias at a third of its current | 548 fF (406 fF) | 3.32 pJ |
 | base leg of five, lighter low detector and sensor, thinner nonoverlap PMOS | 537 fF (394 fF) | 3.07 pJ |
 | SN 24 um, P3B 16 um, SK_N 6 um | 521 fF (385 fF) | 2.95 pJ |
+| hand-placed strips with one met2 track per net and strip | 440 fF (314 fF) | 2.81 pJ |
 
 A bias cut to two thirds again (RA and RB in 18 segments, a replica of two units) was tried and dropped, because the leg current then took 5.8 ns at tt and 7.7 ns at ss_n40C_1v62 to reach 90% (`make review-p2-step`), against 2 ns.
 
@@ -157,3 +158,13 @@ The typical parameter set was first a make rule of model/censlew_params_tt.svh w
 
 ## Model table with eight levels
 The first `make model-table` stopped at every corner with a missing grid point: the model bench looked up its code-8 transistor point at exactly half of VDD, which a grid of eight levels from VDD down to a quarter of it does not hold. The point now starts from the grid level nearest half of VDD (0.9 V with four levels, 0.836 V at tt with eight).
+
+## Straps of two nets in one place of the channel
+The first hand-placed core failed LVS with 87 nets against 88, vb merged with ra0. PARK's vb pad was strapped up from the bottom row to the vb track at the top of the channel, at the same x as SA's ra0 strap coming down from the top row to a lower track. PARK is turned so that vb leaves from its other pad, and the script now stops with an error when straps of two nets meet in a channel.
+
+## Vias of one net too close on a track
+P1's drain strap and the head strap of RP1 reached the p1r track 0.36 um apart, and the 0.1 um left between their pads failed m1.2 and m2.2. Vias of one track closer than 0.7 um are now joined by one pad.
+
+## Trim bench in a fresh work tree
+`signoff sim ... trim` in a new work tree stopped with "build/logic/trim_sar.vvp is missing", because `make deps netlists layout` does not build the logic. Run `make logic` first.
+
