@@ -38,7 +38,7 @@ wiring: deps layout
 test: test-figures
 
 test-figures: deps
-	$(PYTHON) -m pytest -q tests/test_trim_figures.py tests/test_collect_figures.py tests/test_wiring.py
+	$(PYTHON) -m pytest -q tests/test_trim_figures.py tests/test_collect_figures.py tests/test_wiring.py tests/test_spread.py
 
 # Design-review runs, recorded in doc/design_review.rst. CORE=extracted runs
 # them on the drawn core in place of the modulator level of the schematic.
