@@ -56,124 +56,50 @@ C {lab_pin.sym} 360 -30 0 1 {name=l5 sig_type=std_logic lab=bias_off}
 C {lab_pin.sym} 320 0 0 0 {name=l6 sig_type=std_logic lab=bias_on}
 C {lab_pin.sym} 360 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {Supply-following branch} 0 140 0 0 0.4 0.4 {}
-T {IA = (VDD - Vgs(NA)) / 350k, about 3.3 uA at tt, through twelve 29 um segments. NA is an lvt 1/0.5, so its Vgs sits low and the difference below stays large at this small current. SA is wide to keep its drop small.} 0 170 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 270 0 0 {name=SA
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.14 / W'" nrs="'0.14 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {lab_pin.sym} 100 240 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 60 270 0 0 {name=l10 sig_type=std_logic lab=bias_off}
-C {lab_pin.sym} 100 300 0 1 {name=l11 sig_type=std_logic lab=ra0}
-C {lab_pin.sym} 100 270 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {Difference resistor} 0 140 0 0 0.4 0.4 {}
+T {RA (five 29 um segments, about 130k) runs from the replica drain to ground, so it carries the replica current plus IB. The replica current is (Vsg(PB) - Vsg(R)) / RA, about 3.5 uA at tt, and no mirror error is multiplied: a threshold error counts only over that 0.4 V difference. SA is a plain switch at the ground end.} 0 170 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_high_po_0p35.sym} 340 270 0 0 {name=RA0
 L=29
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 340 240 0 1 {name=l501 sig_type=std_logic lab=ra1}
-C {lab_pin.sym} 340 300 0 1 {name=l502 sig_type=std_logic lab=ra0}
+C {lab_pin.sym} 340 300 0 1 {name=l502 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 320 270 0 0 {name=l503 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 270 0 0 {name=RA1
 L=29
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 600 240 0 1 {name=l504 sig_type=std_logic lab=ra2}
-C {lab_pin.sym} 600 300 0 1 {name=l505 sig_type=std_logic lab=ra1}
-C {lab_pin.sym} 580 270 0 0 {name=l506 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 240 0 1 {name=l700 sig_type=std_logic lab=ra2}
+C {lab_pin.sym} 600 300 0 1 {name=l701 sig_type=std_logic lab=ra1}
+C {lab_pin.sym} 580 270 0 0 {name=l702 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 860 270 0 0 {name=RA2
 L=29
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 860 240 0 1 {name=l507 sig_type=std_logic lab=ra3}
-C {lab_pin.sym} 860 300 0 1 {name=l508 sig_type=std_logic lab=ra2}
-C {lab_pin.sym} 840 270 0 0 {name=l509 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 240 0 1 {name=l703 sig_type=std_logic lab=ra3}
+C {lab_pin.sym} 860 300 0 1 {name=l704 sig_type=std_logic lab=ra2}
+C {lab_pin.sym} 840 270 0 0 {name=l705 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1120 270 0 0 {name=RA3
 L=29
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1120 240 0 1 {name=l510 sig_type=std_logic lab=ra4}
-C {lab_pin.sym} 1120 300 0 1 {name=l511 sig_type=std_logic lab=ra3}
-C {lab_pin.sym} 1100 270 0 0 {name=l512 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 240 0 1 {name=l706 sig_type=std_logic lab=ra4}
+C {lab_pin.sym} 1120 300 0 1 {name=l707 sig_type=std_logic lab=ra3}
+C {lab_pin.sym} 1100 270 0 0 {name=l708 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1380 270 0 0 {name=RA4
 L=29
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1380 240 0 1 {name=l513 sig_type=std_logic lab=ra5}
-C {lab_pin.sym} 1380 300 0 1 {name=l514 sig_type=std_logic lab=ra4}
-C {lab_pin.sym} 1360 270 0 0 {name=l515 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1640 270 0 0 {name=RA5
-L=29
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1640 240 0 1 {name=l516 sig_type=std_logic lab=ra6}
-C {lab_pin.sym} 1640 300 0 1 {name=l517 sig_type=std_logic lab=ra5}
-C {lab_pin.sym} 1620 270 0 0 {name=l518 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1900 270 0 0 {name=RA6
-L=29
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1900 240 0 1 {name=l519 sig_type=std_logic lab=ra7}
-C {lab_pin.sym} 1900 300 0 1 {name=l520 sig_type=std_logic lab=ra6}
-C {lab_pin.sym} 1880 270 0 0 {name=l521 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2160 270 0 0 {name=RA7
-L=29
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2160 240 0 1 {name=l522 sig_type=std_logic lab=ra8}
-C {lab_pin.sym} 2160 300 0 1 {name=l523 sig_type=std_logic lab=ra7}
-C {lab_pin.sym} 2140 270 0 0 {name=l524 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2420 270 0 0 {name=RA8
-L=29
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2420 240 0 1 {name=l525 sig_type=std_logic lab=ra9}
-C {lab_pin.sym} 2420 300 0 1 {name=l526 sig_type=std_logic lab=ra8}
-C {lab_pin.sym} 2400 270 0 0 {name=l527 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2680 270 0 0 {name=RA9
-L=29
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2680 240 0 1 {name=l528 sig_type=std_logic lab=ra10}
-C {lab_pin.sym} 2680 300 0 1 {name=l529 sig_type=std_logic lab=ra9}
-C {lab_pin.sym} 2660 270 0 0 {name=l530 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2940 270 0 0 {name=RA10
-L=29
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2940 240 0 1 {name=l531 sig_type=std_logic lab=ra11}
-C {lab_pin.sym} 2940 300 0 1 {name=l532 sig_type=std_logic lab=ra10}
-C {lab_pin.sym} 2920 270 0 0 {name=l533 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3200 270 0 0 {name=RA11
-L=29
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 3200 240 0 1 {name=l534 sig_type=std_logic lab=na}
-C {lab_pin.sym} 3200 300 0 1 {name=l535 sig_type=std_logic lab=ra11}
-C {lab_pin.sym} 3180 270 0 0 {name=l536 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3720 270 0 0 {name=NA
-L=0.5
+C {lab_pin.sym} 1380 240 0 1 {name=l709 sig_type=std_logic lab=ras}
+C {lab_pin.sym} 1380 300 0 1 {name=l710 sig_type=std_logic lab=ra4}
+C {lab_pin.sym} 1360 270 0 0 {name=l711 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 270 0 0 {name=SA
+L=0.15
 W=1
 nf=1
 mult=1
@@ -183,17 +109,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3740 240 0 1 {name=l25 sig_type=std_logic lab=na}
-C {lab_pin.sym} 3700 270 0 0 {name=l26 sig_type=std_logic lab=na}
-C {lab_pin.sym} 3740 300 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3740 270 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 240 0 1 {name=l33 sig_type=std_logic lab=ras}
+C {lab_pin.sym} 1620 270 0 0 {name=l34 sig_type=std_logic lab=bias_on}
+C {lab_pin.sym} 1660 300 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 270 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {Cancelling branch} 0 410 0 0 0.4 0.4 {}
-T {IB = (VDD - Vsg(PB)) / 350k, about 1.4 uA at tt. With equal resistors VDD cancels in IA - IB, which leaves (Vsg(PB) - Vgs(NA)) / 350k. PB is an hvt 0.42/1, which raises its Vsg and keeps its node fast. A plain PMOS needs L 2 to 3 for the same Vsg, and the leg current then took 5 to 7 ns to settle within 10%.} 0 440 0 0 0.3 0.3 {layer=4}
+T {IB = (VDD - Vsg(PB)) / RB, about 1.5 uA at tt, through eight segments. PB and PBM are hvt 0.42/2: the long channel lifts Vsg(PB) above the replica's and puts the pair in strong inversion (gm/Id near 4), and at L 4 the pb node took over 10 ns to settle.} 0 440 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 540 0 0 {name=PB
-L=1
+L=2
 W=0.42
 nf=1
 mult=1
@@ -224,10 +150,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 360 510 0 1 {name=l33 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 320 540 0 0 {name=l34 sig_type=std_logic lab=bias_on}
-C {lab_pin.sym} 360 570 0 1 {name=l35 sig_type=std_logic lab=rb0}
-C {lab_pin.sym} 360 540 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 510 0 1 {name=l712 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 320 540 0 0 {name=l713 sig_type=std_logic lab=bias_on}
+C {lab_pin.sym} 360 570 0 1 {name=l714 sig_type=std_logic lab=rb0}
+C {lab_pin.sym} 360 540 0 1 {name=l715 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 540 0 0 {name=RB0
 L=29
 model=res_high_po_0p35
@@ -281,41 +207,9 @@ L=29
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2160 510 0 1 {name=l558 sig_type=std_logic lab=rb7}
+C {lab_pin.sym} 2160 510 0 1 {name=l558 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 2160 570 0 1 {name=l559 sig_type=std_logic lab=rb6}
 C {lab_pin.sym} 2140 540 0 0 {name=l560 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2420 540 0 0 {name=RB7
-L=29
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2420 510 0 1 {name=l561 sig_type=std_logic lab=rb8}
-C {lab_pin.sym} 2420 570 0 1 {name=l562 sig_type=std_logic lab=rb7}
-C {lab_pin.sym} 2400 540 0 0 {name=l563 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2680 540 0 0 {name=RB8
-L=29
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2680 510 0 1 {name=l564 sig_type=std_logic lab=rb9}
-C {lab_pin.sym} 2680 570 0 1 {name=l565 sig_type=std_logic lab=rb8}
-C {lab_pin.sym} 2660 540 0 0 {name=l566 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2940 540 0 0 {name=RB9
-L=29
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2940 510 0 1 {name=l567 sig_type=std_logic lab=rb10}
-C {lab_pin.sym} 2940 570 0 1 {name=l568 sig_type=std_logic lab=rb9}
-C {lab_pin.sym} 2920 540 0 0 {name=l569 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3200 540 0 0 {name=RB10
-L=29
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 3200 510 0 1 {name=l570 sig_type=std_logic lab=rb}
-C {lab_pin.sym} 3200 570 0 1 {name=l571 sig_type=std_logic lab=rb10}
-C {lab_pin.sym} 3180 540 0 0 {name=l572 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3460 540 0 0 {name=RB
 L=29
 model=res_high_po_0p35
@@ -325,27 +219,9 @@ C {lab_pin.sym} 3460 510 0 1 {name=l573 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3460 570 0 1 {name=l574 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 3440 540 0 0 {name=l575 sig_type=std_logic lab=vss}
 T {Replica feed} 0 680 0 0 0.4 0.4 {}
-T {NAM sinks IA and PBM returns IB, so the replica carries IA - IB. Both copy their diode exactly (lvt 1/0.5 and hvt 0.42/1).} 0 710 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 810 0 0 {name=NAM
-L=0.5
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.14 / W'" nrs="'0.14 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 100 780 0 1 {name=l49 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 60 810 0 0 {name=l50 sig_type=std_logic lab=na}
-C {lab_pin.sym} 100 840 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 100 810 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {PBM returns IB into the replica drain. RA has five segments and RB eight, so VDD cancels only in part. That leaves the code-8 current at the slow corner as high as at the fast one, where the search needs it.} 0 710 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 340 810 0 0 {name=PBM
-L=1
+L=2
 W=0.42
 nf=1
 mult=1
@@ -360,12 +236,12 @@ spiceprefix=X
 }
 C {lab_pin.sym} 360 780 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 810 0 0 {name=l54 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 360 840 0 1 {name=l55 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 360 840 0 1 {name=l55 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 360 810 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {Replica} 0 950 0 0 0.4 0.4 {}
-T {Three diode-connected units behind an enable like those of the legs, so the replica drain sits where a leg drain does. About 0.64 uA a unit at tt. The count and the resistors set the unit current together, and three with 350k put the search at tt near code 5.} 0 980 0 0 0.3 0.3 {layer=4}
+T {Six diode-connected units, 0.42/1 like the legs, about 0.6 uA a unit at tt. Six rather than three, so the replica's own area and gm keep its share of the spread and the vb settling in hand. ER is a plain pfet 1/0.15: an hvt enable barely conducts with its source at the replica drain (0.86 V), and vb then crept up over 20 ns. Its leakage in sleep is about 50 nA at ff_85C_1v98.} 0 980 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 80 1080 0 0 {name=R0
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -383,7 +259,7 @@ C {lab_pin.sym} 60 1080 0 0 {name=l58 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 100 1110 0 1 {name=l59 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 100 1080 0 1 {name=l60 sig_type=std_logic lab=vdd_pu}
 C {sky130_fd_pr/pfet_01v8.sym} 340 1080 0 0 {name=R1
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -401,7 +277,7 @@ C {lab_pin.sym} 320 1080 0 0 {name=l62 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 360 1110 0 1 {name=l63 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 360 1080 0 1 {name=l64 sig_type=std_logic lab=vdd_pu}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1080 0 0 {name=R2
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -418,8 +294,8 @@ C {lab_pin.sym} 620 1050 0 1 {name=l65 sig_type=std_logic lab=vdd_pu}
 C {lab_pin.sym} 580 1080 0 0 {name=l66 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 620 1110 0 1 {name=l67 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 620 1080 0 1 {name=l68 sig_type=std_logic lab=vdd_pu}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2680 1080 0 0 {name=ER
-L=0.15
+C {sky130_fd_pr/pfet_01v8.sym} 860 1080 0 0 {name=R3
+L=1
 W=0.42
 nf=1
 mult=1
@@ -429,7 +305,61 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.14 / W'" nrs="'0.14 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 880 1050 0 1 {name=l716 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 840 1080 0 0 {name=l717 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 880 1110 0 1 {name=l718 sig_type=std_logic lab=dr}
+C {lab_pin.sym} 880 1080 0 1 {name=l719 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 1080 0 0 {name=R4
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1140 1050 0 1 {name=l720 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 1100 1080 0 0 {name=l721 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1140 1110 0 1 {name=l722 sig_type=std_logic lab=dr}
+C {lab_pin.sym} 1140 1080 0 1 {name=l723 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 1080 0 0 {name=R5
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 1050 0 1 {name=l724 sig_type=std_logic lab=vdd_pu}
+C {lab_pin.sym} 1360 1080 0 0 {name=l725 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1400 1110 0 1 {name=l726 sig_type=std_logic lab=dr}
+C {lab_pin.sym} 1400 1080 0 1 {name=l727 sig_type=std_logic lab=vdd_pu}
+C {sky130_fd_pr/pfet_01v8.sym} 2680 1080 0 0 {name=ER
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2700 1050 0 1 {name=l89 sig_type=std_logic lab=dr}
@@ -437,7 +367,7 @@ C {lab_pin.sym} 2660 1080 0 0 {name=l90 sig_type=std_logic lab=bias_off}
 C {lab_pin.sym} 2700 1110 0 1 {name=l91 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 2700 1080 0 1 {name=l92 sig_type=std_logic lab=vdd_pu}
 T {Park} 0 1220 0 0 0.4 0.4 {}
-T {Holds vb at ground while the bias is off, so the replica starts from below. The leg current is within 10% about 3 ns after the legs turn on. The units are then on in sleep and only the hvt enables stop their leakage.} 0 1250 0 0 0.3 0.3 {layer=4}
+T {Holds vb at ground while the bias is off, so the replica starts from below and the legs start overdriven. The leg current then falls to within 10% of its final value 4 to 14 ns after the legs turn on. The units are on in sleep and only the enables stop their leakage.} 0 1250 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 80 1350 0 0 {name=PARK
 L=0.15
 W=0.42
@@ -457,9 +387,9 @@ C {lab_pin.sym} 60 1350 0 0 {name=l94 sig_type=std_logic lab=bias_off}
 C {lab_pin.sym} 100 1380 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 1350 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {Base leg} 0 1490 0 0 0.4 0.4 {}
-T {Five units. With six, the search on the drawn core ended at code 1 at ff_n40C_1v98. Every unit here and in the replica is 0.42/0.5, because at L = 2 the bias node took about 10 ns to settle. One minimum hvt enable a leg keeps the junction on Sleep_Local small.} 0 1520 0 0 0.3 0.3 {layer=4}
+T {Five units. Every unit here and in the replica is 0.42/1, which halves gm/Id against 0.42/0.5 and doubles the area, so the legs and replica match within about 3%. One minimum hvt enable a leg keeps the junction on Sleep_Local small.} 0 1520 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 80 1620 0 0 {name=UB0
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -477,7 +407,7 @@ C {lab_pin.sym} 60 1620 0 0 {name=l98 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 100 1650 0 1 {name=l99 sig_type=std_logic lab=db}
 C {lab_pin.sym} 100 1620 0 1 {name=l100 sig_type=std_logic lab=vdd_pu}
 C {sky130_fd_pr/pfet_01v8.sym} 340 1620 0 0 {name=UB1
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -495,7 +425,7 @@ C {lab_pin.sym} 320 1620 0 0 {name=l102 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 360 1650 0 1 {name=l103 sig_type=std_logic lab=db}
 C {lab_pin.sym} 360 1620 0 1 {name=l104 sig_type=std_logic lab=vdd_pu}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1620 0 0 {name=UB2
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -513,7 +443,7 @@ C {lab_pin.sym} 580 1620 0 0 {name=l106 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 620 1650 0 1 {name=l107 sig_type=std_logic lab=db}
 C {lab_pin.sym} 620 1620 0 1 {name=l108 sig_type=std_logic lab=vdd_pu}
 C {sky130_fd_pr/pfet_01v8.sym} 860 1620 0 0 {name=UB3
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -531,7 +461,7 @@ C {lab_pin.sym} 840 1620 0 0 {name=l110 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 880 1650 0 1 {name=l111 sig_type=std_logic lab=db}
 C {lab_pin.sym} 880 1620 0 1 {name=l112 sig_type=std_logic lab=vdd_pu}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 1620 0 0 {name=UB4
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -569,7 +499,7 @@ C {lab_pin.sym} 1400 1620 0 1 {name=l124 sig_type=std_logic lab=vdd_pu}
 T {Leg 1} 0 1760 0 0 0.4 0.4 {}
 T {One unit} 0 1790 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 80 1890 0 0 {name=U10
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -607,7 +537,7 @@ C {lab_pin.sym} 360 1890 0 1 {name=l132 sig_type=std_logic lab=vdd_pu}
 T {Leg 2} 0 2030 0 0 0.4 0.4 {}
 T {Two units} 0 2060 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 80 2160 0 0 {name=U20
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -625,7 +555,7 @@ C {lab_pin.sym} 60 2160 0 0 {name=l134 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 100 2190 0 1 {name=l135 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 100 2160 0 1 {name=l136 sig_type=std_logic lab=vdd_pu}
 C {sky130_fd_pr/pfet_01v8.sym} 340 2160 0 0 {name=U21
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -663,7 +593,7 @@ C {lab_pin.sym} 620 2160 0 1 {name=l144 sig_type=std_logic lab=vdd_pu}
 T {Leg 4} 0 2300 0 0 0.4 0.4 {}
 T {Four units} 0 2330 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 80 2430 0 0 {name=U40
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -681,7 +611,7 @@ C {lab_pin.sym} 60 2430 0 0 {name=l146 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 100 2460 0 1 {name=l147 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 100 2430 0 1 {name=l148 sig_type=std_logic lab=vdd_pu}
 C {sky130_fd_pr/pfet_01v8.sym} 340 2430 0 0 {name=U41
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -699,7 +629,7 @@ C {lab_pin.sym} 320 2430 0 0 {name=l150 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 360 2460 0 1 {name=l151 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 360 2430 0 1 {name=l152 sig_type=std_logic lab=vdd_pu}
 C {sky130_fd_pr/pfet_01v8.sym} 600 2430 0 0 {name=U42
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -717,7 +647,7 @@ C {lab_pin.sym} 580 2430 0 0 {name=l154 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 620 2460 0 1 {name=l155 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 620 2430 0 1 {name=l156 sig_type=std_logic lab=vdd_pu}
 C {sky130_fd_pr/pfet_01v8.sym} 860 2430 0 0 {name=U43
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -755,7 +685,7 @@ C {lab_pin.sym} 1140 2430 0 1 {name=l164 sig_type=std_logic lab=vdd_pu}
 T {Leg 8} 0 2570 0 0 0.4 0.4 {}
 T {Eight units} 0 2600 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 80 2700 0 0 {name=U80
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -773,7 +703,7 @@ C {lab_pin.sym} 60 2700 0 0 {name=l166 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 100 2730 0 1 {name=l167 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 100 2700 0 1 {name=l168 sig_type=std_logic lab=vdd_pu}
 C {sky130_fd_pr/pfet_01v8.sym} 340 2700 0 0 {name=U81
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -791,7 +721,7 @@ C {lab_pin.sym} 320 2700 0 0 {name=l170 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 360 2730 0 1 {name=l171 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 360 2700 0 1 {name=l172 sig_type=std_logic lab=vdd_pu}
 C {sky130_fd_pr/pfet_01v8.sym} 600 2700 0 0 {name=U82
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -809,7 +739,7 @@ C {lab_pin.sym} 580 2700 0 0 {name=l174 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 620 2730 0 1 {name=l175 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 620 2700 0 1 {name=l176 sig_type=std_logic lab=vdd_pu}
 C {sky130_fd_pr/pfet_01v8.sym} 860 2700 0 0 {name=U83
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -827,7 +757,7 @@ C {lab_pin.sym} 840 2700 0 0 {name=l178 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 880 2730 0 1 {name=l179 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 880 2700 0 1 {name=l180 sig_type=std_logic lab=vdd_pu}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 2700 0 0 {name=U84
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -845,7 +775,7 @@ C {lab_pin.sym} 1100 2700 0 0 {name=l182 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1140 2730 0 1 {name=l183 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 1140 2700 0 1 {name=l184 sig_type=std_logic lab=vdd_pu}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 2700 0 0 {name=U85
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -863,7 +793,7 @@ C {lab_pin.sym} 1360 2700 0 0 {name=l186 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1400 2730 0 1 {name=l187 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 1400 2700 0 1 {name=l188 sig_type=std_logic lab=vdd_pu}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 2700 0 0 {name=U86
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1
@@ -881,7 +811,7 @@ C {lab_pin.sym} 1620 2700 0 0 {name=l190 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 1660 2730 0 1 {name=l191 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 1660 2700 0 1 {name=l192 sig_type=std_logic lab=vdd_pu}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 2700 0 0 {name=U87
-L=0.5
+L=1
 W=0.42
 nf=1
 mult=1

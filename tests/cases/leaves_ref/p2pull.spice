@@ -1,21 +1,13 @@
 .subckt p2pull p2en_g bias_on en1 c3 c2 c1 c0 sl vdd vdd_pu vss
 XBI_P bias_off bias_on vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XBI_N bias_off bias_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSA ra0 bias_off vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRA0 ra0 ra1 vss sky130_fd_pr__res_high_po_0p35 l=29
+XRA0 dr ra1 vss sky130_fd_pr__res_high_po_0p35 l=29
 XRA1 ra1 ra2 vss sky130_fd_pr__res_high_po_0p35 l=29
 XRA2 ra2 ra3 vss sky130_fd_pr__res_high_po_0p35 l=29
 XRA3 ra3 ra4 vss sky130_fd_pr__res_high_po_0p35 l=29
-XRA4 ra4 ra5 vss sky130_fd_pr__res_high_po_0p35 l=29
-XRA5 ra5 ra6 vss sky130_fd_pr__res_high_po_0p35 l=29
-XRA6 ra6 ra7 vss sky130_fd_pr__res_high_po_0p35 l=29
-XRA7 ra7 ra8 vss sky130_fd_pr__res_high_po_0p35 l=29
-XRA8 ra8 ra9 vss sky130_fd_pr__res_high_po_0p35 l=29
-XRA9 ra9 ra10 vss sky130_fd_pr__res_high_po_0p35 l=29
-XRA10 ra10 ra11 vss sky130_fd_pr__res_high_po_0p35 l=29
-XRA11 ra11 na vss sky130_fd_pr__res_high_po_0p35 l=29
-XNA na na vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA4 ra4 ras vss sky130_fd_pr__res_high_po_0p35 l=29
+XSA ras bias_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSB pb bias_on rb0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRB0 rb0 rb1 vss sky130_fd_pr__res_high_po_0p35 l=29
 XRB1 rb1 rb2 vss sky130_fd_pr__res_high_po_0p35 l=29
@@ -23,43 +15,41 @@ XRB2 rb2 rb3 vss sky130_fd_pr__res_high_po_0p35 l=29
 XRB3 rb3 rb4 vss sky130_fd_pr__res_high_po_0p35 l=29
 XRB4 rb4 rb5 vss sky130_fd_pr__res_high_po_0p35 l=29
 XRB5 rb5 rb6 vss sky130_fd_pr__res_high_po_0p35 l=29
-XRB6 rb6 rb7 vss sky130_fd_pr__res_high_po_0p35 l=29
-XRB7 rb7 rb8 vss sky130_fd_pr__res_high_po_0p35 l=29
-XRB8 rb8 rb9 vss sky130_fd_pr__res_high_po_0p35 l=29
-XRB9 rb9 rb10 vss sky130_fd_pr__res_high_po_0p35 l=29
-XRB10 rb10 rb vss sky130_fd_pr__res_high_po_0p35 l=29
+XRB6 rb6 rb vss sky130_fd_pr__res_high_po_0p35 l=29
 XRB rb vss vss sky130_fd_pr__res_high_po_0p35 l=29
-XNAM vb na vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPBM vb pb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XR0 dr vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XR1 dr vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XR2 dr vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XER vb bias_off dr vdd_pu sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPBM dr pb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR0 dr vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR1 dr vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR2 dr vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR3 dr vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR4 dr vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XR5 dr vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XER vb bias_off dr vdd_pu sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPARK vb bias_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUB0 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUB1 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUB2 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUB3 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUB4 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUB0 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUB1 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUB2 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUB3 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUB4 db vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEB sl gb db vdd_pu sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU10 d0 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU10 d0 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XE0 sl g0 d0 vdd_pu sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU20 d1 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU21 d1 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU20 d1 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU21 d1 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XE1 sl g1 d1 vdd_pu sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU40 d2 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU41 d2 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU42 d2 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU43 d2 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU40 d2 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU41 d2 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU42 d2 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU43 d2 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XE2 sl g2 d2 vdd_pu sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU80 d3 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU81 d3 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU82 d3 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU83 d3 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU84 d3 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU85 d3 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU86 d3 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XU87 d3 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU80 d3 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU81 d3 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU82 d3 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU83 d3 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU84 d3 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU85 d3 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU86 d3 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XU87 d3 vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XE3 sl g3 d3 vdd_pu sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP2ON_P p2on p2en_g vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP2ON_N p2on p2en_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -256,3 +256,123 @@ is 2.02 ns at tt, 2.48 ns at ss_n40C_1v62 and 1.67 ns at ff_85C_1v98.
 | ff_85C_1v98 | sample8 | 18.74 ns | 621 mV | +162 mV |
 | ff_85C_1v98 | sample9 | 18.17 ns | 625 mV | +166 mV |
 | ff_85C_1v98 | sample10 | 21.87 ns | 624 mV | +165 mV |
+
+## Spread of the phase-2 current
+
+The review bench p2_current measures the spread where it is made. It runs the
+modulator core with Sleep_Local held at 0.8 V by a bench source at the core's
+port and VGND held at VDD, so phase 3 never starts, wakes it at code 8 and reads
+the current into Sleep_Local from 20 to 24 ns, long after the legs have turned
+on (about 2.1, 3.8 and 1.5 ns after sleep_global at tt, ss_n40C_1v62 and
+ff_85C_1v98 on the extracted core). The row p2_current_spread of the review
+configuration asks for a relative sigma of 0.07 or less over 30 fixed-seed
+samples (seeds 1 to 30) at each corner. We read the 90% upper bound of the
+relative sigma from the per-sample run logs with tools/censlew/spread.py, which
+scales the sample value by the square root of (n - 1) over the 10% quantile of
+chi-square with n - 1 degrees of freedom. With 30 samples that factor is 1.211,
+so a measured 5.78% is the most that keeps the bound at 7%.
+
+Every run below was made on 2026-12-24 with `signoff sim review/censlew.toml
+p2_current --corner C --samples 30 -j 2`, on the extracted core for the present
+design and with `--schematic` for the new bias.
+
+| corner | present bias, extracted core | 90% bound | new bias, schematic | 90% bound |
+|---|---|---|---|---|
+| tt | 26.16% (mean 8.41 uA) | 31.68% | 3.96% (mean 7.77 uA) | 4.80% |
+| ss_n40C_1v62 | 27.33% (mean 7.17 uA) | 33.11% | 3.56% (mean 10.31 uA) | 4.32% |
+| ff_85C_1v98 | 25.59% (mean 10.26 uA) | 30.99% | 3.02% (mean 10.31 uA) | 3.66% |
+
+The present bias on the schematic gives 26.56% at tt (bound 32.16%), close to
+the extracted core.
+
+### Where the spread came from
+
+The present bias makes IA = (VDD - Vgs(NA)) / RA in an lvt diode NA and
+IB = (VDD - Vsg(PB)) / RB in an hvt diode PB, and feeds the replica with IA - IB
+through the mirrors NAM and PBM. We estimate each group's share from Pelgrom's
+law with the kit's mismatch coefficients (5.456 mV um for nfet_01v8_lvt,
+5.5 mV um for pfet_01v8_hvt, 5.856 mV um for pfet_01v8, and 2.06% um for
+res_high_po), the gm/Id of each device from the operating-point bench
+p2_bias_op at tt on the schematic, and the weight that each error carries into
+the replica current. IA is 3.36 uA, IB 1.42 uA and the replica current 1.94 uA,
+so the NA/NAM error counts 1.73 times and the PB/PBM error 0.73 times. The
+replica (three units) and the legs at code 8 (thirteen units) are compared as
+two groups of the same unit.
+
+The paired runs confirm the estimates. Each scales the W and L of one group by
+two in the schematic netlist and keeps every seed, so every sample draws the
+same random numbers and the group's threshold error halves. The group's part of
+each sample is then twice the difference between the two runs' relative errors.
+All paired runs are 30 samples at tt on the schematic.
+
+| group | devices | gm/Id at tt | sigma of the threshold difference | weight | estimate | paired run |
+|---|---|---|---|---|---|---|
+| NA/NAM mirror | lvt 1/0.5 each | 14.6 /V | 10.9 mV | 1.73 | 27.5% | 28.7% |
+| replica and legs | 3 and 13 pfet units of 0.42/0.5 | 11.2 /V | 8.2 mV | 1 | 9.1% | 8.9% |
+| PB/PBM mirror | hvt 0.42/1 each | 6.3 /V | 12.0 mV | 0.73 | 5.5% | 6.1% |
+| RA and RB | twelve 0.35 by 29 um segments each | | 0.19% each | 1.73, 0.73 | 0.35% | not run |
+| all | | | | | 29.5% | 26.6% measured |
+
+NA/NAM alone holds about 85% of the variance. Its small lvt devices run in
+moderate inversion, so their gm/Id is high, and the subtraction multiplies the
+error. Larger mirrors at the same current would need about ten times the area
+and would slow the bias nodes far past the 2 ns settling target.
+
+### The new bias
+
+The new bias takes the difference as a voltage and not as two currents. The
+replica's drain dr is loaded by RA (five 29 um segments) to ground, and PBM
+returns the cancelling current IB = (VDD - Vsg(PB)) / RB into the same node, so
+the replica carries (Vsg(PB) - Vsg(R)) / RA less a part of VDD. A threshold
+error of PB or of the replica now counts only over that difference (390 mV at
+tt, 678 mV at ss_n40C_1v62 and 455 mV at ff_85C_1v98), with no mirror gain in
+front of it. NA, NAM and the old supply switch are gone. The replica and every
+leg unit are 0.42/1, which lowers gm/Id from 11 to 9.5 /V and doubles the area,
+and the replica has six units, so its own area and gm grow together.
+
+| group | estimate at tt |
+|---|---|
+| replica and legs (6 and 13 units of 0.42/1, gm/Id 9.5 /V) | 3.5% |
+| PB/PBM (hvt 0.42/2, gm/Id 4.2 /V, IB 1.50 uA against 3.54 uA in the replica) | about 2.1% |
+| RA and RB (five and eight segments) | 0.4% |
+| all | 4.1%, against 3.96% measured |
+
+RA has five segments and RB eight, so VDD cancels only in part. As a result the
+code-8 current is as high at ss_n40C_1v62 as at ff_85C_1v98 (10.3 uA at both,
+7.8 uA at tt), where the present bias gave 7.2 and 10.3 uA. The slow corner is
+the one whose search needs the most current.
+
+The bias draws less while it is on (IB twice and the replica, about 6.5 uA at
+tt, against 8.1 uA), but vb carries about twice the gate area, so the energy
+changes little. These runs were made on the schematic with `--schematic` on
+2026-12-24, because the layout has not been redrawn for the new bias:
+
+| figure | present bias | new bias | target |
+|---|---|---|---|
+| energy per cycle at tt (cycle bench) | 1.444 pJ | 1.425 pJ | no more than today |
+| overlap at tt (cycle bench) | 6.82 uA | 7.04 uA | 50 uA |
+| standby at ff_85C_1v98 (standby bench) | 2.36 nA | 54.3 nA | 200 nA |
+
+The standby rises because ER is now a plain pfet_01v8, which leaks in sleep with
+vb parked at ground. An hvt ER barely conducts with its source at the replica
+drain (0.86 V at tt), and vb then crept up for 20 ns after the legs turned on.
+
+The leg current after the legs turn on (benches/review/p2_step.sp, now a review
+bench, `signoff sim review/censlew.toml p2_step --corner C --samples 0
+--schematic`, 2026-12-24) meets the 2 ns target of R12 at every corner, but it
+starts overdriven and settles slowly, because vb carries more gate area and
+starts from ground:
+
+| corner | 90% of the leg current after | within 10% after | leg current | charge beyond the settled current in 2 ns |
+|---|---|---|---|---|
+| tt | 0.12 ns | 13.9 ns | 7.11 uA | 27.7 fC |
+| ss_n40C_1v62 | 0.23 ns | 11.8 ns | 9.30 uA | 13.0 fC |
+| ff_85C_1v98 | 0.09 ns | 4.4 ns | 10.27 uA | 26.0 fC |
+
+The present bias gave 3.04, 3.42 and 2.88 ns within 10% and 9.1, 4.6 and
+13.4 fC. The charge is now above the 20 fC of R1 at tt and ff_85C_1v98.
+
+The code sweep that sets the base leg and the unit current for the new bias
+(`signoff sim review/censlew.toml code_sweep --at code=0,...,15 --schematic` at
+the corners and crossings) was not run, so the range margins of R22 are still
+open, and the mismatch of the new bias at the crossings was not measured.

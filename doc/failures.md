@@ -157,3 +157,22 @@ The typical parameter set was first a make rule of model/censlew_params_tt.svh w
 
 ## Model table with eight levels
 The first `make model-table` stopped at every corner with a missing grid point: the model bench looked up its code-8 transistor point at exactly half of VDD, which a grid of eight levels from VDD down to a quarter of it does not hold. The point now starts from the grid level nearest half of VDD (0.9 V with four levels, 0.836 V at tt with eight).
+
+## A PMOS reference node out of headroom
+The first cut of a bias without mirror gain ran RA from vb to a node held at
+VDD - Vsg(PB) by an hvt diode. The replica's Vsg is about 1.0 V at tt and 1.1 V at
+ss_n40C_1v62, so PB needed 1.4 to 1.6 V of Vsg at 1.62 V, and the difference fell to
+143 mV at ss with the replica's hvt enable dropping 0.63 V (p2_nodes scratch bench on
+the schematic). The cancelling current is now returned by PBM into the replica
+drain, and RA runs from there to ground.
+
+## Slow reference node with PB at L 4
+With PB and PBM at hvt 0.42/4 the pb node took over 10 ns to settle after the bias
+turned on, and the leg current sat 10% above its final value for 20 ns at tt. PB
+and PBM are 0.42/2.
+
+## Hvt replica enable with its source at the replica drain
+Once RA was taken from the replica drain, ER carried no steady current and its
+source sat at about 0.86 V at tt, so the hvt enable barely conducted and vb crept
+up for 20 ns. ER is now a plain pfet_01v8 1/0.15, which leaks about 50 nA in sleep
+at ff_85C_1v98 (standby 54 nA against 200 nA).
