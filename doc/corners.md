@@ -293,7 +293,7 @@ through the mirrors NAM and PBM. We estimate each group's share from Pelgrom's
 law with the kit's mismatch coefficients (5.456 mV um for nfet_01v8_lvt,
 5.5 mV um for pfet_01v8_hvt, 5.856 mV um for pfet_01v8, and 2.06% um for
 res_high_po), the gm/Id of each device from the operating-point bench
-p2_bias_op at tt on the schematic, and the weight that each error carries into
+p2_bias_op (in its version for the present bias) at tt on the schematic, and the weight that each error carries into
 the replica current. IA is 3.36 uA, IB 1.42 uA and the replica current 1.94 uA,
 so the NA/NAM error counts 1.73 times and the PB/PBM error 0.73 times. The
 replica (three units) and the legs at code 8 (thirteen units) are compared as

@@ -162,8 +162,8 @@ The first `make model-table` stopped at every corner with a missing grid point: 
 The first cut of a bias without mirror gain ran RA from vb to a node held at
 VDD - Vsg(PB) by an hvt diode. The replica's Vsg is about 1.0 V at tt and 1.1 V at
 ss_n40C_1v62, so PB needed 1.4 to 1.6 V of Vsg at 1.62 V, and the difference fell to
-143 mV at ss with the replica's hvt enable dropping 0.63 V (p2_nodes scratch bench on
-the schematic). The cancelling current is now returned by PBM into the replica
+143 mV at ss with the replica's hvt enable dropping 0.63 V (a scratch deck through signoff sim on
+the schematic, not kept). The cancelling current is now returned by PBM into the replica
 drain, and RA runs from there to ground.
 
 ## Slow reference node with PB at L 4
