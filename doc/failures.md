@@ -168,3 +168,21 @@ P1's drain strap and the head strap of RP1 reached the p1r track 0.36 um apart, 
 ## Trim bench in a fresh work tree
 `signoff sim ... trim` in a new work tree stopped with "build/logic/trim_sar.vvp is missing", because `make deps netlists layout` does not build the logic. Run `make logic` first.
 
+## A PMOS reference node out of headroom
+The first cut of a bias without mirror gain ran RA from vb to a node held at
+VDD - Vsg(PB) by an hvt diode. The replica's Vsg is about 1.0 V at tt and 1.1 V at
+ss_n40C_1v62, so PB needed 1.4 to 1.6 V of Vsg at 1.62 V, and the difference fell to
+143 mV at ss with the replica's hvt enable dropping 0.63 V (a scratch deck through signoff sim on
+the schematic, not kept). The cancelling current is now returned by PBM into the replica
+drain, and RA runs from there to ground.
+
+## Slow reference node with PB at L 4
+With PB and PBM at hvt 0.42/4 the pb node took over 10 ns to settle after the bias
+turned on, and the leg current sat 10% above its final value for 20 ns at tt. PB
+and PBM are 0.42/2.
+
+## Hvt replica enable with its source at the replica drain
+Once RA was taken from the replica drain, ER carried no steady current and its
+source sat at about 0.86 V at tt, so the hvt enable barely conducted and vb crept
+up for 20 ns. ER is now a plain pfet_01v8 1/0.15, which leaks about 50 nA in sleep
+at ff_85C_1v98 (standby 54 nA against 200 nA).
