@@ -495,36 +495,32 @@ foreach k {0 1 2 3} {
     col [list C${k}_NA n 0.42 0.15 g$k p2on c${k}_m] [list C${k}_PA p 0.84 0.15 vdd p2on g$k]
     col [list C${k}_NB n 0.42 0.15 c${k}_m code$k vss] [list C${k}_PB p 0.84 0.15 g$k code$k vdd]
 }
-set bias_n {nl 1 0.5}
-set bias_p {p 0.42 1}
-col {PARK n 0.42 0.15 vb bias_off vss} {SA_0 p 2 0.15 vdd bias_off ra0}
-col {} {SA_1 p 2 0.15 ra0 bias_off vdd}
-col {SB n 2 0.15 rb0 bias_on pb} [list PB {*}$bias_p vdd pb pb]
-col [list NAM {*}$bias_n vb na vss] [list PBM {*}$bias_p vb pb vdd]
-col [list NA {*}$bias_n vss na na] {}
+set bias_p {p 0.42 2}
+col {PARK n 0.42 0.15 vb bias_off vss} [list PBM {*}$bias_p dr pb vdd]
+col {SA n 1 0.15 vss bias_on ras} [list PB {*}$bias_p vdd pb pb]
+col {SB n 2 0.15 pb bias_on rb0} {}
 well vdd_pu
 col {} {EB p 0.42 0.15 db gb sl}
 col {} {E0 p 0.42 0.15 sl g0 d0}
 col {} {E1 p 0.42 0.15 d1 g1 sl}
 col {} {E2 p 0.42 0.15 sl g2 d2}
 col {} {E3 p 0.42 0.15 d3 g3 sl}
-col {} {ER p 0.42 0.15 vb bias_off dr}
-set unit {pu 0.42 0.5}
-set replica {pu 0.42 0.5}
-set units {d3 d2 db d3 d1 d3 d2 db dr d3 db d0 dr d3 dr db d2 d3 d1 d3 db d2 d3}
+col {} {ER pu 1 0.15 vb bias_off dr}
+set unit {pu 0.42 1}
+set units {d3 d2 dr db d3 dr d1 d3 d2 dr db d3 db d0 d3 db dr d2 d3 d1 dr d3 db dr d2 d3}
 col {} [list DUMMY_L {*}$unit vdd_pu vdd_pu vdd_pu]
 set k 0
 foreach drain $units {
-    col {} [list U$k {*}[expr {$drain eq "dr" ? $replica : $unit}] vdd_pu vb $drain]
+    col {} [list U$k {*}$unit vdd_pu vb $drain]
     incr k
 }
 col {} [list DUMMY_R {*}$unit vdd_pu vdd_pu vdd_pu]
-tracks {bias_on sl} {p2en_g code0 code1 code2 code3 na} {bias_off} {p2on pb} {ra0} {gb} {g0} {g1} {g2} {g3} \
-    {rb0 dr} {db} {d0} {d1} {d2} {d3} {vb}
+tracks {bias_on sl} {p2en_g code0 code1 code2 code3} {bias_off} {p2on pb} {ras} {gb} {g0} {g1} {g2} {g3} \
+    {rb0} {dr} {db} {d0} {d1} {d2} {d3} {vb}
 
 # Bias resistors as straight segments in series over the phase-2 strip
 set resistor_length 29
-set resistor_segments 12
+set chains {RB 8 vss rb0 RA 5 ras dr}
 
 # Drawing
 load modulator
@@ -549,30 +545,33 @@ proc at {name device} {
 }
 
 # Resistor segments stand at a 1.2 um pitch and are joined alternately over
-# the top and the bottom contacts, so both ends of a chain of an even count
-# lie at the bottom. Each end drops on met3 to its track in the phase-2 strip.
+# the top and the bottom contacts, so a chain starts at the bottom and ends at
+# the bottom when its count is even. Each end drops on met3 to its track in
+# the phase-2 strip.
+set segments 0
+foreach {chain count first last} $chains { incr segments $count }
 set bank_y [expr {$strip_top(phase2) + 2.0}]
-set bank_x [expr {[at phase2 SB] - ($resistor_segments - 1) * 1.2}]
+set bank_x [expr {[at phase2 SB] - ($segments - 1) * 1.2}]
 set head [expr {$resistor_length + 4.16}]
 set k 0
-foreach chain {RB RA} first {vss ra0} last {rb0 na} {
-    for {set j 0} {$j < $resistor_segments} {incr j} {
+foreach {chain count first last} $chains {
+    for {set j 0} {$j < $count} {incr j} {
         set x [expr {$bank_x + ($k + $j) * 1.2}]
         box [on_grid [expr {$x - 0.175}]]um [on_grid $bank_y]um [on_grid [expr {$x - 0.175}]]um [on_grid $bank_y]um
         magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ${chain}_$j \
             w 0.35 l $resistor_length nx 1 m 1 guard 0
-        if {$j < $resistor_segments - 1} {
+        if {$j < $count - 1} {
             set link_y [expr {$j % 2 ? $bank_y + 0.4 : $bank_y + $head - 1.6}]
             paint_box metal1 [expr {$x - 0.125}] $link_y [expr {$x + 1.325}] [expr {$link_y + 1.2}]
         }
     }
-    set ends($first) [expr {$bank_x + $k * 1.2}]
-    set ends($last) [expr {$bank_x + ($k + $resistor_segments - 1) * 1.2}]
-    incr k $resistor_segments
+    set ends($first) [list [expr {$bank_x + $k * 1.2}] [expr {$bank_y + 1.0}]]
+    set ends($last) [list [expr {$bank_x + ($k + $count - 1) * 1.2}] \
+        [expr {$bank_y + ($count % 2 ? $head - 1.0 : 1.0)}]]
+    incr k $count
 }
-set end_y [expr {$bank_y + 1.0}]
-foreach net {ra0 rb0 na} {
-    set x $ends($net)
+foreach net {rb0 ras dr} {
+    lassign $ends($net) x end_y
     via1_at $x $end_y
     via2_at $x $end_y
     set ty [track_of phase2 $net]
@@ -581,7 +580,7 @@ foreach net {ra0 rb0 na} {
     lappend track_vias(phase2,$net) $x
     lappend riser_x(phase2,$net) $x
 }
-set x $ends(vss)
+lassign $ends(vss) x end_y
 set spine $spine_x(vss)
 paint_box metal1 [expr {$spine + 0.6}] [expr {$end_y - 0.15}] [expr {$x + 0.125}] [expr {$end_y + 0.15}]
 via1_at [expr {$spine + 0.7}] $end_y
