@@ -403,6 +403,43 @@ set ports {vdd vdd_pu vss vgnd sleep_global code3 code2 code1 code0 phase3 sl}
 set probes {p1_done p3_det dis_on}
 set strips {}
 
+# Sensors, the discharge and phase-3 driver, and the output stage under
+# vdd_pu. Sleep_Local gates the sensors and the low detector.
+strip sense_drive 0
+well vdd
+col {B2_N1 n 1.68 0.15 vss p1_rawb p1t_b} {B2_P1 p 0.84 0.15 vdd p1_rawb p1t_b}
+col {B1_N1 n 0.42 0.5 vss p1_raw p1_rawb} {B1_P1 p 2 0.15 vdd p1_raw p1_rawb}
+col {} {LD1 p 0.55 4 vdd vss p1_raw}
+col {EN1 n 1 0.15 vss en1 p1_x} {}
+fingers 8 {SN1 nl 3 0.15 p1_x sl p1_raw} {}
+col {SN3 nl 0.42 0.15 vgnd sl p3_x} {}
+col {EN3 n 1 0.15 p3_x en3 p3_raw} {}
+col {} {LD3 p 0.42 1 vdd vss p3_raw}
+col {B1_N3 n 0.42 0.15 vss p3_raw p3_rawb} {B1_P3 p 0.84 0.15 vdd p3_raw p3_rawb}
+col {B2_N3 n 0.42 0.15 vss p3_rawb p3t_b} {B2_P3 p 0.84 0.15 vdd p3_rawb p3t_b}
+col {} {SK_L p 0.55 8 vdd vss skm}
+col {SK_N_0 n 1.5 0.15 vss sl sllo} {SK_P p 0.42 4 skm sl sllo}
+col {SK_N_1 n 1.5 0.15 sllo sl vss}
+col {SK_N_2 n 1.5 0.15 vss sl sllo}
+col {SK_N_3 n 1.5 0.15 sllo sl vss}
+col {SK3_N n 0.42 0.15 vss sllo slhi} {SK3_P p 0.84 0.15 vdd sllo slhi}
+col {SK2_N n 0.42 0.15 vss dis_on dis_b} {SK2_P p 0.84 0.15 vdd dis_on dis_b}
+col {N2G_NA n 0.42 0.15 vss dis_b n2g} {N2G_PA p 1.68 0.15 vdd dis_b n2g_m}
+col {N2G_NB n 0.42 0.15 n2g slhi vss} {N2G_PB p 1.68 0.15 n2g_m slhi n2g}
+col {D0_N n 0.42 0.15 vss p3_g p3on} {D0_P p 0.84 0.15 vdd p3_g p3on}
+col {D1_N n 0.42 1 vss p3on drv_d1} {D1_P p 0.42 1 vdd p3on drv_d1}
+col {D2_N n 0.42 1 vss drv_d1 drv_d2} {D2_P p 0.42 1 vdd drv_d1 drv_d2}
+col {D3_NA n 0.42 0.15 p3b_g p3on d3_m} {D3_PA p 0.84 0.15 vdd p3on p3b_g}
+col {D3_NB n 0.42 0.15 d3_m drv_d2 vss} {D3_PB p 0.84 0.15 p3b_g drv_d2 vdd}
+well vdd_pu
+set p3b_finger 4
+col {N1 n 0.42 1 vss dis_on sl} {P3A p 0.42 0.15 sl p3_g vdd_pu}
+fingers 2 {N2 n 2 0.15 vss n2g sl} [list P3B_A p $p3b_finger 0.15 vdd_pu p3b_g sl]
+fingers 2 {} [list P3B_B p $p3b_finger 0.15 vdd_pu p3b_g sl]
+col {RP1 res 9 p1r sl} {P1 p 2 0.15 p1r p1_g vdd_pu}
+tracks {p1_rawb p1_x p3_raw sllo dis_on} {p1t_b en1 vgnd p3_rawb slhi p3on p1r} {sl} \
+    {p1_raw p3t_b dis_b drv_d1} {en3 n2g} {p3_g} {drv_d2} {p3b_g} {p1_g}
+
 # Nonoverlap: latches, enables and gates in signal order. Gates of a column
 # are shared; pads are {left gate right}.
 strip nonoverlap 0
@@ -446,43 +483,6 @@ col {G2_NB n 0.42 0.15 g2_m1 p1_done g2_m2} {G2_PB p 0.84 0.15 p2en_g p1_done vd
 col {G2_NC n 0.42 0.15 g2_m2 p3_det_b vss} {G2_PC p 0.84 0.15 vdd p3_det_b p2en_g}
 tracks {p1t_b p3_set phase3 sleep_global p3_g} {p1_set p1_g p2en_g} {p1_done_b bias_on dis_on} {p1_done} \
     {sgb} {en1 p3_det} {pu_ok} {p3t_b en3 pu_any} {p3_det_b} {p3b_g}
-
-# Sensors, the discharge and phase-3 driver, and the output stage under
-# vdd_pu. Sleep_Local gates the sensors and the low detector.
-strip sense_drive 0
-well vdd
-col {B2_N1 n 1.68 0.15 vss p1_rawb p1t_b} {B2_P1 p 0.84 0.15 vdd p1_rawb p1t_b}
-col {B1_N1 n 0.42 0.5 vss p1_raw p1_rawb} {B1_P1 p 2 0.15 vdd p1_raw p1_rawb}
-col {} {LD1 p 0.55 4 vdd vss p1_raw}
-col {EN1 n 1 0.15 vss en1 p1_x} {}
-fingers 8 {SN1 nl 3 0.15 p1_x sl p1_raw} {}
-col {SN3 nl 0.42 0.15 vgnd sl p3_x} {}
-col {EN3 n 1 0.15 p3_x en3 p3_raw} {}
-col {} {LD3 p 0.42 1 vdd vss p3_raw}
-col {B1_N3 n 0.42 0.15 vss p3_raw p3_rawb} {B1_P3 p 0.84 0.15 vdd p3_raw p3_rawb}
-col {B2_N3 n 0.42 0.15 vss p3_rawb p3t_b} {B2_P3 p 0.84 0.15 vdd p3_rawb p3t_b}
-col {} {SK_L p 0.55 8 vdd vss skm}
-col {SK_N_0 n 1.5 0.15 vss sl sllo} {SK_P p 0.42 4 skm sl sllo}
-col {SK_N_1 n 1.5 0.15 sllo sl vss}
-col {SK_N_2 n 1.5 0.15 vss sl sllo}
-col {SK_N_3 n 1.5 0.15 sllo sl vss}
-col {SK3_N n 0.42 0.15 vss sllo slhi} {SK3_P p 0.84 0.15 vdd sllo slhi}
-col {SK2_N n 0.42 0.15 vss dis_on dis_b} {SK2_P p 0.84 0.15 vdd dis_on dis_b}
-col {N2G_NA n 0.42 0.15 vss dis_b n2g} {N2G_PA p 1.68 0.15 vdd dis_b n2g_m}
-col {N2G_NB n 0.42 0.15 n2g slhi vss} {N2G_PB p 1.68 0.15 n2g_m slhi n2g}
-col {D0_N n 0.42 0.15 vss p3_g p3on} {D0_P p 0.84 0.15 vdd p3_g p3on}
-col {D1_N n 0.42 1 vss p3on drv_d1} {D1_P p 0.42 1 vdd p3on drv_d1}
-col {D2_N n 0.42 1 vss drv_d1 drv_d2} {D2_P p 0.42 1 vdd drv_d1 drv_d2}
-col {D3_NA n 0.42 0.15 p3b_g p3on d3_m} {D3_PA p 0.84 0.15 vdd p3on p3b_g}
-col {D3_NB n 0.42 0.15 d3_m drv_d2 vss} {D3_PB p 0.84 0.15 p3b_g drv_d2 vdd}
-well vdd_pu
-set p3b_finger 4
-col {N1 n 0.42 1 vss dis_on sl} {P3A p 0.42 0.15 sl p3_g vdd_pu}
-fingers 2 {N2 n 2 0.15 vss n2g sl} [list P3B_A p $p3b_finger 0.15 vdd_pu p3b_g sl]
-fingers 2 {} [list P3B_B p $p3b_finger 0.15 vdd_pu p3b_g sl]
-col {RP1 res 9 p1r sl} {P1 p 2 0.15 p1r p1_g vdd_pu}
-tracks {p1_rawb p1_x p3_raw sllo dis_on} {p1t_b en1 vgnd p3_rawb slhi p3on p1r} {sl} \
-    {p1_raw p3t_b dis_b drv_d1} {en3 n2g} {p3_g} {drv_d2} {p3b_g} {p1_g}
 
 # Phase-2 pull-up: code gates, the supply-cancelling bias, the enables and
 # the unit array in common-centroid order with a dummy at each end
