@@ -38,4 +38,5 @@ wiring: deps layout
 test: test-figures
 
 test-figures: deps
-	$(PYTHON) -m pytest -q tests/test_trim_figures.py tests/test_collect_figures.py tests/test_wiring.py tests/test_spread.py
+	$(PYTHON) -m pytest -q tests/test_trim_figures.py tests/test_collect_figures.py tests/test_wiring.py tests/test_spread.py \
+	  tests/test_at_flag.py

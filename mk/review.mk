@@ -64,8 +64,12 @@ review-phase1-stop: review-ready
 	$(call review_sim,switch_threshold,switch_threshold,$(ALL_CORNERS),vth_switch_mv,run.log)
 	$(call review_status,flag switch_threshold)
 
+# The code sweep at every corner and crossing, then its wake-up and bounce
+# interpolated to a 25 ns flag between the two codes that bracket it
 review-code-sweep: review-ready
 	$(call review_sim,code_sweep,code_sweep,$(ALL_CORNERS),code$(comma)t_flag_ns$(comma)t_wake_ns$(comma)bounce_mv$(comma)t_p2_ns,run.log,--at code=$(CODES))
+	@PYTHONPATH=tools $(PYTHON) -m censlew.at_flag $(foreach corner,$(CORNERS) $(CROSSINGS),$(corner)=$(REVIEW_BUILD)/code_sweep) \
+	  | tee $(REVIEW_BUILD)/at_flag.md; [ $${PIPESTATUS[0]} = 0 ] || echo 1 > $(REVIEW_BUILD)/code_sweep.status
 	$(call review_status,code_sweep)
 
 review-power-up: review-ready

@@ -1,0 +1,132 @@
+"""Tests of the code-sweep interpolation to a 25 ns flag."""
+
+import csv
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+from censlew.at_flag import at_flag, main, read_figures, read_sweep   # noqa: E402
+from censlew.measure import MeasureError                             # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+CORNER = "ss_n40C_1v62"
+
+
+def known_rows():
+    """Flag 33.2 - 0.8 code, wake-up 30 + 0.4 code and bounce 10 + 0.5 code, in ns and mV."""
+    with open(CASES / "code_sweep_known.csv") as handle:
+        return [{name: float(value) for name, value in row.items()} for row in csv.DictReader(handle)]
+
+
+def write_sweep(folder, rows, corner=CORNER):
+    """Lay the rows out as signoff sim leaves a code sweep, one run log per code."""
+    template = (CASES / "code_sweep_run.log").read_text()
+    head = template.split("code = ")[0]
+    for row in rows:
+        run = folder / "spec" / "code_sweep" / f"{corner}_code_{int(row['code'])}.0"
+        run.mkdir(parents=True, exist_ok=True)
+        lines = [f"{name} = {row[name]:.10e}" for name in ("code", "t_flag_ns", "t_wake_ns", "bounce_mv")]
+        # the echo of a signoff run prints every figure twice
+        (run / "run.log").write_text(head + "\n".join(lines + lines) + "\n")
+    return folder
+
+
+def test_real_log():
+    found = read_figures(CASES / "code_sweep_run.log")
+    assert found == {"code": 11.0, "t_flag_ns": 25.27681, "t_wake_ns": 32.36006, "bounce_mv": 13.55035}
+
+
+def test_garbled_and_missing_logs_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no t_wake_ns bounce_mv"):
+        read_figures(CASES / "code_sweep_garbled.log")
+    with pytest.raises(MeasureError, match="no run log"):
+        read_figures(tmp_path / "run.log")
+
+
+def test_two_values_of_one_name_fail(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "code_sweep_run.log").read_text() + "t_flag_ns = 2.61e+01\n")
+    with pytest.raises(MeasureError, match="t_flag_ns printed as"):
+        read_figures(log)
+
+
+def test_known_sweep(tmp_path):
+    result = at_flag(read_sweep(write_sweep(tmp_path, known_rows()), CORNER))
+    # 25.0 ns lies a quarter of the way from code 10 (25.2 ns) to code 11 (24.4 ns)
+    assert (result["code_low"], result["code_high"]) == (10, 11)
+    assert result["step_ns"] == pytest.approx(0.8, abs=1e-9)
+    assert result["t_wake_ns"] == pytest.approx(34.1, abs=1e-9)
+    assert result["bounce_mv"] == pytest.approx(15.125, abs=1e-9)
+
+
+def test_other_target():
+    result = at_flag(known_rows(), target=30.4)
+    assert (result["code_low"], result["code_high"]) == (3, 4)
+    assert result["t_wake_ns"] == pytest.approx(31.4, abs=1e-9)
+
+
+def test_figures_falling_with_the_code():
+    rows = known_rows()
+    for row in rows:
+        row["t_wake_ns"] = 36.0 - 0.4 * row["code"]
+        row["bounce_mv"] = 17.5 - 0.5 * row["code"]
+    result = at_flag(rows)
+    assert result["t_wake_ns"] == pytest.approx(31.9, abs=1e-9)
+    assert result["bounce_mv"] == pytest.approx(12.375, abs=1e-9)
+
+
+def test_rows_in_any_order():
+    assert at_flag(list(reversed(known_rows()))) == at_flag(known_rows())
+
+
+def test_missing_code_fails(tmp_path):
+    folder = write_sweep(tmp_path, known_rows())
+    (folder / "spec" / "code_sweep" / f"{CORNER}_code_7.0" / "run.log").unlink()
+    with pytest.raises(MeasureError, match="code_7.0/run.log: no run log"):
+        read_sweep(folder, CORNER)
+    with pytest.raises(MeasureError, match=r"lacks codes \[7\]"):
+        at_flag([row for row in known_rows() if row["code"] != 7])
+
+
+def test_wrong_code_in_a_log_fails(tmp_path):
+    rows = known_rows()
+    folder = write_sweep(tmp_path, rows)
+    rows[3]["code"] = 4.0
+    write_sweep(tmp_path / "other", [rows[3]])
+    source = tmp_path / "other" / "spec" / "code_sweep" / f"{CORNER}_code_4.0" / "run.log"
+    (folder / "spec" / "code_sweep" / f"{CORNER}_code_3.0" / "run.log").write_text(source.read_text())
+    with pytest.raises(MeasureError, match="ran code 4"):
+        read_sweep(folder, CORNER)
+
+
+def test_unbracketed_flag_fails():
+    late = known_rows()
+    for row in late:
+        row["t_flag_ns"] += 10.0
+    with pytest.raises(MeasureError, match="no pair of codes brackets"):
+        at_flag(late)
+    # a flag that rises with the code has the wrong sense
+    rising = known_rows()
+    for row in rising:
+        row["t_flag_ns"] = 50.0 - row["t_flag_ns"]
+    with pytest.raises(MeasureError, match="no pair of codes brackets"):
+        at_flag(rising)
+
+
+def test_non_monotonic_flag_fails():
+    rows = known_rows()
+    rows[13]["t_flag_ns"] = 25.5
+    with pytest.raises(MeasureError, match="not monotonic"):
+        at_flag(rows)
+
+
+def test_command_line(tmp_path, capsys):
+    folder = write_sweep(tmp_path, known_rows())
+    assert main([f"{CORNER}={folder}"]) == 0
+    assert f"| {CORNER} | 10 and 11 | 0.80 ns | 34.10 ns | 15.12 mV |" in capsys.readouterr().out
+    assert main([f"{CORNER}={folder}", f"tt={folder}"]) == 1
+    assert "| tt | failed:" in capsys.readouterr().out
+    assert main([f"{folder}"]) == 1

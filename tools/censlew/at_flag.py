@@ -1,0 +1,108 @@
+"""Wake-up and bounce of a code sweep, interpolated to a 25 ns flag."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from .measure import MeasureError
+
+TARGET_FLAG_NS = 25.0
+CODES = range(16)
+NAMES = ("code", "t_flag_ns", "t_wake_ns", "bounce_mv")
+
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def read_figures(log):
+    """The code, flag, wake-up and bounce that one run log prints."""
+    path = Path(log)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no run log")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if not match or match.group(1) not in NAMES:
+            continue
+        name, value = match.group(1), float(match.group(2))
+        # ngspice echoes the printed lines, so a name may come twice, but never with two values
+        if name in found and found[name] != value:
+            raise MeasureError(f"{path}: {name} printed as {found[name]:g} and {value:g}")
+        found[name] = value
+    missing = [name for name in NAMES if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no {' '.join(missing)}")
+    return found
+
+
+def read_sweep(folder, corner):
+    """Figures of codes 0 to 15 from one signoff sim run of the code sweep."""
+    rows = []
+    for code in CODES:
+        log = Path(folder) / "spec" / "code_sweep" / f"{corner}_code_{code}.0" / "run.log"
+        figures = read_figures(log)
+        if figures["code"] != code:
+            raise MeasureError(f"{log}: the deck ran code {figures['code']:g}, not {code}")
+        rows.append(figures)
+    return rows
+
+
+def at_flag(rows, target=TARGET_FLAG_NS):
+    """Interpolate wake-up and bounce to the target flag between the codes that bracket it.
+
+    The flag falls as the code rises, so the bracket is the pair of neighbouring
+    codes whose flags lie at or above and at or below the target, in that order.
+    """
+    rows = sorted(rows, key=lambda row: row["code"])
+    codes = [row["code"] for row in rows]
+    if codes != list(CODES):
+        absent = sorted(set(CODES) - set(codes))
+        raise MeasureError(f"the sweep lacks codes {absent}" if absent else f"the sweep repeats codes: {codes}")
+
+    brackets = [(low, high) for low, high in zip(rows, rows[1:])
+                if low["t_flag_ns"] >= target >= high["t_flag_ns"] and low["t_flag_ns"] > high["t_flag_ns"]]
+    if not brackets:
+        span = ", ".join(f"{row['t_flag_ns']:.2f}" for row in rows)
+        raise MeasureError(f"no pair of codes brackets a {target} ns flag falling with the code (flags {span} ns)")
+    if len(brackets) > 1:
+        pairs = ", ".join(f"{low['code']:g}-{high['code']:g}" for low, high in brackets)
+        raise MeasureError(f"the flag is not monotonic: codes {pairs} all bracket {target} ns")
+
+    low, high = brackets[0]
+    step = low["t_flag_ns"] - high["t_flag_ns"]
+    fraction = (low["t_flag_ns"] - target) / step
+    return {
+        "code_low": int(low["code"]),
+        "code_high": int(high["code"]),
+        "step_ns": step,
+        "t_wake_ns": low["t_wake_ns"] + fraction * (high["t_wake_ns"] - low["t_wake_ns"]),
+        "bounce_mv": low["bounce_mv"] + fraction * (high["bounce_mv"] - low["bounce_mv"]),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--flag", type=float, default=TARGET_FLAG_NS, help="target flag in ns")
+    parser.add_argument("runs", nargs="+", help="CORNER=FOLDER, the --out folder of a code sweep")
+    args = parser.parse_args(argv)
+
+    failed = False
+    print("| corner | codes | step | wake-up | bounce |")
+    print("|---|---|---|---|---|")
+    for item in args.runs:
+        corner, separator, folder = item.partition("=")
+        try:
+            if not separator or not corner or not folder:
+                raise MeasureError(f"{item}: expected CORNER=FOLDER")
+            result = at_flag(read_sweep(folder, corner), args.flag)
+        except MeasureError as error:
+            print(f"| {corner} | failed: {error} | | | |")
+            failed = True
+            continue
+        print(f"| {corner} | {result['code_low']} and {result['code_high']} | {result['step_ns']:.2f} ns "
+              f"| {result['t_wake_ns']:.2f} ns | {result['bounce_mv']:.2f} mV |")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
