@@ -13,14 +13,31 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 from censlew import measure                                   # noqa: E402
+from censlew.measure import MeasureError                       # noqa: E402
 from censlew import model_fit                                 # noqa: E402
 from censlew.bench import ROOT, BenchError, corner, fail, preamble, run_ngspice   # noqa: E402
 from collect_figures import figures                            # noqa: E402
 
 WAKE_NS = 2.0
 LEG_LEVELS = (0.7, 1.0, 1.3)
-INJECTION_NS = 4
+# The current into Sleep_Local is read this long after the legs turn on: p1sense
+# keeps coupling charge into it for 20 to 40 ns after phase 1 (at ss_n40C_1v62),
+# and the legs start overdriven while their bias settles. The charge beyond the
+# settled current until then is the injection, spread in the model over twice its
+# centroid, so that the even spread has the charge and the centroid measured.
+SETTLED_NS = (30, 34)
+# Sleep_Local moves to a level this long after the legs turn on
+LEVEL_MOVE_NS = 12
+# window after the legs turn on in which the phase deck reads the rise of Sleep_Local
+RAMP_NS = (3, 6)
+# Sleep_Local of the legs deck stops this far past the phase-1 stop level, so
+# that the phase-1 sensor trips as in a wake-up
+STOP_MARGIN_V = 0.02
 MILLER_NS = 20
+# VGND starts to fall this long after sleep_global, once the current into Sleep_Local
+# has settled: p1sense keeps coupling charge into it for 20 to 40 ns after phase 1,
+# and a drift of the reference current reads as gate-drain charge
+MILLER_START_NS = 40
 PLATEAU_A = 8e-3
 # Sleep_Local ramps (V/ns) through the p3sense trip, and the levels it then holds for P3
 TRIP_RAMPS = ((0.02, 0.62), (0.08, 0.85))
@@ -84,8 +101,8 @@ def phase_deck(settings):
         "let sl_high = 0.8 * sl_stop",
         "meas tran t_low when v(sl)=$&sl_low rise=1",
         "meas tran t_high when v(sl)=$&sl_high rise=1",
-        "let t_ramp_a = t_p2_on + 3n",
-        "let t_ramp_b = t_p2_on + 6n",
+        f"let t_ramp_a = t_p2_on + {RAMP_NS[0]}n",
+        f"let t_ramp_b = t_p2_on + {RAMP_NS[1]}n",
         "meas tran sl_ramp_a find v(sl) at=$&t_ramp_a",
         "meas tran sl_ramp_b find v(sl) at=$&t_ramp_b",
         "let p1_on_ns = (t_p1_on - t_sg) * 1e9",
@@ -95,47 +112,82 @@ def phase_deck(settings):
         "let p1_start_ns = (t_low - t_sg) * 1e9 - 0.2 * sl_stop / p1_rate_v_per_ns",
         "let stop_v = sl_stop",
         "let ramp_sl_v = sl_ramp_a",
-        "let ramp_v_per_ns = (sl_ramp_b - sl_ramp_a) / 3",
+        f"let ramp_v_per_ns = (sl_ramp_b - sl_ramp_a) / {RAMP_NS[1] - RAMP_NS[0]}",
         "print p1_on_ns p1_off_ns p2_on_ns p1_rate_v_per_ns p1_start_ns stop_v ramp_sl_v ramp_v_per_ns",
     ], ["v(vdd)", "v(sleep_global)", "v(sl)", "v(xmodulator.p1_g)", "v(xmodulator.p2en_g)"])
     return "\n".join(lines) + "\n"
 
 
-def legs_deck(settings):
-    """Phase-2 current of every code into Sleep_Local held at each level."""
+def legs_sl(phase, level=None):
+    """Sleep_Local of the legs deck: the phase-1 ramp to just past the stop level,
+    so that the legs turn on as long after sleep_global as in a wake-up, then held
+    there, or moved to a level well before the settled current is read."""
+    start = WAKE_NS + phase["p1_start_ns"]
+    stop = start + phase["stop_v"] / phase["p1_rate_v_per_ns"]
+    held = phase["stop_v"] + STOP_MARGIN_V
+    points = [0, 0, start, 0, stop + STOP_MARGIN_V / phase["p1_rate_v_per_ns"], held]
+    if level is not None:
+        move = WAKE_NS + phase["p2_on_ns"] + LEVEL_MOVE_NS
+        points += [move, held, move + 1, level]
+    return "[ " + " ".join(f"{value:.6g}" for value in [point * (1e-9 if k % 2 == 0 else 1)
+                                                          for k, point in enumerate(points)]) + " ]"
+
+
+def legs_deck(settings, phase):
+    """Phase-2 current of every code into Sleep_Local held at each level, read once
+    it has settled, and the charge beyond it as phase 2 starts."""
+    stop_ns = WAKE_NS + phase["p2_on_ns"] + SETTLED_NS[1] + 4
     lines = ["* censlew model block: phase-2 leg current by code and level"] + preamble(settings) + [
         "vsupply vdd 0 {vdd}", *sleep_source(),
         "vlevel3 level3 0 0", "vlevel2 level2 0 0", "vlevel1 level1 0 0", "vlevel0 level0 0 0",
         "xcode level3 level2 level1 level0 code3 code2 code1 code0 vdd 0 code_tie",
         "xmodulator vdd vdd 0 vgnd sleep_global code3 code2 code1 code0 phase3 sl modulator",
         "xswitch sl vgnd 0 switch_array",
-        "vsl sl 0 1",
+        "vsl sl 0 pwl(0 0 1n 0)",
         "vvgnd vgnd 0 {vdd}",
-        ".tran 0.02n 24n",
+        f".tran 0.02n {stop_ns:.2f}n",
+    ]
+    settled = [
+        "run",
+        "let half = 0.5 * v(vdd)[0]",
+        "meas tran t_p2 when v(xmodulator.p2en_g)=$&half fall=1",
+        f"let t_a = t_p2 + {SETTLED_NS[0]}n",
+        f"let t_b = t_p2 + {SETTLED_NS[1]}n",
+        "meas tran i_leg avg i(vsl) from=$&t_a to=$&t_b",
     ]
     body = []
+    for code in range(16):
+        # Sleep_Local held past the stop level: the charge beyond the settled current
+        # from the legs turning on to the settled window, and its first moment
+        body += [f"alter @vsl[pwl] = {legs_sl(phase)}"]
+        body += [f"alter vlevel{bit} dc = {settings['vdd'] * ((code >> bit) & 1)}" for bit in range(4)]
+        body += settled + [
+            "let excess = i(vsl) - i_leg",
+            "let moment = (time - t_p2) * excess",
+            "meas tran q_on integ excess from=$&t_p2 to=$&t_a",
+            "meas tran m_on integ moment from=$&t_p2 to=$&t_a",
+            f"let leg_{code}_injection_fc = q_on * 1e15",
+            f"let leg_{code}_moment_fc_ns = m_on * 1e24",
+            f"print leg_{code}_injection_fc leg_{code}_moment_fc_ns",
+        ]
+        if code == 8:
+            # the current while the phase deck reads the ramp of Sleep_Local
+            body += [
+                f"let t_r0 = t_p2 + {RAMP_NS[0]}n",
+                f"let t_r1 = t_p2 + {RAMP_NS[1]}n",
+                "meas tran i_ramp avg i(vsl) from=$&t_r0 to=$&t_r1",
+                "let leg_ramp_ua = i_ramp * 1e6",
+                "print leg_ramp_ua",
+            ]
+        body.append("destroy all")
     for level_index, level in enumerate(LEG_LEVELS):
         for code in range(16):
-            body += [f"alter vsl dc = {level}"]
+            body += [f"alter @vsl[pwl] = {legs_sl(phase, level)}"]
             body += [f"alter vlevel{bit} dc = {settings['vdd'] * ((code >> bit) & 1)}" for bit in range(4)]
-            body += [
-                "run",
-                "let half = 0.5 * v(vdd)[0]",
-                "meas tran t_p2 when v(xmodulator.p2en_g)=$&half fall=1",
-                "let t_a = t_p2 + 10n",
-                "let t_b = t_p2 + 14n",
-                "meas tran i_leg avg i(vsl) from=$&t_a to=$&t_b",
+            body += settled + [
                 f"let leg_{level_index}_{code}_ua = i_leg * 1e6",
                 f"print leg_{level_index}_{code}_ua",
             ]
-            if level_index == 0:
-                # charge beyond the settled current while the legs and their bias turn on
-                body += [
-                    f"let t_c = t_p2 + {INJECTION_NS}n",
-                    "meas tran q_on integ i(vsl) from=$&t_p2 to=$&t_c",
-                    f"let leg_{code}_injection_fc = (q_on - i_leg * {INJECTION_NS}e-9) * 1e15",
-                    f"print leg_{code}_injection_fc",
-                ]
             if code == 15 and level_index == 1:
                 body += [
                     "let i_half = 0.5 * i_leg",
@@ -224,7 +276,7 @@ def switch_deck(settings):
 
 def miller_deck(settings, gate_v):
     """Gate-drain charge with Sleep_Local held at the plateau and VGND ramped down, phase 2 on."""
-    fall_start = WAKE_NS + 10
+    fall_start = WAKE_NS + MILLER_START_NS
     lines = ["* censlew model block: gate-drain charge at the plateau"] + preamble(settings) + [
         "vsupply vdd 0 {vdd}", *sleep_source(),
         "xcode vdd 0 0 0 code3 code2 code1 code0 vdd 0 code_tie",
@@ -294,7 +346,7 @@ def plateau_gate(gate, drain, current, vdd):
 def gate_drain_capacitance(folder, vdd):
     """C_gd of switch and core at each drain step of the grid, from the charge against VGND."""
     data = measure.read_wrdata(folder / "miller.txt", ["v(vgnd)", "q_gate"])
-    fall_start = (WAKE_NS + 10) * 1e-9
+    fall_start = (WAKE_NS + MILLER_START_NS) * 1e-9
     falling = (data["time"] > fall_start + 0.05e-9) & (data["time"] < fall_start + (MILLER_NS - 0.05) * 1e-9)
     steps = np.arange(DRAIN_STEPS + 1) * vdd / DRAIN_STEPS
     capacitance = model_fit.slope_at(steps, data["v(vgnd)"][falling], data["q_gate"][falling],
@@ -315,11 +367,23 @@ def charge_step(folder, vdd):
     return on - saturated
 
 
+def injection_ns(legs):
+    """Length of the even spread with the charge and the centroid of the injections."""
+    try:
+        return model_fit.even_spread([legs[f"leg_{code}_injection_fc"] for code in range(16)],
+                                     [legs[f"leg_{code}_moment_fc_ns"] for code in range(16)])
+    except MeasureError as error:
+        raise BenchError(f"injection: {error}") from None
+
+
 def parameters(settings, folder, phase, legs, trips, switch, domain):
     """Model parameters at the corner from the block decks."""
     vdd = settings["vdd"]
     leg_ua = [legs[f"leg_{level}_{code}_ua"] for level in range(3) for code in range(16)]
-    ramp_current = np.interp(phase["ramp_sl_v"], LEG_LEVELS, [leg_ua[16 * level + 8] for level in range(3)]) * 1e-6
+    # the current of the same window after the legs turn on, with Sleep_Local held near
+    # the stop level: the legs are still overdriven there, so the settled current
+    # would read Sleep_Local's capacitance low
+    ramp_current = legs["leg_ramp_ua"] * 1e-6
     if phase["ramp_v_per_ns"] <= 0:
         raise BenchError(f"Sleep_Local does not rise in phase 2 ({phase['ramp_v_per_ns']:g} V/ns)")
     c_sl_sat = ramp_current / (phase["ramp_v_per_ns"] * 1e9)
@@ -337,7 +401,7 @@ def parameters(settings, folder, phase, legs, trips, switch, domain):
         "p1_off_ns": phase["p1_off_ns"],
         "stop_v": phase["stop_v"],
         "p2_on_ns": phase["p2_on_ns"] + legs["leg_half_ns"],
-        "injection_ns": INJECTION_NS,
+        "injection_ns": injection_ns(legs),
         "c_sl_sat": c_sl_sat,
         "c_sl_on": c_sl_sat + charge_step(folder, vdd),
         "c_gd_sat": c_gd[-1],
@@ -442,7 +506,10 @@ def main():
                              "p3_strong_ns"])
             if trip["flag_ns"] >= trip["ramp_end_ns"]:
                 raise BenchError(f"p3sense trips only after Sleep_Local stops at {fraction * vdd:.3f} V")
-            if trip["i_p3_first_ua"] <= 0 or trip["p3_first_ns"] >= trip["p3_strong_ns"]:
+            # The P3A figures of the slow ramp alone feed the model. On the fast ramp P3B
+            # can turn on within a nanosecond of the ramp's end, and its P3A window then
+            # reads the current that charges the switch gate along the ramp.
+            if not trips and (trip["i_p3_first_ua"] <= 0 or trip["p3_first_ns"] >= trip["p3_strong_ns"]):
                 raise BenchError(f"P3A does not conduct before P3B at {fraction * vdd:.3f} V")
             trip.update(hold=fraction * vdd, rate=rate)
             trips.append(trip)
@@ -452,9 +519,10 @@ def main():
         if switch["phase3_peak"] > 0.5 * vdd:
             raise BenchError("phase 3 started while VGND was ramped down with Sleep_Local held")
         domain = run_deck(folder, "domain", domain_deck(settings), ["c_domain_pf", "r_return_ohm"])
-        legs = run_deck(folder, "legs", legs_deck(settings),
-                        ["leg_half_ns"] + [f"leg_{level}_{code}_ua" for level in range(3) for code in range(16)]
-                        + [f"leg_{code}_injection_fc" for code in range(16)])
+        legs = run_deck(folder, "legs", legs_deck(settings, phase),
+                        ["leg_half_ns", "leg_ramp_ua"] + [f"leg_{level}_{code}_ua" for level in range(3) for code in range(16)]
+                        + [f"leg_{code}_injection_fc" for code in range(16)]
+                        + [f"leg_{code}_moment_fc_ns" for code in range(16)])
         params, leg_ua, injection_fc, switch_id, c_gd = parameters(settings, folder, phase, legs, trips, switch, domain)
         (folder / "params.svh").write_text(params_file(params, leg_ua, injection_fc, switch_id, c_gd, settings["name"]))
         grid = run_model(folder, levels)

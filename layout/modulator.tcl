@@ -410,7 +410,7 @@ well vdd
 col {B2_N1 n 1.68 0.15 vss p1_rawb p1t_b} {B2_P1 p 0.84 0.15 vdd p1_rawb p1t_b}
 col {B1_N1 n 0.42 0.5 vss p1_raw p1_rawb} {B1_P1 p 2 0.15 vdd p1_raw p1_rawb}
 col {} {LD1 p 0.55 4 vdd vss p1_raw}
-col {EN1 n 1 0.15 vss en1 p1_x} {}
+col {EN1 n 1 0.15 vss en1 p1_x} {RS1 p 0.42 0.5 vdd en1 p1_raw}
 fingers 8 {SN1 nl 3 0.15 p1_x sl p1_raw} {}
 col {SN3 nl 0.42 0.15 vgnd sl p3_x} {}
 col {EN3 n 1 0.15 p3_x en3 p3_raw} {}
@@ -427,8 +427,8 @@ col {SK2_N n 0.42 0.15 vss dis_on dis_b} {SK2_P p 0.84 0.15 vdd dis_on dis_b}
 col {N2G_NA n 0.42 0.15 vss dis_b n2g} {N2G_PA p 1.68 0.15 vdd dis_b n2g_m}
 col {N2G_NB n 0.42 0.15 n2g slhi vss} {N2G_PB p 1.68 0.15 n2g_m slhi n2g}
 col {D0_N n 0.42 0.15 vss p3_g p3on} {D0_P p 0.84 0.15 vdd p3_g p3on}
-col {D1_N n 0.42 1 vss p3on drv_d1} {D1_P p 0.42 1 vdd p3on drv_d1}
-col {D2_N n 0.42 1 vss drv_d1 drv_d2} {D2_P p 0.42 1 vdd drv_d1 drv_d2}
+col {D1_N n 0.42 0.5 vss p3on drv_d1} {D1_P p 0.42 0.5 vdd p3on drv_d1}
+col {D2_N n 0.42 0.5 vss drv_d1 drv_d2} {D2_P p 0.42 0.5 vdd drv_d1 drv_d2}
 col {D3_NA n 0.42 0.15 p3b_g p3on d3_m} {D3_PA p 0.84 0.15 vdd p3on p3b_g}
 col {D3_NB n 0.42 0.15 d3_m drv_d2 vss} {D3_PB p 0.84 0.15 p3b_g drv_d2 vdd}
 well vdd_pu
@@ -496,7 +496,7 @@ foreach k {0 1 2 3} {
     col [list C${k}_NB n 0.42 0.15 c${k}_m code$k vss] [list C${k}_PB p 0.84 0.15 g$k code$k vdd]
 }
 set bias_p {p 0.42 2}
-col {PARK n 0.42 0.15 vb bias_off vss} [list PBM {*}$bias_p dr pb vdd]
+col {PARK n 0.42 0.15 vb bias_off vss} [list PBM {*}$bias_p vb pb vdd]
 col {SA n 1 0.15 vss bias_on ras} [list PB {*}$bias_p vdd pb pb]
 col {SB n 2 0.15 pb bias_on rb0} {}
 well vdd_pu
@@ -519,8 +519,8 @@ tracks {bias_on sl} {p2en_g code0 code1 code2 code3} {bias_off} {p2on pb} {ras} 
     {rb0} {dr} {db} {d0} {d1} {d2} {d3} {vb}
 
 # Bias resistors as straight segments in series over the phase-2 strip
-set resistor_length 29
-set chains {RB 8 vss rb0 RA 5 ras dr}
+# RA segments are 24 um against 29 um for RB: the shorter RA sets the unit current
+set chains {RB 8 29 vss rb0 RA 5 24 ras vb}
 
 # Drawing
 load modulator
@@ -549,17 +549,17 @@ proc at {name device} {
 # the bottom when its count is even. Each end drops on met3 to its track in
 # the phase-2 strip.
 set segments 0
-foreach {chain count first last} $chains { incr segments $count }
+foreach {chain count length first last} $chains { incr segments $count }
 set bank_y [expr {$strip_top(phase2) + 2.0}]
 set bank_x [expr {[at phase2 SB] - ($segments - 1) * 1.2}]
-set head [expr {$resistor_length + 4.16}]
 set k 0
-foreach {chain count first last} $chains {
+foreach {chain count length first last} $chains {
+    set head [expr {$length + 4.16}]
     for {set j 0} {$j < $count} {incr j} {
         set x [expr {$bank_x + ($k + $j) * 1.2}]
         box [on_grid [expr {$x - 0.175}]]um [on_grid $bank_y]um [on_grid [expr {$x - 0.175}]]um [on_grid $bank_y]um
         magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ${chain}_$j \
-            w 0.35 l $resistor_length nx 1 m 1 guard 0
+            w 0.35 l $length nx 1 m 1 guard 0
         if {$j < $count - 1} {
             set link_y [expr {$j % 2 ? $bank_y + 0.4 : $bank_y + $head - 1.6}]
             paint_box metal1 [expr {$x - 0.125}] $link_y [expr {$x + 1.325}] [expr {$link_y + 1.2}]
@@ -570,7 +570,7 @@ foreach {chain count first last} $chains {
         [expr {$bank_y + ($count % 2 ? $head - 1.0 : 1.0)}]]
     incr k $count
 }
-foreach net {rb0 ras dr} {
+foreach net {rb0 ras vb} {
     lassign $ends($net) x end_y
     via1_at $x $end_y
     via2_at $x $end_y

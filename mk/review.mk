@@ -95,7 +95,7 @@ load-check: deps netlists
 # of the signed-off configuration.
 define mismatch_sim
 	@mkdir -p $(REVIEW_BUILD); rm -f $(REVIEW_BUILD)/$(1).status
-	@status=0; signoff sim $(REVIEW_CONFIG) $(2) --corner $(3) --samples 10 -j $(REVIEW_JOBS) \
+	@status=0; signoff sim $(REVIEW_CONFIG) $(2) --corner $(3) --samples $(or $(6),10) -j $(REVIEW_JOBS) \
 	  --out $(REVIEW_BUILD)/$(1) $(REVIEW_FLAGS) > $(REVIEW_BUILD)/$(1).log 2>&1 || status=1; \
 	grep '^row ' $(REVIEW_BUILD)/$(1).log; \
 	runs=$$(for log in $(REVIEW_BUILD)/$(1)/spec/$(2)/*/$(5); do echo "$$(basename $$(dirname $$log))=$$log"; done); \
@@ -113,3 +113,13 @@ mismatch: review-ready
 review-energy: review-ready
 	$(call review_sim,energy_leaves,energy_leaves,tt,e_nonoverlap_pj$(comma)e_p1sense_pj$(comma)e_p3sense_pj$(comma)e_driver_pj$(comma)e_p2pull_pj$(comma)gate_pj$(comma)energy_pj,run.log)
 	$(call review_status,energy_leaves)
+
+# Spread of the phase-2 current: 30 fixed-seed samples of benches/review/p2_current.sp
+# at each corner, judged by the review row p2_current_spread, and the relative
+# sigma with its 90% upper bound
+.PHONY: review-spread
+review-spread: review-ready
+	$(call mismatch_sim,spread,p2_current,$(MAIN_CORNERS),i_p2_ua,run.log,30)
+	@$(PYTHON) tools/censlew/spread.py --figure i_p2_ua --samples 30 $(REVIEW_BUILD)/spread/spec/p2_current \
+	  | tee $(REVIEW_BUILD)/spread.md; [ $${PIPESTATUS[0]} = 0 ] || echo 1 > $(REVIEW_BUILD)/spread.status
+	$(call review_status,spread)

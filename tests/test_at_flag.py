@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
-from censlew.at_flag import at_flag, main, read_figures, read_sweep   # noqa: E402
+from censlew.at_flag import at_flag, main, range_margins, read_figures, read_sweep   # noqa: E402
 from censlew.measure import MeasureError                             # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -57,6 +57,7 @@ def test_known_sweep(tmp_path):
     result = at_flag(read_sweep(write_sweep(tmp_path, known_rows()), CORNER))
     # 25.0 ns lies a quarter of the way from code 10 (25.2 ns) to code 11 (24.4 ns)
     assert (result["code_low"], result["code_high"]) == (10, 11)
+    assert result["code"] == pytest.approx(10.25, abs=1e-9)
     assert result["step_ns"] == pytest.approx(0.8, abs=1e-9)
     assert result["t_wake_ns"] == pytest.approx(34.1, abs=1e-9)
     assert result["bounce_mv"] == pytest.approx(15.125, abs=1e-9)
@@ -126,7 +127,27 @@ def test_non_monotonic_flag_fails():
 def test_command_line(tmp_path, capsys):
     folder = write_sweep(tmp_path, known_rows())
     assert main([f"{CORNER}={folder}"]) == 0
-    assert f"| {CORNER} | 10 and 11 | 0.80 ns | 34.10 ns | 15.12 mV |" in capsys.readouterr().out
+    assert f"| {CORNER} | 10 and 11 | 10.25 | 31.1% | 67.2% | 0.80 ns | 34.10 ns | 15.12 mV |" in capsys.readouterr().out
     assert main([f"{CORNER}={folder}", f"tt={folder}"]) == 1
     assert "| tt | failed:" in capsys.readouterr().out
     assert main([f"{folder}"]) == 1
+
+
+def test_range_margins_known():
+    # code 5 with a base leg of five units: ten units, code 15 gives twenty, code 0 five
+    above, below = range_margins(5.0)
+    assert above == pytest.approx(1.0)
+    assert below == pytest.approx(0.5)
+    # near the top the margin above shrinks and the one below grows
+    above, below = range_margins(14.0)
+    assert above == pytest.approx(20 / 19 - 1)
+    assert below == pytest.approx(1 - 5 / 19)
+
+
+def test_range_margins_outside_fail():
+    with pytest.raises(MeasureError):
+        range_margins(-0.5)
+    with pytest.raises(MeasureError):
+        range_margins(15.5)
+    with pytest.raises(MeasureError):
+        range_margins(3.0, base=0)

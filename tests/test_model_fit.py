@@ -158,3 +158,34 @@ def test_worst_error_with_a_missing_value_fails():
         model_fit.worst_error_pct([(float("nan"), 20.0)])
     with pytest.raises(MeasureError):
         model_fit.worst_error_pct([(-1.0, 20.0)])
+
+
+# even_spread
+
+def test_even_spread_of_a_uniform_pulse():
+    # 10 fC delivered evenly over 6 ns has its centroid at 3 ns: moment 30 fC ns
+    assert model_fit.even_spread([10.0], [30.0]) == pytest.approx(6.0)
+
+
+def test_even_spread_of_a_decay():
+    # an exponential with tau 5 ns: charge Q, centroid at tau, so twice tau
+    assert model_fit.even_spread([4.0, 6.0], [4.0 * 5, 6.0 * 5]) == pytest.approx(10.0)
+    # an early and a late injection weigh by their charge, in either order
+    assert model_fit.even_spread([1.0, 3.0], [1.0, 3.0 * 5]) == pytest.approx(2 * 16 / 4)
+    assert model_fit.even_spread([3.0, 1.0], [3.0 * 5, 1.0]) == pytest.approx(2 * 16 / 4)
+
+
+def test_even_spread_without_charge_fails():
+    with pytest.raises(MeasureError):
+        model_fit.even_spread([0.0, 0.0], [0.0, 0.0])
+    with pytest.raises(MeasureError):
+        model_fit.even_spread([-2.0], [4.0])
+
+
+def test_even_spread_garbled_fails():
+    with pytest.raises(MeasureError):
+        model_fit.even_spread([], [])
+    with pytest.raises(MeasureError):
+        model_fit.even_spread([1.0, 2.0], [1.0])
+    with pytest.raises(MeasureError):
+        model_fit.even_spread([1.0, float("nan")], [1.0, 2.0])

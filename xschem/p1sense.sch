@@ -31,6 +31,26 @@ C {lab_pin.sym} 100 30 0 1 {name=l1 sig_type=std_logic lab=raw}
 C {lab_pin.sym} 60 0 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {Reset} 300 -130 0 0 0.4 0.4 {}
+T {Pulls raw high as soon as en1 falls at the end of phase 1. With LD alone raw and x rose over 20 to 40 ns, and the gate charge of SN that this moves went into Sleep_Local as a current of up to 1 uA decaying through phase 2. Minimum size, so its drain adds little to raw.} 300 -100 0 0 0.3 0.3 {layer=4}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 380 0 0 0 {name=RS
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.14 / W'" nrs="'0.14 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 400 30 0 1 {name=l40 sig_type=std_logic lab=raw}
+C {lab_pin.sym} 360 0 0 0 {name=l41 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 400 -30 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 0 0 1 {name=l43 sig_type=std_logic lab=vdd}
 T {Sensor} 0 140 0 0 0.4 0.4 {}
 T {Short channel, because its threshold follows the switch over the corners far better than at L = 0.5. The trip while Sleep_Local rises is set by how fast SN can pull raw down, so SN is wide and split into eight fingers to keep the drain small. W is 24 rather than 48, because its gate sits on Sleep_Local and its channel is charged again from vdd through LD after every phase 1, and both count in the energy of each cycle.} 0 170 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 270 0 0 {name=SN

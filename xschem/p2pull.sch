@@ -57,17 +57,17 @@ C {lab_pin.sym} 320 0 0 0 {name=l6 sig_type=std_logic lab=bias_on}
 C {lab_pin.sym} 360 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {Difference resistor} 0 140 0 0 0.4 0.4 {}
-T {RA (five 29 um segments, about 130k) runs from the replica drain to ground, so it carries the replica current plus IB. The replica current is (Vsg(PB) - Vsg(R)) / RA, about 3.5 uA at tt, and no mirror error is multiplied: a threshold error counts only over that 0.4 V difference. SA is a plain switch at the ground end.} 0 170 0 0 0.3 0.3 {layer=4}
+T {RA (five 24 um segments, about 110k) runs from vb, the replica's gate, to ground, so it carries the replica current plus IB. The replica current is (Vsg(PB) - Vsg(R)) / RA, about 3.5 uA at tt, and no mirror error is multiplied: a threshold error counts only over that 0.4 V difference. SA is a plain switch at the ground end.} 0 170 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/res_high_po_0p35.sym} 340 270 0 0 {name=RA0
-L=29
+L=24
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 340 240 0 1 {name=l501 sig_type=std_logic lab=ra1}
-C {lab_pin.sym} 340 300 0 1 {name=l502 sig_type=std_logic lab=dr}
+C {lab_pin.sym} 340 300 0 1 {name=l502 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 320 270 0 0 {name=l503 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 270 0 0 {name=RA1
-L=29
+L=24
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 600 240 0 1 {name=l700 sig_type=std_logic lab=ra2}
 C {lab_pin.sym} 600 300 0 1 {name=l701 sig_type=std_logic lab=ra1}
 C {lab_pin.sym} 580 270 0 0 {name=l702 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 860 270 0 0 {name=RA2
-L=29
+L=24
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 860 240 0 1 {name=l703 sig_type=std_logic lab=ra3}
 C {lab_pin.sym} 860 300 0 1 {name=l704 sig_type=std_logic lab=ra2}
 C {lab_pin.sym} 840 270 0 0 {name=l705 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1120 270 0 0 {name=RA3
-L=29
+L=24
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1120 240 0 1 {name=l706 sig_type=std_logic lab=ra4}
 C {lab_pin.sym} 1120 300 0 1 {name=l707 sig_type=std_logic lab=ra3}
 C {lab_pin.sym} 1100 270 0 0 {name=l708 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1380 270 0 0 {name=RA4
-L=29
+L=24
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -219,7 +219,7 @@ C {lab_pin.sym} 3460 510 0 1 {name=l573 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3460 570 0 1 {name=l574 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 3440 540 0 0 {name=l575 sig_type=std_logic lab=vss}
 T {Replica feed} 0 680 0 0 0.4 0.4 {}
-T {PBM returns IB into the replica drain. RA has five segments and RB eight, so VDD cancels only in part. That leaves the code-8 current at the slow corner as high as at the fast one, where the search needs it.} 0 710 0 0 0.3 0.3 {layer=4}
+T {PBM returns IB into vb. RA has five 24 um segments and RB eight 29 um segments, so VDD cancels only in part, and the code-8 current still rises about 2.4 times from ss_n40C_1v62 to ff_85C_1v98, mostly with the Vsg difference over process and temperature. The length of RA places the current of a 25 ns flag near the middle of the code range at every corner.} 0 710 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 340 810 0 0 {name=PBM
 L=2
 W=0.42
@@ -236,10 +236,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 360 780 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 810 0 0 {name=l54 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 360 840 0 1 {name=l55 sig_type=std_logic lab=dr}
+C {lab_pin.sym} 360 840 0 1 {name=l55 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 360 810 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {Replica} 0 950 0 0 0.4 0.4 {}
-T {Six diode-connected units, 0.42/1 like the legs, about 0.6 uA a unit at tt. Six rather than three, so the replica's own area and gm keep its share of the spread and the vb settling in hand. ER is a plain pfet 1/0.15: an hvt enable barely conducts with its source at the replica drain (0.86 V), and vb then crept up over 20 ns. Its leakage in sleep is about 50 nA at ff_85C_1v98.} 0 980 0 0 0.3 0.3 {layer=4}
+T {Six diode-connected units, 0.42/1 like the legs, about 0.6 uA a unit at tt. Six rather than three, so the replica's own area and gm keep its share of the spread and the vb settling in hand. ER, a plain pfet 1/0.15, sits in series between the replica drains and vb, so it only carries the replica current and drops about 0.24 V at tt. Across the diode, from vb to the drains with RA and PBM on the drain side, it conducted weakly with its source near 0.72 V and left vb rising for 30 ns after the bias turned on. In sleep it stops the replica from feeding PARK.} 0 980 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 80 1080 0 0 {name=R0
 L=1
 W=0.42
@@ -367,7 +367,7 @@ C {lab_pin.sym} 2660 1080 0 0 {name=l90 sig_type=std_logic lab=bias_off}
 C {lab_pin.sym} 2700 1110 0 1 {name=l91 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 2700 1080 0 1 {name=l92 sig_type=std_logic lab=vdd_pu}
 T {Park} 0 1220 0 0 0.4 0.4 {}
-T {Holds vb at ground while the bias is off, so the replica starts from below and the legs start overdriven. The leg current then falls to within 10% of its final value 4 to 14 ns after the legs turn on. The units are on in sleep and only the enables stop their leakage.} 0 1250 0 0 0.3 0.3 {layer=4}
+T {Holds vb at ground while the bias is off, so the replica starts from below and the legs start overdriven. With Sleep_Local held at 0.8 V and code 8 the leg current stays within 10% of its final value from 4.9 ns after the legs turn on at tt, 6.3 ns at ss_n40C_1v62 and 4.0 ns at ff_85C_1v98, and reaches 90% within 0.23 ns. The units are on in sleep and only the enables stop their leakage.} 0 1250 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 80 1350 0 0 {name=PARK
 L=0.15
 W=0.42

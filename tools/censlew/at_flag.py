@@ -9,6 +9,8 @@ from .measure import MeasureError
 
 TARGET_FLAG_NS = 25.0
 CODES = range(16)
+# units of leg current: the base leg has five units and code k adds k (p2pull)
+BASE_UNITS = 5
 NAMES = ("code", "t_flag_ns", "t_wake_ns", "bounce_mv")
 
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -72,12 +74,22 @@ def at_flag(rows, target=TARGET_FLAG_NS):
     step = low["t_flag_ns"] - high["t_flag_ns"]
     fraction = (low["t_flag_ns"] - target) / step
     return {
+        "code": low["code"] + fraction,
         "code_low": int(low["code"]),
         "code_high": int(high["code"]),
         "step_ns": step,
         "t_wake_ns": low["t_wake_ns"] + fraction * (high["t_wake_ns"] - low["t_wake_ns"]),
         "bounce_mv": low["bounce_mv"] + fraction * (high["bounce_mv"] - low["bounce_mv"]),
     }
+
+
+def range_margins(code, base=BASE_UNITS, top=CODES[-1]):
+    """How far the current of code 15 lies above, and that of code 0 below, the
+    current of a fractional code, as fractions of it, with the legs in units."""
+    if not 0 <= code <= top or base <= 0:
+        raise MeasureError(f"code {code:g} outside 0 to {top} or base of {base:g} units")
+    units = base + code
+    return (base + top) / units - 1, 1 - base / units
 
 
 def main(argv=None):
@@ -87,8 +99,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     failed = False
-    print("| corner | codes | step | wake-up | bounce |")
-    print("|---|---|---|---|---|")
+    print("| corner | codes | code at the flag | code 15 above | code 0 below | step | wake-up | bounce |")
+    print("|---|---|---|---|---|---|---|---|")
     for item in args.runs:
         corner, separator, folder = item.partition("=")
         try:
@@ -96,10 +108,12 @@ def main(argv=None):
                 raise MeasureError(f"{item}: expected CORNER=FOLDER")
             result = at_flag(read_sweep(folder, corner), args.flag)
         except MeasureError as error:
-            print(f"| {corner} | failed: {error} | | | |")
+            print(f"| {corner} | failed: {error} | | | | | | |")
             failed = True
             continue
-        print(f"| {corner} | {result['code_low']} and {result['code_high']} | {result['step_ns']:.2f} ns "
+        above, below = range_margins(result["code"])
+        print(f"| {corner} | {result['code_low']} and {result['code_high']} | {result['code']:.2f} "
+              f"| {100 * above:.1f}% | {100 * below:.1f}% | {result['step_ns']:.2f} ns "
               f"| {result['t_wake_ns']:.2f} ns | {result['bounce_mv']:.2f} mV |")
     return 1 if failed else 0
 

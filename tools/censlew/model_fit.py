@@ -90,3 +90,17 @@ def worst_error_pct(pairs):
             raise MeasureError(f"point with model {model} and reference {reference} cannot be compared")
         worst = max(worst, abs(model - reference) / reference * 100)
     return worst
+
+
+def even_spread(charges, moments):
+    """Length of the even spread that carries the summed charge with its centroid:
+    twice the first moment over the charge (charge in fC, moment in fC ns)."""
+    charges = np.asarray(charges, dtype=float)
+    moments = np.asarray(moments, dtype=float)
+    if charges.size == 0 or charges.shape != moments.shape or not np.all(np.isfinite(charges)) \
+            or not np.all(np.isfinite(moments)):
+        raise MeasureError("charges and moments must be finite and come in pairs")
+    charge, moment = charges.sum(), moments.sum()
+    if charge <= 0 or moment <= 0:
+        raise MeasureError(f"no charge to spread ({charge:g} fC, {moment:g} fC ns)")
+    return 2 * moment / charge
