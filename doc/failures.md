@@ -186,3 +186,61 @@ Once RA was taken from the replica drain, ER carried no steady current and its
 source sat at about 0.86 V at tt, so the hvt enable barely conducted and vb crept
 up for 20 ns. ER is now a plain pfet_01v8 1/0.15, which leaks about 50 nA in sleep
 at ff_85C_1v98 (standby 54 nA against 200 nA).
+
+## The replica enable across the replica's diode
+With RA and PBM on the replica drain and ER between that drain and vb, ER's
+source sat near 0.72 V at tt with its gate at ground once the bias was on, so it
+conducted weakly and vb reached its level only 30 to 40 ns after the bias turned
+on (a scratch deck of p2pull through signoff sim on the schematic). The legs ran
+up to 50% over their settled current through phase 2. The code sweep was read on
+that current, but the model bench took the current 10 to 14 ns after the legs
+turned on as the settled one, and the row model_agreement read 13.5% at tt. RA
+and PBM now sit on vb, and ER carries only the replica current, in series with the
+replica's drains, so vb settles with the replica's own gm: within 10% of the leg
+current 4.2 ns after the legs turn on at tt, 5.5 ns at ss_n40C_1v62 and 3.4 ns at
+ff_85C_1v98 (`make review-p2-step`, schematic).
+
+## Charge of the phase-1 sensor after phase 1
+When en1 fell at the end of phase 1, only the weak load LD pulled raw up, so raw
+and x of p1sense rose over 20 to 40 ns, and the gate charge of SN (24 um wide, on
+Sleep_Local) moved with them into Sleep_Local: a current of 0.81 uA 10 to 14 ns
+after the legs turned on at tt, decaying through phase 2. It was found by
+metering each leaf's Sleep_Local pin in a scratch copy of the modulator level
+(signoff sim, schematic). RS, an hvt 0.42/0.5 pull-up of raw gated by en1, ends
+it within a few ns. At L 0.15 RS put the charge in at once as phase 2 began, and
+the bounce at ff_n40C_1v98 at the 25 ns flag rose from 11.1 to 17.8 mV; at L 0.5
+it is 13.3 mV. At L 1 the column no longer fitted the tracks of the sense strip.
+
+## Model bench readings that hid each other's errors
+On the earlier core the model agreed within 2% partly because two readings erred
+in opposite directions: the leg current, read 10 to 14 ns after the legs turned
+on, still carried the decaying charge above (too much current), and the
+gate-drain charge came from a VGND ramp that started while that current still
+fell (too much capacitance). Once the bias and p1sense settled fast, cleaning
+one reading at a time left the model 10 to 32% off. Longer injection windows
+alone, tried first, gave 32.2% at tt. The bench now turns the legs on as long
+after sleep_global as in a wake-up, reads the settled current 30 to 34 ns after
+they turn on, counts the charge before that as the injection (spread over twice
+its centroid), starts the VGND ramp of the Miller deck 40 ns after sleep_global,
+and takes Sleep_Local's capacitance from the current of the window in which the
+phase deck reads its rise (the legs are still overdriven there, and the settled
+current had put the capacitance at 2.5 pF·0.1 instead of about 3.7·0.1 pF). The worst
+wake-up errors are then 2.7% at tt, 6.7% at ss_n40C_1v62 and 3.1% at ff_85C_1v98.
+
+## P3A check on the fast trip ramp
+At ss_n40C_1v62 the model bench stopped with "P3A does not conduct before P3B at
+1.377 V", on the hand-placed core of main as well (signoff sim of the model bench
+at that corner, 2026-12-25). On the 0.08 V/ns ramp P3B turned on 0.5 ns after the
+ramp ended, so the window before it read the current that charges the switch gate
+along the ramp (-15.9 uA). Only the slow ramp's P3A figures feed the model, so
+the check now applies to the slow ramp alone.
+
+## The range centred by the unit current alone
+After the bias settled fast, ss_n40C_1v62 needed about 20 units of leg current for
+a 25 ns flag, beyond code 15, while ff_85C_1v98 needed 8. A sweep of the RA and
+RB segment lengths at the eight corners and crossings (scratch copy of p2pull,
+signoff sim, schematic) showed the code-8 current changing 2.2 to 2.7 times from
+ss_n40C_1v62 to ff_85C_1v98 at every length, against 1.3 times for the current
+that the 25 ns flag needs, so the resistors cannot flatten it. RA went to 24 um
+segments, which centres the range (code 12.1 at ss_n40C_1v62, 1.8 at
+ff_85C_1v98) but leaves the fast corners on few units, with steps of 3.8 ns.
