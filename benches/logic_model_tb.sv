@@ -217,7 +217,7 @@ module logic_model_tb;
     high = scale;
     high_offset = offset;
     for (int index = 0; index < 12 && (low_offset > 0.0) == (high_offset > 0.0); index++) begin
-      next = (offset > 0.0 ? high : low) * step;
+      next = (offset > 0.0 ? low : high) * step;
       target_offset(target, next, offset);
       if (offset > 0.0) begin
         low = next;

@@ -367,7 +367,7 @@ C {lab_pin.sym} 2660 1080 0 0 {name=l90 sig_type=std_logic lab=bias_off}
 C {lab_pin.sym} 2700 1110 0 1 {name=l91 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 2700 1080 0 1 {name=l92 sig_type=std_logic lab=vdd_pu}
 T {Park} 0 1220 0 0 0.4 0.4 {}
-T {Holds vb at ground while the bias is off, so the replica starts from below and the legs start overdriven. With Sleep_Local held at 0.8 V and code 8 the leg current stays within 10% of its final value from 4.9 ns after the legs turn on at tt, 6.3 ns at ss_n40C_1v62 and 4.0 ns at ff_85C_1v98, and reaches 90% within 0.23 ns. The units are on in sleep and only the enables stop their leakage.} 0 1250 0 0 0.3 0.3 {layer=4}
+T {Holds vb at ground while the bias is off, so the replica starts from below and the legs start overdriven. With Sleep_Local held at 0.8 V and code 8 the leg current stays within 10% of its final value from 4.2 ns after the legs turn on at tt, 5.5 ns at ss_n40C_1v62 and 3.4 ns at ff_85C_1v98, and reaches 90% within 0.23 ns (make review-p2-step, 2026-12-25). The units are on in sleep and only the enables stop their leakage.} 0 1250 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 80 1350 0 0 {name=PARK
 L=0.15
 W=0.42

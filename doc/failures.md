@@ -244,3 +244,13 @@ ss_n40C_1v62 to ff_85C_1v98 at every length, against 1.3 times for the current
 that the 25 ns flag needs, so the resistors cannot flatten it. RA went to 24 um
 segments, which centres the range (code 12.1 at ss_n40C_1v62, 1.8 at
 ff_85C_1v98) but leaves the fast corners on few units, with steps of 3.8 ns.
+
+## Scale bracket of the logic bench that never grew
+On the new core the logic bench around the model failed at code 15 with "no leg
+scale brackets the target" (signoff run of signoff/censlew.toml, 2026-12-25). Its
+first guess of the leg scale for code 15 was 0.43 against about 0.47 needed, more
+than one 10% step away. The bracket loop grew each new try from the first guess
+rather than from the last one, so it tried 0.47 twelve times over and never got
+further. It now steps on from the last scale on the late side (or the early side),
+and the bench ends with no failure, code 15 at a leg scale of 0.4714 (`signoff sim
+signoff/censlew.toml logic --corner tt --samples 0`).
