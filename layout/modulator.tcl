@@ -410,7 +410,7 @@ well vdd
 col {B2_N1 n 1.68 0.15 vss p1_rawb p1t_b} {B2_P1 p 0.84 0.15 vdd p1_rawb p1t_b}
 col {B1_N1 n 0.42 0.5 vss p1_raw p1_rawb} {B1_P1 p 2 0.15 vdd p1_raw p1_rawb}
 col {} {LD1 p 0.55 4 vdd vss p1_raw}
-col {EN1 n 1 0.15 vss en1 p1_x} {RS1 p 0.42 0.5 vdd en1 p1_raw}
+col {EN1 n 1 0.15 vss en1 p1_x} {RS1 p 0.42 0.55 vdd en1 p1_raw}
 fingers 8 {SN1 nl 3 0.15 p1_x sl p1_raw} {}
 col {SN3 nl 0.42 0.15 vgnd sl p3_x} {}
 col {EN3 n 1 0.15 p3_x en3 p3_raw} {}
@@ -427,8 +427,8 @@ col {SK2_N n 0.42 0.15 vss dis_on dis_b} {SK2_P p 0.84 0.15 vdd dis_on dis_b}
 col {N2G_NA n 0.42 0.15 vss dis_b n2g} {N2G_PA p 1.68 0.15 vdd dis_b n2g_m}
 col {N2G_NB n 0.42 0.15 n2g slhi vss} {N2G_PB p 1.68 0.15 n2g_m slhi n2g}
 col {D0_N n 0.42 0.15 vss p3_g p3on} {D0_P p 0.84 0.15 vdd p3_g p3on}
-col {D1_N n 0.42 0.5 vss p3on drv_d1} {D1_P p 0.42 0.5 vdd p3on drv_d1}
-col {D2_N n 0.42 0.5 vss drv_d1 drv_d2} {D2_P p 0.42 0.5 vdd drv_d1 drv_d2}
+col {D1_N n 0.42 0.5 vss p3on drv_d1} {D1_P p 0.42 0.55 vdd p3on drv_d1}
+col {D2_N n 0.42 0.5 vss drv_d1 drv_d2} {D2_P p 0.42 0.55 vdd drv_d1 drv_d2}
 col {D3_NA n 0.42 0.15 p3b_g p3on d3_m} {D3_PA p 0.84 0.15 vdd p3on p3b_g}
 col {D3_NB n 0.42 0.15 d3_m drv_d2 vss} {D3_PB p 0.84 0.15 p3b_g drv_d2 vdd}
 well vdd_pu

@@ -267,7 +267,7 @@ def test_leaves_holds_the_six_cells_only():
 
 def test_reference_cells_are_complete():
     counts = {cell: len(reference(cell).devices) for cell in CELLS}
-    assert counts == {"driver": 27, "nonoverlap": 72, "p1sense": 7,
+    assert counts == {"driver": 27, "nonoverlap": 72, "p1sense": 8,
                       "p2pull": 72, "p3sense": 7, "switch_unit": 1}
 
 

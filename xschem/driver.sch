@@ -63,7 +63,7 @@ C {lab_pin.sym} 60 270 0 0 {name=l6 sig_type=std_logic lab=p3_g}
 C {lab_pin.sym} 100 240 0 1 {name=l7 sig_type=std_logic lab=vdd_pu}
 C {lab_pin.sym} 100 270 0 1 {name=l8 sig_type=std_logic lab=vdd_pu}
 T {Delay chain} 0 410 0 0 0.4 0.4 {}
-T {D1 and D2 at L = 0.5 give about 1 ns before the strong pull-up at ss_n40C_1v62 and less at the other corners. At L = 1 P3B came about 4 ns after the flag at ss_n40C_1v62 and held the wake-up there about 1 ns longer.} 0 440 0 0 0.3 0.3 {layer=4}
+T {D1 and D2 at L = 0.5 (0.55 for their hvt PMOS, since the kit's ss model of pfet_01v8_hvt at W 0.42 and L 0.4 to 0.5 leaks 0.4 to 8 uA with its gate off) give about 1 ns before the strong pull-up at ss_n40C_1v62 and less at the other corners. At L = 1 P3B came about 4 ns after the flag at ss_n40C_1v62 and held the wake-up there about 1 ns longer.} 0 440 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 80 540 0 0 {name=D0_P
 L=0.15
 W=0.84
@@ -101,7 +101,7 @@ C {lab_pin.sym} 320 540 0 0 {name=l14 sig_type=std_logic lab=p3_g}
 C {lab_pin.sym} 360 570 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 540 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 540 0 0 {name=D1_P
-L=0.5
+L=0.55
 W=0.42
 nf=1
 mult=1
@@ -137,7 +137,7 @@ C {lab_pin.sym} 840 540 0 0 {name=l22 sig_type=std_logic lab=p3on}
 C {lab_pin.sym} 880 570 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 540 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1120 540 0 0 {name=D2_P
-L=0.5
+L=0.55
 W=0.42
 nf=1
 mult=1

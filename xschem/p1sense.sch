@@ -32,9 +32,9 @@ C {lab_pin.sym} 60 0 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {Reset} 300 -130 0 0 0.4 0.4 {}
-T {Pulls raw high as soon as en1 falls at the end of phase 1. With LD alone raw and x rose over 20 to 40 ns, and the gate charge of SN that this moves went into Sleep_Local as a current of up to 1 uA decaying through phase 2. Minimum size, so its drain adds little to raw.} 300 -100 0 0 0.3 0.3 {layer=4}
+T {Pulls raw high as soon as en1 falls at the end of phase 1. With LD alone raw and x rose over 20 to 40 ns, and the gate charge of SN that this moves went into Sleep_Local as a current of up to 1 uA decaying through phase 2. Minimum width, so its drain adds little to raw; L 0.55 rather than 0.5, because the kit's ss model of pfet_01v8_hvt at W 0.42 and L 0.4 to 0.5 leaks 0.4 to 8 uA with its gate off.} 300 -100 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 380 0 0 0 {name=RS
-L=0.5
+L=0.55
 W=0.42
 nf=1
 mult=1

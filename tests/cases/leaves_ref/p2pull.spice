@@ -1,11 +1,11 @@
 .subckt p2pull p2en_g bias_on en1 c3 c2 c1 c0 sl vdd vdd_pu vss
 XBI_P bias_off bias_on vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XBI_N bias_off bias_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRA0 dr ra1 vss sky130_fd_pr__res_high_po_0p35 l=29
-XRA1 ra1 ra2 vss sky130_fd_pr__res_high_po_0p35 l=29
-XRA2 ra2 ra3 vss sky130_fd_pr__res_high_po_0p35 l=29
-XRA3 ra3 ra4 vss sky130_fd_pr__res_high_po_0p35 l=29
-XRA4 ra4 ras vss sky130_fd_pr__res_high_po_0p35 l=29
+XRA0 vb ra1 vss sky130_fd_pr__res_high_po_0p35 l=24
+XRA1 ra1 ra2 vss sky130_fd_pr__res_high_po_0p35 l=24
+XRA2 ra2 ra3 vss sky130_fd_pr__res_high_po_0p35 l=24
+XRA3 ra3 ra4 vss sky130_fd_pr__res_high_po_0p35 l=24
+XRA4 ra4 ras vss sky130_fd_pr__res_high_po_0p35 l=24
 XSA ras bias_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSB pb bias_on rb0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -17,7 +17,7 @@ XRB4 rb4 rb5 vss sky130_fd_pr__res_high_po_0p35 l=29
 XRB5 rb5 rb6 vss sky130_fd_pr__res_high_po_0p35 l=29
 XRB6 rb6 rb vss sky130_fd_pr__res_high_po_0p35 l=29
 XRB rb vss vss sky130_fd_pr__res_high_po_0p35 l=29
-XPBM dr pb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPBM vb pb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR0 dr vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR1 dr vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR2 dr vb vdd_pu vdd_pu sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -254,3 +254,16 @@ rather than from the last one, so it tried 0.47 twelve times over and never got
 further. It now steps on from the last scale on the late side (or the early side),
 and the bench ends with no failure, code 15 at a leg scale of 0.4714 (`signoff sim
 signoff/censlew.toml logic --corner tt --samples 0`).
+
+## A leaking bin of the kit's hvt PMOS at ss
+The standby run at the crossings (`make review-crossings`, 2026-12-25) read
+390 nA at ss_85C_1v62 and 18 nA at ss_n40C_1v62 against 0.5 nA at tt. An
+operating point of the standby bench at ss_85C_1v62 (a scratch deck through
+signoff sim, schematic, not kept) put 389 nA through D2_P of the driver, an hvt
+0.42/0.5 with its gate at VDD. A scratch deck of single devices, gate and source
+at VDD, gave 0.40 uA for pfet_01v8_hvt 0.42/0.5, 4.9 uA at 0.42/0.45 and 8.2 uA at
+0.42/0.4 at ss_85C_1v62 (18 nA, 2.9 uA and 5.9 uA at ss_n40C_1v62), and about 2 pA at
+0.42/0.55, 0.5/0.5, 0.42/0.35 and at tt and ff for every size. The kit's ss model
+of that bin is not physical. D1_P, D2_P and RS of p1sense, the three devices of
+that size, went to L 0.55, and the leaf references of the netlist test follow
+the schematic changes of this issue.
