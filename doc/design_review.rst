@@ -8,7 +8,8 @@ the first circuit added R9 to R20. The table keeps each finding, what was done
 about it and the run that covers it. R1 to R8 and I1 to I3 were run on 2026-12-23
 on the schematic of that time. R9 to R20 were run on 2026-12-24, on the schematic
 unless a row names the extracted core. R21 to R25 come from a review of the drawn
-core. The review decks live in benches/review. Until R23 they ran through a runner
+core and were run on 2026-12-25 on the extracted core of the final layout, through
+``signoff sim`` or ``signoff run``; R12 and R18 carry figures of those runs too. The review decks live in benches/review. Until R23 they ran through a runner
 of the project's own outside signoff; since then every review run is a make target
 that calls ``signoff sim`` on the review configuration (review/censlew.toml), which
 adds the crossings and per-sample rows to the signed-off configuration and writes
@@ -42,12 +43,12 @@ build/review/NAME.csv.
      - Sleep_Global dropped during phase 2 or 3 cuts the switch current within a fraction of a ns.
      - high
      - The search holds each trial for 16 cycles, and the discharge is two-stage with Sleep_Local falling at about 0.2 V/ns through the switch threshold.
-     - ``make review-abort`` at the reset code. Aborting at 27 ns gives at most 14.1 mV. Aborting at 15 ns, on the plateau, gives 20.1 mV at tt, 8.1 mV at ss_n40C_1v62, 7.8 mV at ff_85C_1v98 and 16.2 mV at ff with the domain capacitor high, inside the 25 mV limit. The first run showed 25.5 mV at tt, which came from the bench's own return driver (see the failure notes). The worst bounce over the trials of the search (figure bounce_trials_mv) is 19.6 mV, because trials never abort.
+     - ``make review-abort`` at the reset code. Aborting at 27 ns gives at most 14.1 mV. Aborting at 15 ns, on the plateau, gives 20.1 mV at tt, 8.1 mV at ss_n40C_1v62, 7.8 mV at ff_85C_1v98 and 16.2 mV at ff with the domain capacitor high, inside the 25 mV limit. The first run showed 25.5 mV at tt, which came from the bench's own return driver (see the failure notes). The worst bounce over the trials of the search (figure bounce_trials_mv) is 19.6 mV, because trials never abort. On the final core (``make review-abort``, ``signoff sim`` on the review configuration, 2026-12-25) the worst abort bounce is 15.7 mV at tt, 11.2 mV at ss_n40C_1v62 and 20.2 mV at ff_85C_1v98 (abort at 6.5 ns), and the worst over the trials of the signoff run's searches 17.4 mV (ff_85C_1v98).
    * - R5
      - P1 overshoots past the switch threshold because of the delay around the phase-1 loop.
      - medium
      - P1 is weak (hvt, L 0.3 um) and is turned off from the sensor through one gate, and the sensor output is buffered to keep its node small.
-     - ``make review-phase1-stop``. Sleep_Local when P1 turns off is 633 mV at tt, 653 mV at ss_n40C_1v62 and 626 mV at ff_85C_1v98 (593 mV at ss, 85 C, 1.62 V and 565 mV at ff, 85 C, 1.62 V, against 553 and 469 mV), against a switch threshold (100 nA x W/L) of 554, 655 and 459 mV. The stop is not 100 mV below the threshold at any corner, and at ff it lies 167 mV above. Still open: the lvt sensor trips near 0.49 V in DC but about 0.14 V later while Sleep_Local rises, and lvt and nfet_01v8 thresholds lie closer than planned at ff.
+     - ``make review-phase1-stop``. Sleep_Local when P1 turns off is 633 mV at tt, 653 mV at ss_n40C_1v62 and 626 mV at ff_85C_1v98 (593 mV at ss, 85 C, 1.62 V and 565 mV at ff, 85 C, 1.62 V, against 553 and 469 mV), against a switch threshold (100 nA x W/L) of 554, 655 and 459 mV. The stop is not 100 mV below the threshold at any corner, and at ff it lies 167 mV above. Still open: the lvt sensor trips near 0.49 V in DC but about 0.14 V later while Sleep_Local rises, and lvt and nfet_01v8 thresholds lie closer than planned at ff. On the final core (``make review-phase1-stop``, 2026-12-25) the stop lies 151, 141 and 148 mV above the switch threshold at the three corners and 120 to 168 mV above at the crossings; see R13.
    * - R6
      - The trim range and step must cover the corners and mismatch, and one step must stay under about 4 ns.
      - medium
@@ -62,7 +63,7 @@ build/review/NAME.csv.
      - While VDD ramps with sleep_global low, VGND couples Sleep_Local up through the switch overlap.
      - medium, no row
      - None needed in the circuit, because the switch stays in deep subthreshold.
-     - ``make review-power-up``. Peak Sleep_Local is 228 mV (1 us ramp) and 155 mV (100 us) at tt, and 284 mV and 220 mV at ss_n40C_1v62, below the switch threshold of 554 and 655 mV. The peak ground current is 128 uA at tt and 135 uA at ss with the 1 us ramp, most of it the charging of the domain capacitor.
+     - ``make review-power-up``. Peak Sleep_Local is 228 mV (1 us ramp) and 155 mV (100 us) at tt, and 284 mV and 220 mV at ss_n40C_1v62, below the switch threshold of 554 and 655 mV. The peak ground current is 128 uA at tt and 135 uA at ss with the 1 us ramp, most of it the charging of the domain capacitor. On the final core (``make review-power-up``, 2026-12-25): 260 and 176 mV at tt and 329 and 256 mV at ss_n40C_1v62, against switch thresholds of 574 and 674 mV read by the same harness; peak ground current 82.5 and 40.6 uA with the 1 us ramp.
    * - I1
      - A search started while the domain is awake begins its first trial with VGND still low, and the top bit is cleared wrongly.
      - high
@@ -97,22 +98,22 @@ build/review/NAME.csv.
      - A wake-up aborted near the end of phase 1 at ff_85C_1v98 with the reset code put 57 to 109 mV on the always-on ground. The low detector that releases the strong discharge N2 tripped at 0.64 to 0.79 V, above the switch threshold, so N2 pulled Sleep_Local from 0.78 V to 0.04 V in about 0.2 ns while the switch carried about 10 mA.
      - high
      - The low detector is skewed further (SK_N 8/0.15, SK_P hvt 0.55/8). Its DC trip lies 93 mV below the switch threshold at tt, 175 mV at ss_n40C_1v62 and 49 mV at ff_85C_1v98, and 60 to 145 mV below at the crossings, so the weak N1 carries Sleep_Local through the threshold before N2 turns on. For the energy row its load later became SK_P hvt 0.42/4 in series with SK_L hvt 0.55/8 (gate tied low), which trips within 6 mV of the single device with 1.7 um2 of gate on Sleep_Local in place of 4.4, and SK_N went to 6/0.15. The DC trip of that last step was not measured on its own; the abort sweep below covers it.
-     - ``make review-abort`` sweeps the abort time every 0.5 ns through the first 8 ns and every 2 ns up to 32 ns at the three corners, at the reset code, on the schematic. The worst bounce is 14.1 mV at tt (abort at 24 ns), 10.6 mV at ss_n40C_1v62 (32 ns) and 16.0 mV at ff_85C_1v98 (18 ns). In the first 8 ns it is at most 7.2, 3.8 and 11.2 mV. Sleep_Local ends below 0.1 mV in every case. The first circuit gave 49.5 and 62.9 mV for aborts at 4 and 5 ns at ff in the same deck. On the final extracted core (``make review-abort CORE=extracted``) the worst abort bounce is 13.6 mV at tt (abort at 14 ns), 12.4 mV at ss_n40C_1v62 (22 ns) and 15.5 mV at ff_85C_1v98 (10 ns), at most 11.4, 6.7 and 15.4 mV in the first 8 ns, and Sleep_Local ends below 0.1 mV in all 84 runs.
+     - ``make review-abort`` sweeps the abort time every 0.5 ns through the first 8 ns and every 2 ns up to 32 ns at the three corners, at the reset code, on the schematic. The worst bounce is 14.1 mV at tt (abort at 24 ns), 10.6 mV at ss_n40C_1v62 (32 ns) and 16.0 mV at ff_85C_1v98 (18 ns). In the first 8 ns it is at most 7.2, 3.8 and 11.2 mV. Sleep_Local ends below 0.1 mV in every case. The first circuit gave 49.5 and 62.9 mV for aborts at 4 and 5 ns at ff in the same deck. On the final extracted core (``make review-abort CORE=extracted``) the worst abort bounce is 13.6 mV at tt (abort at 14 ns), 12.4 mV at ss_n40C_1v62 (22 ns) and 15.5 mV at ff_85C_1v98 (10 ns), at most 11.4, 6.7 and 15.4 mV in the first 8 ns, and Sleep_Local ends below 0.1 mV in all 84 runs. On the final core (``make review-abort``, 2026-12-25): 15.7, 11.2 and 20.2 mV at most, 15.2, 6.7 and 20.2 mV in the first 8 ns, Sleep_Local below 0.1 mV in all 84 runs.
    * - R10
      - The overlap on deactivation was 44.8 uA at tt and 42.6 uA at ff_85C_1v98 against 50 uA. Read from the cycle bench's waveforms, the peak came about 9 ns after sleep_global fell, when N2 pulled Sleep_Local from 0.64 V to 0.09 V in 0.2 ns. It was displacement current from vdd_pu through the drain capacitance of P3B, not conduction while p3b_g sat near mid-supply. On the first extracted core it rose to 61 uA at tt and 73 uA at ff.
      - medium
      - The fix of R9. With the hand-over to N2 below the switch threshold, Sleep_Local no longer falls sharply from 0.6 V.
-     - The cycle bench on the schematic (``signoff sim signoff/censlew.toml cycle --samples 0``) gives 3.2 uA at tt, 2.3 uA at ss_n40C_1v62 and 3.0 uA at ff_85C_1v98. ``signoff run signoff/modulator.toml`` on the extracted core (core_cycle) gives 3.6 to 6.3 uA over the three corners, against a target of 25 uA. The crossings and mismatch samples are in the corner tables.
+     - The cycle bench on the schematic (``signoff sim signoff/censlew.toml cycle --samples 0``) gives 3.2 uA at tt, 2.3 uA at ss_n40C_1v62 and 3.0 uA at ff_85C_1v98. ``signoff run signoff/modulator.toml`` on the extracted core (core_cycle) gives 3.6 to 6.3 uA over the three corners, against a target of 25 uA. The crossings and mismatch samples are in the corner tables. On the final core (``make review-crossings`` and ``make mismatch``, 2026-12-25) the overlap is 2.1 to 5.8 uA over the corners and crossings and 2.3 to 5.0 uA over ten samples at tt.
    * - R13
      - Phase 1 took about 5.5 ns at tt with the weak P1, and P1 still turned off 80 to 170 mV above the switch threshold at tt and ff, because the lvt sensor answers about 0.14 V late while Sleep_Local rises.
      - medium
      - P1 is an hvt 2/0.15 device behind a kit poly resistor of about 8 kohm, so its rate changes little over the corners, and p1sense uses a short-channel lvt sensor (48/0.15 in eight fingers, cut to 24 um later for the energy row, with RP1 at about 9 kohm) with a higher-tripping first buffer. Three attempts are recorded: a faster sensor with a stronger plain P1 (the rate then changed about three times between ss and tt), the resistor-set P1 (kept), and a slow finish near the stop with 30 to 80 kohm (the stop reached 50 mV below the threshold only with phase 1 near 10 ns). The stop target is not met and stays in the pending list. A tap on the P1 resistor feeding the sensor, which would lead Sleep_Local by the I·R drop, was not tried.
-     - ``make review-phase1-stop`` on the schematic. Sleep_global to P1 off is 2.43 ns at tt and 3.88 ns at ss_n40C_1v62 (met), overshoot at most 0.8 mV (met). P1 turns off 102 mV above the switch threshold at tt, 96 mV at ss_n40C_1v62 and 93 mV at ff_85C_1v98, and 56 to 124 mV above at the crossings (not met, target 50 mV below). On the final extracted core the flag bench (``signoff sim signoff/censlew.toml flag --samples 0``, reset code) puts P1 off 3.39 ns after sleep_global at tt, 5.59 ns at ss_n40C_1v62 and 2.30 ns at ff_85C_1v98 (time not met at tt and ss), 179, 168 and 166 mV above the switch threshold, with 6.2, 8.6 and 11.7 mV of overshoot (met). The wiring of the sensor's nodes (raw, x, p1t_b and p1_g, 11 to 17 fF each) slows the loop against the schematic.
+     - ``make review-phase1-stop`` on the schematic. Sleep_global to P1 off is 2.43 ns at tt and 3.88 ns at ss_n40C_1v62 (met), overshoot at most 0.8 mV (met). P1 turns off 102 mV above the switch threshold at tt, 96 mV at ss_n40C_1v62 and 93 mV at ff_85C_1v98, and 56 to 124 mV above at the crossings (not met, target 50 mV below). On the final extracted core the flag bench (``signoff sim signoff/censlew.toml flag --samples 0``, reset code) puts P1 off 3.39 ns after sleep_global at tt, 5.59 ns at ss_n40C_1v62 and 2.30 ns at ff_85C_1v98 (time not met at tt and ss), 179, 168 and 166 mV above the switch threshold, with 6.2, 8.6 and 11.7 mV of overshoot (met). The wiring of the sensor's nodes (raw, x, p1t_b and p1_g, 11 to 17 fF each) slows the loop against the schematic. On the final core (``make review-phase1-stop``, 2026-12-25): P1 off 3.44 ns after sleep_global at tt, 5.71 ns at ss_n40C_1v62 and 2.30 ns at ff_85C_1v98, stop 151, 141 and 148 mV above the switch threshold, overshoot at most 3.5 mV at every corner and crossing. Still open in the pending list.
    * - R12
      - The phase-2 leg current reached 90% of its value 4.1 ns after the legs turned on at tt and 21.7 ns at ss_n40C_1v62, against 2 ns. Read from the runs of the new bias, the old ss figure hid a preset that dragged the bias node to 0.18 V over the 11 ns of phase 1 at ss, so the ss legs started overdriven and the current was front-loaded.
      - medium
      - A new bias without a loop of its own. Two resistor branches, IA = (VDD - Vgs)/R through a diode NMOS and IB = (VDD - Vsg)/R through a diode PMOS, are mirrored one to one and their difference feeds a replica, so VDD cancels. The bias node is parked at ground in sleep and starts from below. The units are 0.42/0.5 (at L 2 the node took about 10 ns), and the replica sits behind the same kind of hvt enable as the legs, so replica and legs match within 1.3%. For the energy row the bias was later cut to a third of its current (about 8 uA in all): R of about 350 kohm in twelve 29 um segments, an lvt 1/0.5 NA, an hvt 0.42/1 PB and a replica of three units. A cut to two thirds again failed this target (90% after 5.8 ns at tt and 7.7 ns at ss_n40C_1v62) and was dropped.
-     - ``make review-p2-step`` at code 8 with Sleep_Local held at 0.8 V, on the schematic of the final design. 90% of the leg current comes 0.13 ns after the legs turn on at tt, 0.23 ns at ss_n40C_1v62 and 0.09 ns at ff_85C_1v98 (met), and the current stays within 10% after 3.04, 3.42 and 2.88 ns (1.08, 1.38 and 0.94 ns with the stronger first bias). The injected charge is 9.1, 4.6 and 13.4 fC, inside 20 fC, and the leg current at code 8 is 8.3, 6.9 and 10.1 uA.
+     - ``make review-p2-step`` at code 8 with Sleep_Local held at 0.8 V, on the schematic of the final design. 90% of the leg current comes 0.13 ns after the legs turn on at tt, 0.23 ns at ss_n40C_1v62 and 0.09 ns at ff_85C_1v98 (met), and the current stays within 10% after 3.04, 3.42 and 2.88 ns (1.08, 1.38 and 0.94 ns with the stronger first bias). The injected charge is 9.1, 4.6 and 13.4 fC, inside 20 fC, and the leg current at code 8 is 8.3, 6.9 and 10.1 uA. R22 then replaced this bias: RA from vb to ground, IB returned into vb by PBM, the replica of six 0.42/1 units behind ER in series with its drains, and vb parked at ground in sleep. On the schematic of the final design (``make review-p2-step``, ``signoff sim`` on the review configuration, 2026-12-25) 90% of the leg current comes 0.13 ns after the legs turn on at tt, 0.23 ns at ss_n40C_1v62 and 0.09 ns at ff_85C_1v98 (met), and the current stays within 10% after 4.23, 5.46 and 3.38 ns; the leg current at code 8 is 8.72, 5.40 and 12.77 uA. The charge beyond the settled current in the first 2 ns is 18.4, 11.8 and 21.8 fC: the 20 fC of R1 is missed at ff_85C_1v98, where the legs start overdriven from the parked vb, and stays in the pending list.
    * - R16
      - The planted fault edited xschem/nonoverlap.sch alone. Once the benches simulate the extracted core, that edit changes no simulated device and the fault is not caught.
      - high
@@ -137,4 +138,29 @@ build/review/NAME.csv.
      - The model bench needs leaf cells that the flat extraction removes: with the modulator as one drawn cell, block decks on p2pull, p3sense or driver have nothing to instantiate, or take the model's parameters from the schematic while the reference is the extracted core.
      - high
      - The model bench lists the modulator and the switch unit as its cells and runs every block deck on the extracted core at its ports, with Sleep_Local or VGND held by a bench source where a parameter needs it, and at the nets p1_g and p2en_g labelled in the core's top cell; phase3 marks the trip and the current into Sleep_Local gives the leg and P3 strengths. The switch's DC grid and gate-drain charge come from the switch unit at the corner.
-     - The model bench at the three corners (``make model-table``, 2026-12-24, and the model bench of the signoff run): the worst wake-up error against the whole circuit on the extracted core is 1.93% at tt, 5.57% at ss_n40C_1v62 and 7.29% at ff_85C_1v98, inside 10%. The table "Real-number model over the trim codes and starting levels of VGND" holds the 16 codes by eight starting levels of VGND at each corner.
+     - The model bench at the three corners (``make model-table``, 2026-12-24, and the model bench of the signoff run): the worst wake-up error against the whole circuit on the extracted core is 1.93% at tt, 5.57% at ss_n40C_1v62 and 7.29% at ff_85C_1v98, inside 10%. The table "Real-number model over the trim codes and starting levels of VGND" holds the 16 codes by eight starting levels of VGND at each corner. On the final core, after the model bench was changed to read the settled leg current, the injected charge, the late Miller ramp and the capacitance of Sleep_Local in the window of the phase deck (failure notes, "Model bench readings that hid each other's errors"), the model bench of the signoff run of 2026-12-25 gives 3.01% at tt, 4.04% at ss_n40C_1v62 and 3.54% at ff_85C_1v98.
+   * - R21
+     - The energy row read 2.95 pJ at tt against 3 pJ, and 2.87 to 2.99 pJ over ten mismatch samples. 385 fF of the 521 fF of extracted wiring sat on signal nets, charged at about 4.6 fJ per fF in every cycle.
+     - high
+     - The core is redrawn by hand (R24) and the energy is broken down by leaf on the schematic and by net on the extracted core (Corners, crossings and mismatch, section "Energy by leaf and by net, final core"). Three layout attempts are recorded: hand-placed strips with one met2 track per net and strip (440 fF, 314 fF on signal nets, 2.81 pJ), the sensor and driver strip drawn before the nonoverlap strip (311.3 fF on signal nets), and the final core with the bias of R22 and the reset of R25 (434.7 fF, 309.3 fF on signal nets). The largest signal nets left are Sleep_Local (32.2 fF), the bias node vb (29.1 fF) and the nonoverlap's sgb (15.7 fF); the driver (1.12 pJ with the switch gate) and p2pull (0.73 pJ) hold most of the schematic's energy. Neither the 200 fF nor the 2.5 pJ target is met; both stay in the pending list.
+     - ``signoff run signoff/modulator.toml`` (DRC, LVS, extraction; 2026-12-25) and ``make wiring``: 434.7 fF of wiring, 309.3 fF on signal nets, 11,281 um2. ``signoff run signoff/censlew.toml`` (2026-12-25): 2.68 pJ at tt (row met, 3 pJ). ``make mismatch`` (2026-12-25): 2.66 to 2.74 pJ over ten samples at tt. ``make review-energy`` (schematic, tt): nonoverlap 0.38, p1sense 0.15, p3sense 0.05, driver 1.12, p2pull 0.73 pJ.
+   * - R22
+     - The flag spread before trim was sigma 2.02 ns at tt, 2.48 ns at ss_n40C_1v62 and 1.67 ns at ff_85C_1v98, after the bias went to minimum-area mirrors feeding a replica of three units. The IA - IB subtraction multiplied the mirror errors by about 1.7, and at ss_n40C_1v62 code 15 woke only about 2.4 ns earlier than the end code, so a sample 3 sigma slow could not be trimmed back.
+     - high
+     - The spread was measured at the phase-2 current and broken down by device group, with paired runs for the two largest groups (NA/NAM 28.7%, replica and legs 8.9%). The new bias takes the difference as a voltage: RA runs from vb, the replica's gate, to ground, PBM returns IB = (VDD - Vsg(PB))/RB into vb, and the replica of six 0.42/1 units carries (Vsg(PB) - Vsg(R))/RA with no mirror gain; ER sits in series with the replica drains. Units and legs went to 0.42/1. Three attempts on the range are recorded: RA in 29 um segments (ss_n40C_1v62 then needed about 20 units, beyond code 15), a sweep of the RA and RB lengths at eight corners (the code-8 current changes 2.2 to 2.7 times from ss to ff at every length, against 1.3 times for the current that a 25 ns flag needs), and RA in 24 um segments (kept), which centres the range. Sigma and range are met, the range at ss_n40C_1v62 with little to spare; the step and the every-code bounce are not met, because a linear code over a range that wide leaves the fast corners on few units.
+     - ``make review-spread`` (30 fixed-seed samples of p2_current at code 8 on the extracted core, 2026-12-25): relative sigma 3.50% at tt (90% bound 4.24%), 4.59% at ss_n40C_1v62 (5.55%) and 2.84% at ff_85C_1v98 (3.44%), met. ``make review-code-sweep`` (2026-12-25): code 15 gives 16.0% more current than a 25 ns flag needs at ss_n40C_1v62 against 3 sigma of 13.8% (met; not against three times the 90% bound, 16.6%), and 39% to 193% at the other corners and crossings; code 0 gives 26.6% to 71.0% less, against at most 13.8% (met). The step between the two codes that bracket a 25 ns flag, the last choice of a search, is 3.88 ns at ff_n40C_1v98, 3.77 ns at ff_85C_1v98 and 2.77 ns at tt (target 2.5 ns, not met), and codes 10 to 15 give up to 29.5 mV of bounce at ff_n40C_1v98 (target 25 mV, not met). ``make mismatch`` (2026-12-25, 10 samples a corner): every sample passes the function, wake-up and bounce rows and ends between codes 1 and 14 (3 to 4 at tt, 11 to 14 at ss_n40C_1v62, 1 to 2 at ff_85C_1v98); ff_85C_1v98 sample 2 misses the trimmed-flag row at 29.02 ns for the step of R11. The untrimmed flag sigma of the locked configuration's flag bench is 0.55 ns at tt, 1.00 ns at ss_n40C_1v62 and 0.34 ns at ff_85C_1v98 (ten samples each), against 2.02, 2.48 and 1.67 ns before.
+   * - R23
+     - The review decks and ``make wake`` ran ngspice through the project's own runner and corner headers, without signoff's start-up file, and the kit's models then read otherwise: the trim deck at tt gave a flag 0.22 ns earlier and a phase-1 stop up to 30 mV apart. A clone that ran ``make`` and then ``signoff run`` stopped every trim row with a missing build/venv/bin/python.
+     - medium
+     - Every simulation goes through ``signoff sim`` or ``signoff run``: the review targets and the mismatch target call ``signoff sim`` on the review configuration (review/censlew.toml), which includes the locked limits, adds the crossings and the per-sample rows, and runs with --at for sweeps; ``make wake`` runs the trim bench through ``signoff sim``. tools/run_review.py and the project's own corner set-up are gone. ``make`` builds the venv, the netlists, the layout and the logic.
+     - Every review and mismatch figure in this table and in Corners, crossings and mismatch from 2026-12-25 on was made through ``signoff sim``. .ci/run in a fresh clone (TBD_CI) runs ``make`` and then ``signoff run`` on each configuration.
+   * - R24
+     - layout/modulator.tcl had grown to 1,073 lines with placement passes, channel packing and a trunk search, and its long met2 tracks and met3 trunks were the wiring that R21 pays for.
+     - medium
+     - The core is drawn by a script that places each device where it is listed: three strips in signal order (sensors and driver, nonoverlap, phase-2 bias and unit array), each an NMOS row and a PMOS row around a channel in which every net has its own met2 track, listed net by net; the bias resistors stand as straight segments over the phase-2 strip, and the eleven nets between strips rise on met3 at x positions written out net by net. It keeps the kit's generator, the common-centroid phase-2 array with its dummies, the segmented resistors and the probed labels, and it has no search. It stops with an error where straps of two nets meet or two spans share a track. The fault patches were remade against it.
+     - ``signoff run signoff/modulator.toml`` (2026-12-25): DRC 0 errors, LVS matched, faults caught, SIGNOFF PASS. The script is 627 lines against the aim of under 600 (in the pending list with R21).
+   * - R25
+     - At ss_n40C_1v62 Sleep_Local waited about 3 ns at the phase-1 stop before the legs took over, VGND fell in about 16 ns of the 32.3 ns wake-up, and the bounce (13.5 mV) was 2.7 times the floor of a constant current over the whole wake-up.
+     - medium
+     - Three attempts are recorded. The series replica enable of R22 lets the bias settle within 0.23 ns, so the legs start on time at every corner (the ss search then no longer reached a 25 ns flag until the range was re-centred). RS, an hvt 0.42/0.5 pull-up of p1sense's raw node on en1, ends the charge that raw and x moved into Sleep_Local after phase 1 (0.81 uA at tt, decaying through phase 2); at L 0.15 it raised the ff_n40C_1v98 bounce to 17.8 mV. The P3B delay chain D1/D2 at L 0.5 (was 1; its hvt PMOS at 0.55, out of a leaking bin of the kit's ss model) shortens the phase-3 finish. Wake-up at ss_n40C_1v62 is met; its bounce and the bounce at ff_n40C_1v98 are not.
+     - ``make review-code-sweep`` interpolated to a 25.0 ns flag, before (main, 2026-12-24) and after (2026-12-25), table in Corners, crossings and mismatch, section "Wake-up and bounce at a 25 ns flag": ss_n40C_1v62 from 30.77 ns and 13.95 mV to 29.46 ns (met, 30 ns) and 12.93 mV (not met, 11 mV). Every other corner and crossing is faster and lower in bounce, except ff_n40C_1v98 at 13.35 mV against 10.67 mV (not met). A sweep with the delay chain's PMOS in the leaking bin had read 28.65 ns and 12.26 mV at ss_n40C_1v62. Both stay in the pending list.

@@ -3,6 +3,7 @@
 RESTART_CORNERS ?= tt ss_n40C_1v62 ff_85C_1v98
 RESTART_FIGURES := restart_ok,code_first,code_second,trials_second,wait_cycles,t_wake_first_ns,t_flag_second_ns,t_wake_second_ns,bounce_second_mv,bounce_restart_mv,sum_first,sum_second,latch_early_sets
 RESTART_BUILD := $(BUILD)/restart
+RESTART_CONFIG := signoff/censlew.toml
 .PHONY: restart-run
 
 # signoff sim also judges the trim rows, whose figures a restart run does not
@@ -12,7 +13,7 @@ restart-run: deps netlists logic layout
 	signoff extract signoff/modulator.toml modulator
 	@mkdir -p $(RESTART_BUILD)
 	@printf '%s\n' $(RESTART_CORNERS) | xargs -P 3 -I{} sh -c 'rm -rf $(RESTART_BUILD)/{}; \
-	  signoff sim $(SIGNOFF_CONFIG) trim --corner {} --at restart=1 --samples 0 --out $(RESTART_BUILD)/{} \
+	  signoff sim $(RESTART_CONFIG) trim --corner {} --at restart=1 --samples 0 --out $(RESTART_BUILD)/{} \
 	  > $(RESTART_BUILD)/{}.log 2>&1; echo "signoff sim at {} exited $$?"'
 	@$(PYTHON) tools/collect_figures.py --out $(RESTART_BUILD)/restart.csv --names $(RESTART_FIGURES) \
 	  $(foreach corner,$(RESTART_CORNERS),$(corner)=$(RESTART_BUILD)/$(corner)/spec/trim/$(corner)_restart_1.0/command.log)

@@ -1,17 +1,333 @@
 # Corners, crossings and mismatch
 
 The specification's corners are tt (1.8 V, 27 C), ss_n40C_1v62 and ff_85C_1v98.
-The crossings below combine the ends of its ranges: ss at 85 C and 1.62 V, ss with
-the resistors and capacitors low, ff at 85 C and 1.62 V, ff at -40 C and 1.98 V, ff
-with the resistors and capacitors high, and ff with only the domain capacitor high.
-They are run outside CI by the review targets (tools/run_review.py, which writes
-build/review/CORE/DECK.csv), with CORE=schematic or CORE=extracted. Every run named
-here was made on 2026-12-24. The schematic tables were made before the phase-2
-bias, the sensor, the low detector and the nonoverlap gates were cut for the energy
-row, and before the base leg went from six units to five. The extracted-core
-tables are of the final design.
+The crossings combine the ends of its ranges: ss at 85 C and 1.62 V
+(ss_85C_1v62), ss with the resistors and capacitors low (ss_n40C_1v62_rclow), ff
+at 85 C and 1.62 V (ff_85C_1v62), ff at -40 C and 1.98 V (ff_n40C_1v98), and ff
+with the resistors and capacitors high (ff_85C_1v98_rchigh). The crossing ff with
+only the domain capacitor high cannot be set through signoff, which moves the
+kit's resistor and capacitor corners together; it stays in the pending list as a
+tool limit, and ff_85C_1v98_rchigh stands in for it.
 
-## Phase-1 stop, schematic
+Every run in the section "Final core" was made on 2026-12-25 on the extracted
+core of the final layout (capacitance only), through `signoff sim` on the review
+configuration review/censlew.toml, which includes the locked limits and adds the
+crossings and the per-sample rows. Each make target writes build/review/NAME.csv
+with the figures of every run and fails on a missed review row, a crash or a
+missing figure. The section "Earlier cores" keeps the tables of 2026-12-24, made
+on earlier cores and, before R23, partly by a runner of the project's own; they
+are the record behind the older rows of the design review, not figures of the
+final design.
+
+## Final core
+
+### Wake-up and bounce at a 25 ns flag
+
+`make review-code-sweep` runs the code sweep deck (benches/review/code_sweep.sp,
+one wake-up from a full sleep per code) at all 16 codes at every corner and
+crossing, and tools/censlew/at_flag.py interpolates the wake-up and bounce to a
+25.0 ns flag between the two codes that bracket it, so that where a search
+happens to land does not decide them. "Code 15 above" is how much more current
+code 15 gives than the interpolated code, and "code 0 below" how much less code 0
+gives, with five base units and one unit per code step. The step is the flag
+difference between the two bracketing codes, the last choice of a search.
+
+Before, on the core of main of 2026-12-24 (`make review-code-sweep`, 2026-12-24):
+
+| corner | codes | wake-up | bounce |
+|---|---|---|---|
+| tt | 5 and 6 | 28.41 ns | 10.53 mV |
+| ss_n40C_1v62 | 11 and 12 | 30.77 ns | 13.95 mV |
+| ff_85C_1v98 | 3 and 4 | 27.69 ns | 9.86 mV |
+| ss_85C_1v62 | 11 and 12 | 30.40 ns | 13.52 mV |
+| ss_n40C_1v62_rclow | 5 and 6 | 30.79 ns | 10.31 mV |
+| ff_85C_1v62 | 5 and 6 | 28.78 ns | 7.98 mV |
+| ff_n40C_1v98 | 2 and 3 | 27.55 ns | 10.67 mV |
+| ff_85C_1v98_rchigh | 8 and 9 | 27.70 ns | 12.50 mV |
+
+Final core (`make review-code-sweep`, 2026-12-25):
+
+| corner | codes | code at the flag | code 15 above | code 0 below | step | wake-up | bounce |
+|---|---|---|---|---|---|---|---|
+| tt | 3 and 4 | 3.92 | 124.2% | 43.9% | 2.77 ns | 27.66 ns | 9.99 mV |
+| ss_n40C_1v62 | 12 and 13 | 12.24 | 16.0% | 71.0% | 0.70 ns | 29.46 ns | 12.93 mV |
+| ff_85C_1v98 | 1 and 2 | 1.81 | 193.5% | 26.6% | 3.77 ns | 27.12 ns | 9.81 mV |
+| ss_85C_1v62 | 9 and 10 | 9.37 | 39.2% | 65.2% | 1.11 ns | 29.06 ns | 12.46 mV |
+| ss_n40C_1v62_rclow | 7 and 8 | 7.07 | 65.7% | 58.6% | 1.13 ns | 29.48 ns | 9.80 mV |
+| ff_85C_1v62 | 4 and 5 | 4.35 | 113.9% | 46.5% | 1.87 ns | 27.92 ns | 7.87 mV |
+| ff_n40C_1v98 | 1 and 2 | 1.84 | 192.2% | 26.9% | 3.88 ns | 27.10 ns | 13.35 mV |
+| ff_85C_1v98_rchigh | 4 and 5 | 4.48 | 111.0% | 47.2% | 2.19 ns | 27.24 ns | 12.04 mV |
+
+An earlier sweep of the same day, with the P3B delay chain's PMOS and RS of
+p1sense at W 0.42 and L 0.5, read 28.65 ns and 12.26 mV at ss_n40C_1v62. That
+size falls in a bin of the kit's ss model that leaks up to microamperes (failure
+notes, "A leaking bin of the kit's hvt PMOS at ss"), and its figures at the ss
+corners are not kept.
+
+R25 asks for a wake-up of 30 ns or less and a bounce of 11 mV or less at
+ss_n40C_1v62, and no corner or crossing more than 0.5 ns or 0.5 mV worse than
+before. The wake-up is met everywhere (29.46 ns at ss_n40C_1v62, every corner and
+crossing faster than before). The bounce at ss_n40C_1v62 is 12.93 mV (not met),
+and at ff_n40C_1v98 it rose by 2.7 mV, to 13.35 mV (not met); every other corner
+and crossing is lower than before.
+
+R22 asks that code 15 give at least (1 + 3 sigma) times, and code 0 at most
+(1 - 3 sigma) times, the current of a 25 ns flag. With the sigma of the next
+section (4.59% at ss_n40C_1v62, so 13.8% for 3 sigma), code 15 has 16.0% to spare
+at ss_n40C_1v62 (met; three times the 90% upper bound of sigma, 16.6%, would not
+be), and code 0 has at least 26.6%, at ff_85C_1v98, against 8.5% there (met).
+Every crossing has more than 39% at code 15 and 46% at code 0, with the largest
+sigma of the main corners standing in, since the spread was not measured at the
+crossings. The step is not met: 3.88 ns at
+ff_n40C_1v98, 3.77 ns at ff_85C_1v98 and 2.77 ns at tt, against 2.5 ns. The
+bounce of single codes is also not within 25 mV everywhere: over all 16 codes it
+reaches 29.5 mV at ff_n40C_1v98 (codes 10 to 15 above 25 mV) and 25.1 mV at
+ff_85C_1v98 (code 15), 24.2 mV at ff_85C_1v98_rchigh and 20.0 mV at tt, and at
+most 16.3 mV at the other corners and crossings.
+
+### Spread of the phase-2 current
+
+`make review-spread` runs the review bench p2_current (Sleep_Local held at 0.8 V
+by a bench source at the core's port, VGND held at VDD, code 8, current read 20 to
+24 ns after sleep_global) with 30 fixed-seed samples at each corner, judged by the
+review row p2_current_spread (relative sigma 7% or less), and
+tools/censlew/spread.py gives the 90% upper bound of the relative sigma.
+
+| corner | relative sigma | 90% upper bound | mean |
+|---|---|---|---|
+| tt | 3.50% | 4.24% | 8.70 uA |
+| ss_n40C_1v62 | 4.59% | 5.55% | 5.42 uA |
+| ff_85C_1v98 | 2.84% | 3.44% | 12.75 uA |
+
+The target of 7% at the 90% bound is met at every corner. A first run of the
+same day, before D1_P, D2_P and RS moved out of the kit's leaking ss bin, read
+4.26%, 5.58% and 3.47% (means 8.76, 5.48 and 12.81 uA). None of those devices
+carries the phase-2 current into the held Sleep_Local; the cause of the
+difference was not traced, and the figures above are those of the final core. The bias of the final
+core differs from the first cut of the new bias (section "The new bias" below):
+RA and PBM sit on vb, the replica's gate, and the enable ER lies in series
+between vb and the replica's drains, so it carries only the replica current; RA
+is five 24 um segments. The breakdown by device group in that section was
+estimated for the first cut and was not redone for the final bias. The code-8
+current now rises 2.3 times from ss_n40C_1v62 to ff_85C_1v98, which the range of
+the previous section covers.
+
+### Energy by leaf and by net
+
+By leaf on the schematic (`make review-energy`, benches/review/energy_leaves.sp,
+each leaf's supply metered apart, tt, one cycle of the cycle bench): nonoverlap
+0.384 pJ, p1sense 0.147 pJ, p3sense 0.049 pJ, driver 1.121 pJ and p2pull
+0.734 pJ. The switch gate takes 1.065 pJ of this (excluded from the row), and the
+row's energy on the schematic is 1.370 pJ.
+
+By net on the extracted core (`make wiring`, from the extraction of the final
+layout): 434.7 fF in all, 309.3 fF on signal nets (every net but vdd, vdd_pu and
+vss), against the target of 200 fF. The largest signal nets, with the energy of
+one full swing at 1.8 V:
+
+| net | wiring | one swing |
+|---|---|---|
+| sl (Sleep_Local) | 32.2 fF | 104.2 fJ |
+| xp2pull_vb (phase-2 bias node) | 29.1 fF | 94.1 fJ |
+| xnonoverlap_sgb | 15.7 fF | 51.0 fJ |
+| p1_g | 14.6 fF | 47.2 fJ |
+| xp2pull_p2on | 14.1 fF | 45.8 fJ |
+| p1_done | 12.4 fF | 40.1 fJ |
+| xp2pull_d3 | 12.2 fF | 39.4 fJ |
+| p3_det | 11.7 fF | 37.9 fJ |
+| dis_on | 11.6 fF | 37.5 fJ |
+| xp2pull_db | 11.5 fF | 37.1 fJ |
+| xnonoverlap_pu_ok | 11.4 fF | 36.9 fJ |
+| xp1sense_raw | 11.3 fF | 36.6 fJ |
+
+The cycle energy on the extracted core is 2.68 pJ at tt in the signoff run of
+2026-12-25 (row met, 3 pJ; target of R21 2.5 pJ, not met). Against the schematic's
+1.37 pJ, the drawn core adds 1.31 pJ, or 4.2 fJ for each fF of its 309 fF of
+signal wiring if all of it is charged to that wiring.
+
+### Trim bench at the corners
+
+The trim bench (benches/trim.py, the trim logic co-simulated with the circuit)
+in the signoff run of signoff/censlew.toml on 2026-12-25:
+
+| corner | code | trimmed flag | wake-up | bounce | worst over the trials |
+|---|---|---|---|---|---|
+| tt | 4 | 25.14 ns | 27.72 ns | 9.85 mV | 13.74 mV |
+| ss_n40C_1v62 | 12 | 25.40 ns | 29.76 ns | 12.57 mV | 13.81 mV |
+| ff_85C_1v98 | 1 | 28.42 ns | 30.50 ns | 9.33 mV | 17.38 mV |
+
+At ff_85C_1v98 the flag of code 2 comes before 25 ns (24.30 ns in the code
+sweep) and that of code 1 3.77 ns later (28.07 ns), so the search keeps code 1
+and the flag row (21.25 to 28.75 ns) holds by 0.33 ns.
+
+### Trim bench at the crossings
+
+`make review-crossing-trim` runs the trim bench at the five crossings. Every
+crossing passes the function check and every figure is inside its limit; the
+ff_n40C_1v98 search ends at code 1 with the flag at 28.47 ns, 0.28 ns inside the
+flag row, for the step of 3.88 ns between codes 1 and 2 there.
+
+| crossing | code | trimmed flag | wake-up | bounce | worst over the trials |
+|---|---|---|---|---|---|
+| ss_85C_1v62 | 9 | 25.64 ns | 29.55 ns | 11.98 mV | 14.07 mV |
+| ss_n40C_1v62_rclow | 7 | 25.44 ns | 29.78 ns | 9.58 mV | 10.48 mV |
+| ff_85C_1v62 | 4 | 25.87 ns | 28.79 ns | 7.51 mV | 10.59 mV |
+| ff_n40C_1v98 | 1 | 28.47 ns | 30.50 ns | 13.29 mV | 21.37 mV |
+| ff_85C_1v98_rchigh | 4 | 26.21 ns | 28.36 ns | 11.24 mV | 16.44 mV |
+
+### Phase-1 stop
+
+`make review-phase1-stop` runs the flag bench (benches/flag.sp, reset code,
+untrimmed) and the review bench switch_threshold (gate voltage at 100 nA times
+W/L of one switch unit) at every corner and crossing. The stop is Sleep_Local
+when P1 turns off. R13 asks for P1 off within 2.5 ns of sleep_global at tt and
+4 ns at ss_n40C_1v62, and a stop 50 mV or more below the switch threshold.
+Neither is met (3.44 and 5.71 ns; the stop lies 120 to 168 mV above the
+threshold everywhere); the overshoot after P1 turns off is 3.5 mV at most.
+
+| corner | sleep_global to P1 off | stop | switch threshold | stop minus threshold | overshoot | untrimmed flag |
+|---|---|---|---|---|---|---|
+| tt | 3.44 ns | 725 mV | 574 mV | +151 mV | 0 | 19.76 ns |
+| ss_n40C_1v62 | 5.71 ns | 815 mV | 674 mV | +141 mV | 2.6 mV | 28.99 ns |
+| ff_85C_1v98 | 2.30 ns | 613 mV | 465 mV | +148 mV | 2.1 mV | 15.37 ns |
+| ss_85C_1v62 | 5.17 ns | 740 mV | 573 mV | +168 mV | 2.4 mV | 26.44 ns |
+| ss_n40C_1v62_rclow | 5.36 ns | 834 mV | 674 mV | +160 mV | 2.4 mV | 24.16 ns |
+| ff_85C_1v62 | 3.14 ns | 603 mV | 476 mV | +127 mV | 2.7 mV | 20.08 ns |
+| ff_n40C_1v98 | 2.41 ns | 697 mV | 566 mV | +131 mV | 0 | 15.21 ns |
+| ff_85C_1v98_rchigh | 2.54 ns | 585 mV | 465 mV | +120 mV | 3.5 mV | 19.27 ns |
+
+The switch thresholds read 20 mV higher at tt and ss_n40C_1v62 than in the
+schematic table under "Earlier cores", which the project's own runner made
+without signoff's start-up file; that file is the likely cause (R23), but no
+run separates it from the design changes since.
+
+### Power-up
+
+`make review-power-up` ramps VDD over 1 us and 100 us with sleep_global low at
+tt and ss_n40C_1v62. Sleep_Local peaks at 260 mV (1 us) and 176 mV (100 us) at
+tt and at 329 and 256 mV at ss_n40C_1v62, below the switch thresholds of 574 and
+674 mV. The peak ground current is 82.5 uA at tt and 40.6 uA at ss_n40C_1v62 with
+the 1 us ramp, and under 0.3 uA with the 100 us ramp.
+
+### Cycle and standby at the corners and crossings
+
+`make review-crossings` runs the cycle bench (benches/cycle.sp) and the standby
+bench (benches/standby.sp) at every corner and crossing. The energy limit
+applies at tt alone, and the standby limit (200 nA) at ff_85C_1v98 alone; the
+overlap target of the design review is 25 uA, and the limit 50 uA.
+
+| corner | energy | switch gate energy (excluded) | overlap | standby |
+|---|---|---|---|---|
+| tt | 2.68 pJ | 1.05 pJ | 2.9 uA | 0.53 nA |
+| ss_n40C_1v62 | 2.06 pJ | 0.81 pJ | 2.8 uA | 0.15 nA |
+| ff_85C_1v98 | 3.71 pJ | 1.32 pJ | 5.7 uA | 54.6 nA |
+| ss_85C_1v62 | 2.18 pJ | 0.83 pJ | 2.4 uA | 1.10 nA |
+| ss_n40C_1v62_rclow | 2.06 pJ | 0.81 pJ | 2.1 uA | 0.15 nA |
+| ff_85C_1v62 | 2.30 pJ | 0.86 pJ | 2.4 uA | 27.8 nA |
+| ff_n40C_1v98 | 3.23 pJ | 1.32 pJ | 5.8 uA | 0.40 nA |
+| ff_85C_1v98_rchigh | 3.73 pJ | 1.33 pJ | 4.7 uA | 54.6 nA |
+
+At ff and 85 C the standby current is mostly the leakage of the replica enable
+ER, a plain pfet_01v8 1/0.15 (failure notes, "Hvt replica enable with its source
+at the replica drain"), from vdd_pu through the replica units and ER into PARK,
+which holds vb at ground: 52 nA through ER at ff_85C_1v98 in an operating point
+of the standby bench on the schematic (scratch deck through signoff sim, not
+kept). The earlier core gave 2.7 nA there. A first run of the day,
+with RS and the delay chain's PMOS in the kit's leaking ss bin, read 390 nA at
+ss_85C_1v62.
+
+### Mismatch
+
+`make mismatch` runs the trim bench with ten fixed-seed samples (signoff's own
+seeds) at each corner, judged sample by sample by the review rows (function,
+wake-up, bounce, trimmed flag, end code between 1 and 14), the cycle bench with
+ten samples at tt (energy against the 2.5 pJ target of R21), and the flag bench
+with ten samples at each corner for the untrimmed flag.
+
+Every sample passes the function check, and none ends at code 0 or 15: the end
+codes span 3 to 4 at tt, 11 to 14 at ss_n40C_1v62 and 1 to 2 at ff_85C_1v98.
+Wake-up (at most 31.04 ns) and bounce (at most 13.0 mV) hold in every sample.
+One sample misses the trimmed-flag row: ff_85C_1v98 sample 2 ends at code 1 with
+its flag at 29.02 ns, against 28.75 ns, because code 2 flags just before 25 ns
+and code 1 about 3.8 ns later (R11). The cycle energy is 2.66 to 2.74 pJ in every
+sample, against the 2.5 pJ target of R21 (not met; the row's 3 pJ holds), and
+the overlap 2.3 to 5.0 uA.
+
+| corner | sample | code | trimmed flag | wake-up | bounce |
+|---|---|---|---|---|---|
+| tt | sample1 | 4 | 25.70 ns | 28.17 ns | 9.6 mV |
+| tt | sample2 | 4 | 25.56 ns | 28.02 ns | 9.7 mV |
+| tt | sample3 | 3 | 26.69 ns | 29.23 ns | 8.9 mV |
+| tt | sample4 | 4 | 25.35 ns | 27.87 ns | 9.8 mV |
+| tt | sample5 | 4 | 25.55 ns | 28.17 ns | 9.6 mV |
+| tt | sample6 | 4 | 24.97 ns | 27.59 ns | 9.9 mV |
+| tt | sample7 | 3 | 27.56 ns | 30.09 ns | 8.7 mV |
+| tt | sample8 | 3 | 28.23 ns | 30.79 ns | 8.4 mV |
+| tt | sample9 | 3 | 27.15 ns | 29.73 ns | 8.7 mV |
+| tt | sample10 | 4 | 26.03 ns | 28.56 ns | 9.6 mV |
+| ss_n40C_1v62 | sample1 | 13 | 25.51 ns | 29.61 ns | 12.5 mV |
+| ss_n40C_1v62 | sample2 | 13 | 25.25 ns | 29.36 ns | 12.9 mV |
+| ss_n40C_1v62 | sample3 | 12 | 25.52 ns | 29.74 ns | 12.3 mV |
+| ss_n40C_1v62 | sample4 | 12 | 25.16 ns | 29.42 ns | 12.8 mV |
+| ss_n40C_1v62 | sample5 | 13 | 25.29 ns | 29.70 ns | 12.9 mV |
+| ss_n40C_1v62 | sample6 | 12 | 25.16 ns | 29.65 ns | 12.8 mV |
+| ss_n40C_1v62 | sample7 | 12 | 25.06 ns | 29.21 ns | 13.0 mV |
+| ss_n40C_1v62 | sample8 | 12 | 25.06 ns | 29.27 ns | 12.9 mV |
+| ss_n40C_1v62 | sample9 | 11 | 25.82 ns | 30.21 ns | 12.1 mV |
+| ss_n40C_1v62 | sample10 | 14 | 25.26 ns | 29.50 ns | 13.0 mV |
+| ff_85C_1v98 | sample1 | 2 | 26.03 ns | 28.03 ns | 9.4 mV |
+| ff_85C_1v98 | sample2 | 1 | 29.02 ns | 31.04 ns | 8.5 mV |
+| ff_85C_1v98 | sample3 | 1 | 27.34 ns | 29.39 ns | 8.5 mV |
+| ff_85C_1v98 | sample4 | 1 | 28.40 ns | 30.41 ns | 8.8 mV |
+| ff_85C_1v98 | sample5 | 1 | 28.65 ns | 30.72 ns | 8.5 mV |
+| ff_85C_1v98 | sample6 | 1 | 27.71 ns | 29.81 ns | 8.8 mV |
+| ff_85C_1v98 | sample7 | 1 | 28.65 ns | 30.67 ns | 8.3 mV |
+| ff_85C_1v98 | sample8 | 2 | 24.80 ns | 26.84 ns | 9.8 mV |
+| ff_85C_1v98 | sample9 | 1 | 27.08 ns | 29.16 ns | 8.8 mV |
+| ff_85C_1v98 | sample10 | 2 | 25.39 ns | 27.41 ns | 9.7 mV |
+
+| corner | sample | energy | overlap |
+|---|---|---|---|
+| tt | sample1 | 2.67 pJ | 3.49 uA |
+| tt | sample2 | 2.66 pJ | 2.97 uA |
+| tt | sample3 | 2.74 pJ | 4.56 uA |
+| tt | sample4 | 2.73 pJ | 3.22 uA |
+| tt | sample5 | 2.68 pJ | 2.45 uA |
+| tt | sample6 | 2.68 pJ | 2.49 uA |
+| tt | sample7 | 2.66 pJ | 4.26 uA |
+| tt | sample8 | 2.70 pJ | 2.61 uA |
+| tt | sample9 | 2.71 pJ | 5.03 uA |
+| tt | sample10 | 2.70 pJ | 2.33 uA |
+
+The untrimmed flag (flag bench, reset code) has a sigma of 0.55 ns at tt (mean
+20.07 ns), 1.00 ns at ss_n40C_1v62 (29.64 ns) and 0.34 ns at ff_85C_1v98
+(15.54 ns) over ten samples, against 2.02, 2.48 and 1.67 ns on the earlier core.
+Mismatch moves the phase-1 stop by less than 15 mV (717 to 725 mV at tt, 805 to
+816 mV at ss_n40C_1v62, 603 to 620 mV at ff_85C_1v98), so P1 still turns off
+well above the switch threshold in every sample (R13).
+
+### Aborted wake-up
+
+`make review-abort` lowers sleep_global every 0.5 ns through the first 8 ns and
+every 2 ns up to 32 ns of a wake-up at the reset code, at the three corners (84
+runs). The worst ground bounce is 15.7 mV at tt (abort at 10 ns), 11.2 mV at
+ss_n40C_1v62 (16 ns) and 20.2 mV at ff_85C_1v98 (6.5 ns), against 25 mV; in the
+first 8 ns it is at most 15.2, 6.7 and 20.2 mV. Sleep_Local ends below 0.1 mV in
+every run.
+
+## Earlier cores
+
+Made on 2026-12-24. The schematic tables were made before the phase-2 bias, the
+sensor, the low detector and the nonoverlap gates were cut for the energy row,
+and before the base leg went from six units to five; they ran through the
+project's own runner (tools/run_review.py, since removed) with CORE=schematic.
+The tables marked "extracted core" are of the routed core that the hand-placed
+one replaced, with the bias of minimum-area mirrors; except where a section names
+`signoff sim`, they ran through the same runner with CORE=extracted. The
+section "Spread of the phase-2 current" below holds the breakdown of the spread
+by device group and the first cut of the new bias on the schematic.
+
+### Phase-1 stop, schematic
 
 `make review-phase1-stop` on the schematic after the driver and sensor change
 (before the wider B2_N and G1_PB of the drawn core). The stop is Sleep_Local when
@@ -30,7 +346,7 @@ unit. The target of 50 mV below the threshold is missed everywhere.
 | ff_85C_1v98_rchigh | 1.82 ns | 527 mV | 459 mV | +68 mV | 0.8 mV |
 | ff_85C_1v98_caphigh | 1.64 ns | 555 mV | 459 mV | +96 mV | 0 |
 
-## Where the search ends, schematic
+### Where the search ends, schematic
 
 `make review-code-sweep` over all 16 codes with a replica of ten units, read by the
 logic's rule (a bit is kept while the flag is late, decision near 24.5 to 25 ns).
@@ -48,15 +364,15 @@ The bounce column is the largest over all 16 codes.
 | ff_85C_1v98_rchigh | 11 | 25.01 ns | 1.22 ns | 19.6 mV |
 | ff_85C_1v98_caphigh | 5 or 6 | 26.38 or 24.74 ns | 1.64 or 1.33 ns | 20.0 mV |
 
-## Aborted wake-up, schematic
+### Aborted wake-up, schematic
 
 `make review-abort` at the reset code, with sleep_global lowered every 0.5 ns through
 the first 8 ns and every 2 ns up to 32 ns. Worst ground bounce: 14.1 mV at tt,
 10.6 mV at ss_n40C_1v62 and 16.0 mV at ff_85C_1v98.
 
-## Corners, extracted core
+### Corners, extracted core
 
-The trim bench at the three corners on the final drawn core, from the nominal runs
+The trim bench at the three corners on the drawn core of that day, from the nominal runs
 of the mismatch target (`make mismatch CORE=extracted`). The search ends at code 5
 at tt, 11 at ss_n40C_1v62 and 3 at ff_85C_1v98.
 
@@ -66,7 +382,7 @@ at tt, 11 at ss_n40C_1v62 and 3 at ff_85C_1v98.
 | ss_n40C_1v62 | 11 | 25.37 ns | 32.26 ns | 13.5 mV | 14.1 mV |
 | ff_85C_1v98 | 3 | 26.51 ns | 29.59 ns | 9.0 mV | 13.3 mV |
 
-## Trim bench at the crossings, extracted core
+### Trim bench at the crossings, extracted core
 
 benches/trim.py with CENSLEW_CORE=extracted at each crossing, the recipe of
 `make review-crossing-trim CORE=extracted`, run two at a time beside other jobs (so
@@ -85,7 +401,7 @@ tries codes 2 and 3, whose flags are 26.06 and 23.11 ns apart by 2.95 ns, agains
 | ff_85C_1v98_rchigh | 8 | 24.60 ns | 27.71 ns | 12.2 mV | 15.4 mV |
 | ff_85C_1v98_caphigh | 4 | 25.84 ns | 28.91 ns | 11.4 mV | 14.7 mV |
 
-## Search restarted while awake, extracted core
+### Search restarted while awake, extracted core
 
 The trim bench with restart=1 starts like the plain one, and 150 ns into the
 first requested wake-up, with the domain fully awake, it holds trim_start high
@@ -99,7 +415,7 @@ asleep.
 
 The figures come from `make restart-run`, which runs `signoff sim
 signoff/censlew.toml trim --corner C --at restart=1 --samples 0 --out
-build/restart/C` at each corner on the final drawn core (extracted, capacitance
+build/restart/C` at each corner on the drawn core of that day (extracted, capacitance
 only), on 2026-12-24. The three corners ran at once and took about 10 minutes
 each. signoff sim exits 1 here because a restart run does not print the trim
 rows' figures, so the target judges the restart figures instead.
@@ -116,17 +432,17 @@ bounce comes from the trials.
 | ss_n40C_1v62 | 11 | 11 | 120.0 cycles | 4 | 32.26 ns | 25.37 ns | 32.26 ns | 13.5 mV | 14.1 mV | 256, 255 | 1 |
 | ff_85C_1v98 | 3 | 3 | 120.0 cycles | 4 | 29.56 ns | 26.51 ns | 29.56 ns | 9.0 mV | 13.6 mV | 256, 255 | 1 |
 
-## Aborted wake-up, extracted core
+### Aborted wake-up, extracted core
 
-`make review-abort CORE=extracted` on the final drawn core, at the reset code, with
+`make review-abort CORE=extracted` on the drawn core of that day, at the reset code, with
 sleep_global lowered every 0.5 ns through the first 8 ns and every 2 ns up to 32 ns.
 Worst ground bounce: 13.6 mV at tt (abort at 14 ns), 12.4 mV at ss_n40C_1v62
 (22 ns) and 15.5 mV at ff_85C_1v98 (10 ns), against 25 mV. Sleep_Local ends below
 0.1 mV in all 84 runs.
 
-## Cycle bench at the crossings, extracted core
+### Cycle bench at the crossings, extracted core
 
-`make review-crossings CORE=extracted` (benches/cycle.sp) on the final drawn core.
+`make review-crossings CORE=extracted` (benches/cycle.sp) on the drawn core of that day.
 The energy limit applies at tt alone, where it is met. The overlap target of the
 design review is 25 uA, and the limit 50 uA.
 
@@ -142,14 +458,14 @@ design review is 25 uA, and the limit 50 uA.
 | ff_85C_1v98_rchigh | 4.07 pJ | 1.31 pJ | 6.1 uA |
 | ff_85C_1v98_caphigh | 4.05 pJ | 1.32 pJ | 6.6 uA |
 
-## Standby at the crossings, extracted core
+### Standby at the crossings, extracted core
 
 `make review-crossings CORE=extracted` (benches/standby.sp), current of the analog
 blocks in sleep against 200 nA at ff_85C_1v98. The highest is 2.69 nA, at
 ff_85C_1v98 and its two passive crossings. The other corners and crossings give
 0.15 to 1.76 nA.
 
-## Mismatch, extracted core
+### Mismatch, extracted core
 
 `make mismatch CORE=extracted`: the trim bench with fixed-seed samples (signoff's
 own seed), 10 at tt and 5 at each other corner. Every sample passes the function
@@ -257,7 +573,7 @@ is 2.02 ns at tt, 2.48 ns at ss_n40C_1v62 and 1.67 ns at ff_85C_1v98.
 | ff_85C_1v98 | sample9 | 18.17 ns | 625 mV | +166 mV |
 | ff_85C_1v98 | sample10 | 21.87 ns | 624 mV | +165 mV |
 
-## Spread of the phase-2 current
+### Spread of the phase-2 current
 
 The review bench p2_current measures the spread where it is made. It runs the
 modulator core with Sleep_Local held at 0.8 V by a bench source at the core's
@@ -285,7 +601,7 @@ design and with `--schematic` for the new bias.
 The present bias on the schematic gives 26.56% at tt (bound 32.16%), close to
 the extracted core.
 
-### Where the spread came from
+#### Where the spread came from
 
 The present bias makes IA = (VDD - Vgs(NA)) / RA in an lvt diode NA and
 IB = (VDD - Vsg(PB)) / RB in an hvt diode PB, and feeds the replica with IA - IB
@@ -318,7 +634,7 @@ moderate inversion, so their gm/Id is high, and the subtraction multiplies the
 error. Larger mirrors at the same current would need about ten times the area
 and would slow the bias nodes far past the 2 ns settling target.
 
-### The new bias
+#### The new bias
 
 The new bias takes the difference as a voltage and not as two currents. The
 replica's drain dr is loaded by RA (five 29 um segments) to ground, and PBM

@@ -13,12 +13,15 @@ circuit in SoC simulation.
 When sleep_global rises, the sensors are released from their held levels and P1
 pulls Sleep_Local up through a 9 kohm poly resistor, which keeps its rate nearly
 the same over the corners, until the lvt ratioed inverter of p1sense trips near
-the switch threshold. The phase-2 legs then take over. They are 0.42/0.5 PMOS
-units biased from a replica of three units, and the code selects 5 + code of
-them. The replica current is the difference of two resistor branches,
-(VDD - Vgs)/R and (VDD - Vsg)/R with R about 350 kohm, so the supply cancels.
-The bias draws about 8 uA while it is on, from sleep_global rising to phase 3
-(schematic at tt, a supply split of p2pull outside the project, 2026-12-24). The
+the switch threshold. The phase-2 legs then take over. They are 0.42/1 PMOS
+units biased from a replica of six units, and the code selects 5 + code of them.
+The replica's gate vb is loaded by RA (about 110 kohm) to ground, and an hvt
+branch returns IB = (VDD - Vsg)/RB into the same node, so the replica carries the
+difference of two gate voltages over RA, with no mirror gain on a threshold
+error, and the supply cancels in part. The bias draws about 7.1 uA while it is
+on, from sleep_global rising to phase 3: 1.5 uA in each of the two IB branches
+and 0.68 uA in each replica unit (review bench p2_bias_op on the schematic at tt,
+`signoff sim review/censlew.toml p2_bias_op --schematic`, 2026-12-25). The
 switch current follows the Miller plateau, so VGND falls at a nearly constant
 slope. p3sense compares Sleep_Local with VGND, and when their difference passes
 its trip the p3_det latch sets, phase3 goes high, and P3 pulls Sleep_Local to VDD
@@ -30,8 +33,9 @@ The modulator core (driver, p2pull, p1sense, p3sense and nonoverlap) is drawn in
 Magic by layout/modulator.tcl. Every figure marked "extracted core" comes from its
 extracted netlist with capacitance; the switch array and the kit cells stay
 schematics, the array with estimated wire loads. The drawn core passes DRC and
-LVS, with 521 fF of extracted wiring on 6,113 um2 (signoff run of
-signoff/modulator.toml by .ci/run, 2026-12-24).
+LVS, with 434.7 fF of extracted wiring, 309.3 fF of it on signal nets, on
+11,281 um2 (signoff run of signoff/modulator.toml, and `make wiring` on its
+extraction, 2026-12-25).
 
 ![Modulator core layout, drawn by layout/modulator.tcl and pictured by layout/plot.py (make layout-png)](modulator_layout.png)
 
@@ -69,8 +73,9 @@ The stock OpenROAD flow places and routes it for sky130hd at 200 MHz with a 5%
 derate: 191 cells at 35% utilisation, no routing, DRC or antenna violation, a
 worst setup slack of 0.80 ns at the slow corner (ss, -40 C, 1.60 V) and a worst
 hold slack of 0.22 ns at the fast corner (ff, 100 C, 1.95 V) (flow bench,
-`signoff sim signoff/censlew.toml flow`, 2026-12-24; `make flow` runs the same
-script).
+`signoff sim signoff/censlew.toml flow`, 2026-12-24, for the cell count and
+utilisation; the signoff run of 2026-12-25 gave the same slacks and no
+violation; `make flow` runs the same script).
 
 ## Trim procedure for the tester
 
@@ -80,7 +85,7 @@ script).
 4. After about 3.3 us trim_done goes high and the code is held. From then on sleep_global follows wake_request one clock later.
 5. A high trim_start on a clock edge starts a new search, also while the domain is awake: the logic puts the domain to sleep on that edge, waits 120 cycles and runs four trials again. The domain's state is lost, so the SoC saves what it needs before it raises trim_start.
 
-The search ends late by at most one code step, so the trimmed flag lies between 25 ns less the edge-to-pin delay and 25 ns plus one step. On the extracted core the largest step that a search reaches is 2.95 ns, at ff_n40C_1v98 between codes 2 and 3 (`make review-crossing-trim CORE=extracted`, 2026-12-24), and with mismatch the end code spans 1 to 15 over the corners (`make mismatch CORE=extracted`). A search restarted while awake ends at the first search's code at all three corners, with the wake-up after it within 0.1 ns and 0.1 mV of the plain trim bench (`make restart-run`, extracted core, 2026-12-24; Corners, crossings and mismatch, section "Search restarted while awake, extracted core").
+The search ends late by at most one code step, so the trimmed flag lies between 25 ns less the edge-to-pin delay and 25 ns plus one step. On the extracted core the two codes that bracket a 25 ns flag lie up to 3.88 ns apart, at ff_n40C_1v98 between codes 1 and 2, and 3.77 ns at ff_85C_1v98 (`make review-code-sweep`, 2026-12-25), so at the fast corners a trimmed flag can come up to about 3.8 ns late; the signoff run's search at ff_85C_1v98 ends at code 1 with the flag at 28.42 ns. With mismatch the end code spans 3 to 4 at tt, 11 to 14 at ss_n40C_1v62 and 1 to 2 at ff_85C_1v98 (`make mismatch`, 2026-12-25), and one ff_85C_1v98 sample ends with its flag at 29.02 ns. TBD_RESTART
 
 ## Main curves
 
@@ -98,41 +103,39 @@ The flag and bounce curves against code are the real-number model's, with VGND
 starting at VDD, at the three corners; the third panel sets the model's wake-up
 against the extracted core at the transistor points of the model bench. The plot
 was made by tools/model_table.py from the model bench runs of `make model-table`
-on 2026-12-24, which also wrote the full table of every code and eight
+on 2026-12-25, which also wrote the full table of every code and eight
 starting levels of VGND ("Real-number model over the trim codes and starting levels of VGND").
 
 ## Results
 
-The figures come from `signoff run` of signoff/censlew.toml and signoff/modulator.toml on 2026-12-24, made by .ci/run in a fresh clone, with the modulator core simulated from its extracted layout (capacitance only) and the switch array and kit cells from their schematics. The model row sets the real-number model against that circuit, the logic rows come from Icarus, and the flow rows from the stock OpenROAD flow of the trim logic.
+The figures come from `signoff run` of signoff/censlew.toml and signoff/modulator.toml on 2026-12-25, with the modulator core simulated from its extracted layout (capacitance only) and the switch array and kit cells from their schematics. The model row sets the real-number model against that circuit, the logic rows come from Icarus, and the flow rows from the stock OpenROAD flow of the trim logic.
 
 | row | limit | tt | ss_n40C_1v62 | ff_85C_1v98 | status |
 |---|---|---|---|---|---|
 | function (search, wake-up, adder sum, sleep) | 1 | 1 | 1 | 1 | met |
-| wake-up time | 40 ns or less | 29.7 ns | 32.3 ns | 29.6 ns | met |
-| wake-up time, stretch | 33 ns or less | 29.7 ns | 32.3 ns | 29.6 ns | met |
-| ground bounce, trimmed wake-up | 25 mV or less | 10.0 mV | 13.5 mV | 9.0 mV | met |
-| phase-3 flag after trim | 21.25 to 28.75 ns | 25.7 ns | 25.4 ns | 26.5 ns | met |
-| trimmed code | | 5 | 11 | 3 | |
-| flag spread before trim, 10 mismatch samples | reported | sigma 2.02 ns | | | reported |
-| energy per cycle | 3 pJ or less | 2.95 pJ | | | met |
-| standby current | 200 nA or less | | | 2.7 nA | met |
-| pull-up and discharge overlap | 50 uA or less | 4.4 uA | 3.5 uA | 6.6 uA | met |
-| overlap of the core alone (core_cycle) | 50 uA or less | 3.7 to 5.4 uA over the three corners | | | met |
-| model against transistors, worst wake-up error | 10% or less | 1.93% | 5.57% | 7.29% | met |
+| wake-up time | 40 ns or less | 27.7 ns | 29.8 ns | 30.5 ns | met |
+| wake-up time, stretch | 33 ns or less | 27.7 ns | 29.8 ns | 30.5 ns | met |
+| ground bounce, trimmed wake-up | 25 mV or less | 9.9 mV | 12.6 mV | 9.3 mV | met |
+| phase-3 flag after trim | 21.25 to 28.75 ns | 25.1 ns | 25.4 ns | 28.4 ns | met |
+| trimmed code | | 4 | 12 | 1 | |
+| flag spread before trim, 10 mismatch samples | reported | sigma 0.55 ns | | | reported |
+| energy per cycle | 3 pJ or less | 2.68 pJ | | | met |
+| standby current | 200 nA or less | | | 54.6 nA | met |
+| pull-up and discharge overlap | 50 uA or less | 2.9 uA | 2.8 uA | 5.7 uA | met |
+| overlap of the core alone (core_cycle) | 50 uA or less | 3.1 to 5.2 uA over the three corners | | | met |
+| model against transistors, worst wake-up error | 10% or less | 3.01% | 4.04% | 3.54% | met |
 | failures of the logic bench around the model | 0 | 0 | | | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | met |
 | flow violations (routing, DRC, antenna, slew, fanout, capacitance) | 0 | 0 | | | met |
 | flow setup slack, slow corner, 5% derate | 0 ns or more | 0.80 ns | | | met |
 | flow hold slack, fast corner, 5% derate | 0 ns or more | 0.22 ns | | | met |
-| worst ground bounce over the four trials | reported | 12.3 mV | 14.1 mV | 13.3 mV | reported |
+| worst ground bounce over the four trials | reported | 13.7 mV | 13.8 mV | 17.4 mV | reported |
 
-The mismatch target (`make mismatch CORE=extracted`, 2026-12-24, 10 fixed-seed samples per corner on the extracted core) puts the flag spread before trim at sigma 2.02 ns at tt, 2.48 ns at ss_n40C_1v62 and 1.67 ns at ff_85C_1v98, and the overlap at 3.3 to 7.2 uA in every sample. Its tables are in Corners, crossings and mismatch, under Mismatch, extracted core.
+At ff_85C_1v98 the search ends at code 1 with the flag 3.4 ns late, because the step between codes 1 and 2 there is 3.77 ns (Corners, crossings and mismatch, "Wake-up and bounce at a 25 ns flag"); the flag row holds, but by 0.3 ns. The standby current is 54.6 nA, against 2.7 nA on the earlier core, because the replica enable ER is now a plain pfet_01v8, which leaks in sleep.
 
-Two review findings stay open in signoff/pending with their best figures: the
-largest code step that a search can reach (2.95 ns against 2.5 ns, at
-ff_n40C_1v98) and the turn-off of P1 (3.39 ns after sleep_global at tt against
-2.5 ns, with Sleep_Local about 170 mV above the switch threshold at stop). Neither
-moves a row of the table above.
+The mismatch target (`make mismatch`, 2026-12-25, 10 fixed-seed samples per corner on the extracted core) puts the flag spread before trim at sigma 0.55 ns at tt, 1.00 ns at ss_n40C_1v62 and 0.34 ns at ff_85C_1v98. Every trimmed sample wakes within 31.04 ns with at most 13.0 mV of bounce and ends between codes 1 and 14; one ff_85C_1v98 sample ends at code 1 with its flag at 29.02 ns, outside 21.25 to 28.75 ns, for the code step at the fast corner. The cycle energy of the ten tt samples is 2.66 to 2.74 pJ. Its tables are in Corners, crossings and mismatch, under "Final core".
+
+The findings that stay open are in signoff/pending with their best figures: the code step (3.88 ns against 2.5 ns at ff_n40C_1v98), the bounce of single codes (29.5 mV at ff_n40C_1v98, codes 10 to 15), the wiring and energy of the drawn core (309.3 fF of signal wiring against 200 fF, 2.68 pJ against 2.5 pJ), the bounce at a 25 ns flag at ss_n40C_1v62 and ff_n40C_1v98, the charge injected by the legs at ff_85C_1v98 and the turn-off of P1. None of them moves a row of the table above; the code step puts one ff_85C_1v98 mismatch sample outside the flag range.
 
 ## Real-number model
 
@@ -160,9 +163,12 @@ the typical set is model/censlew_params_tt.svh, a generated file that
 
 The model bench compares the model with the extracted core at five points: codes
 0 and 15 with VGND starting at VDD and at a quarter of VDD, and code 8 near half of
-VDD. The worst wake-up error is in the results table; the model's bounce runs up
-to 42% above the transistors' (27.4 against 19.3 mV at ff_85C_1v98, code 15,
-VGND from VDD; 19.5 against 17.6 mV at tt), so it is a pessimistic estimate of
+VDD. The worst wake-up error is in the results table. The model's bounce lies
+within 0.3 mV of the transistors' or above it at these points, and furthest above
+at code 0 (the cause was not traced): 15.5 against 7.1 mV at tt and 25.1 against
+8.3 mV at ff_85C_1v98 (code 0, VGND from VDD), and 24.6 against 20.0 mV at tt at
+code 15 (model bench of the signoff run, 2026-12-25). It is a pessimistic
+estimate of
 the bounce, and the bounce rows are judged on the transistors alone. The table "Real-number model over the trim codes and starting levels of VGND" holds every code at eight starting
 levels of VGND, at the three corners.
 
@@ -172,17 +178,18 @@ levels of VGND, at the three corners.
 - The code may change only while sleep_global is low. The trim logic does so.
 - Aborted wake-up: a wake-up may be aborted at any time by lowering sleep_global.
   The strong discharge takes over only below the switch threshold, so an abort
-  anywhere in the first 32 ns put at most 15.5 mV on the always-on ground on the
-  extracted core at the three corners (`make review-abort CORE=extracted`,
-  2026-12-24, reset code). phase3 falls with sleep_global.
+  anywhere in the first 32 ns put at most 20.2 mV on the always-on ground on the
+  extracted core at the three corners (`make review-abort`, 2026-12-25, reset
+  code; the worst at ff_85C_1v98 with the abort 6.5 ns into the wake-up). phase3
+  falls with sleep_global.
 - Short sleep: the domain returns to VDD only through its own path, about
   1 kohm against 100 pF in the benches (100 ns). A sleep shorter than a few
   hundred ns leaves VGND low at the next wake-up, which then moves less charge:
   the flag comes early and the wake-up is shorter, with less bounce.
-  On the extracted core at tt (model bench, `make model-table`, 2026-12-24),
-  code 0 from a quarter of VDD flags at 21.18 ns and wakes at 25.17 ns, against
-  40.45 and 44.44 ns from VDD, and code 15 flags at 10.98 ns and wakes at
-  14.93 ns, against 17.05 and 20.99 ns, with 10.1 against 17.6 mV of bounce. The
+  On the extracted core at tt (model bench of the signoff run, 2026-12-25),
+  code 0 from a quarter of VDD flags at 18.20 ns and wakes at 20.77 ns, against
+  38.32 and 40.89 ns from VDD, and code 15 flags at 9.54 ns and wakes at
+  12.06 ns, against 15.20 and 17.71 ns, with 12.6 against 20.0 mV of bounce. The
   model's table gives the levels in between.
   The flag of such a wake-up is not the trimmed one, so a search must start from a
   full sleep, which the logic enforces with its 120 cycles.

@@ -264,6 +264,21 @@ signoff sim, schematic, not kept) put 389 nA through D2_P of the driver, an hvt
 at VDD, gave 0.40 uA for pfet_01v8_hvt 0.42/0.5, 4.9 uA at 0.42/0.45 and 8.2 uA at
 0.42/0.4 at ss_85C_1v62 (18 nA, 2.9 uA and 5.9 uA at ss_n40C_1v62), and about 2 pA at
 0.42/0.55, 0.5/0.5, 0.42/0.35 and at tt and ff for every size. The kit's ss model
-of that bin is not physical. D1_P, D2_P and RS of p1sense, the three devices of
+of that bin leaks about 10^5 times more than its neighbours. D1_P, D2_P and RS of p1sense, the three devices of
 that size, went to L 0.55, and the leaf references of the netlist test follow
 the schematic changes of this issue.
+
+## Restart target without its configuration
+`make restart-run` stopped at every corner with "the following arguments are
+required: BENCH" (2026-12-25): its recipe named the configuration through a make
+variable that went with the project's own corner set-up (R23), so signoff sim
+took the bench name as the configuration. The target now names
+signoff/censlew.toml in a variable of its own.
+
+## Trimmed flag past its range in a fast sample
+In the mismatch run of the final core (`make mismatch`, 2026-12-25) one of ten
+ff_85C_1v98 samples ended at code 1 with its flag at 29.02 ns, 0.27 ns past the
+trimmed-flag range. Code 2 flags just before 25 ns there and code 1 about 3.8 ns
+later, so any sample whose code-2 flag falls just early lands near 25 ns plus the
+whole step. It is the step of R11, which stays in the pending list; the nominal
+search at ff_85C_1v98 ends at 28.42 ns, inside the row.
