@@ -61,7 +61,7 @@ extracted wiring, 309.3 fF of it on signal nets.
 The censlew datasheet has the same table with its runs, the real-number model, the
 trim procedure and the limits of use. The design-review findings that stay open
 are listed in signoff/pending with their best figures: the largest code step
-(3.89 ns against 2.5 ns at ff_n40C_1v98, which also leaves the ff_85C_1v98 flag
+(3.88 ns against 2.5 ns at ff_n40C_1v98, which also leaves the ff_85C_1v98 flag
 3.4 ns late at code 1), the bounce of single codes at the fast corners, the
 wiring and energy of the drawn core against the review's targets (309.3 fF
 against 200 fF, 2.68 pJ against 2.5 pJ), the bounce at a 25 ns flag at
