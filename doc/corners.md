@@ -306,6 +306,24 @@ Mismatch moves the phase-1 stop by less than 15 mV (717 to 725 mV at tt, 805 to
 816 mV at ss_n40C_1v62, 603 to 620 mV at ff_85C_1v98), so P1 still turns off
 well above the switch threshold in every sample (R13).
 
+### Search restarted while awake
+
+`make restart-run` runs the trim bench with restart=1 through `signoff sim
+signoff/censlew.toml trim --at restart=1` at the three corners: 150 ns into the
+first requested wake-up it raises trim_start, the logic puts the domain to sleep,
+waits 120 cycles and searches again, and a request after trim_done wakes the
+domain once more with the other adder pattern. signoff sim exits 1 for each run,
+because a restart run does not print the trim rows' figures; the target judges
+restart_ok and the figures instead. Every corner passes: the second search ends
+at the first search's code, and the wake-up after it stays within 0.08 ns and
+0.6 mV of the signoff run's trim bench.
+
+| corner | first code | second code | wait | trials | wake-up before trim_start | flag after the restart | wake-up after the restart | bounce | worst over the forced sleep and the trials | sums | restart_ok |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 4 | 120.0 cycles | 4 | 27.71 ns | 25.10 ns | 27.65 ns | 9.9 mV | 13.5 mV | 256, 255 | 1 |
+| ss_n40C_1v62 | 12 | 12 | 120.0 cycles | 4 | 29.70 ns | 25.40 ns | 29.70 ns | 12.6 mV | 13.8 mV | 256, 255 | 1 |
+| ff_85C_1v98 | 1 | 1 | 120.0 cycles | 4 | 30.46 ns | 28.40 ns | 30.44 ns | 8.8 mV | 17.2 mV | 256, 255 | 1 |
+
 ### Aborted wake-up
 
 `make review-abort` lowers sleep_global every 0.5 ns through the first 8 ns and

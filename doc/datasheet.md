@@ -85,7 +85,7 @@ violation; `make flow` runs the same script).
 4. After about 3.3 us trim_done goes high and the code is held. From then on sleep_global follows wake_request one clock later.
 5. A high trim_start on a clock edge starts a new search, also while the domain is awake: the logic puts the domain to sleep on that edge, waits 120 cycles and runs four trials again. The domain's state is lost, so the SoC saves what it needs before it raises trim_start.
 
-The search ends late by at most one code step, so the trimmed flag lies between 25 ns less the edge-to-pin delay and 25 ns plus one step. On the extracted core the two codes that bracket a 25 ns flag lie up to 3.88 ns apart, at ff_n40C_1v98 between codes 1 and 2, and 3.77 ns at ff_85C_1v98 (`make review-code-sweep`, 2026-12-25), so at the fast corners a trimmed flag can come up to about 3.8 ns late; the signoff run's search at ff_85C_1v98 ends at code 1 with the flag at 28.42 ns. With mismatch the end code spans 3 to 4 at tt, 11 to 14 at ss_n40C_1v62 and 1 to 2 at ff_85C_1v98 (`make mismatch`, 2026-12-25), and one ff_85C_1v98 sample ends with its flag at 29.02 ns. TBD_RESTART
+The search ends late by at most one code step, so the trimmed flag lies between 25 ns less the edge-to-pin delay and 25 ns plus one step. On the extracted core the two codes that bracket a 25 ns flag lie up to 3.88 ns apart, at ff_n40C_1v98 between codes 1 and 2, and 3.77 ns at ff_85C_1v98 (`make review-code-sweep`, 2026-12-25), so at the fast corners a trimmed flag can come up to about 3.8 ns late; the signoff run's search at ff_85C_1v98 ends at code 1 with the flag at 28.42 ns. With mismatch the end code spans 3 to 4 at tt, 11 to 14 at ss_n40C_1v62 and 1 to 2 at ff_85C_1v98 (`make mismatch`, 2026-12-25), and one ff_85C_1v98 sample ends with its flag at 29.02 ns. A search restarted while awake ends at the first search's code at all three corners, with the wake-up after it within 0.08 ns and 0.6 mV of the plain trim bench (`make restart-run`, extracted core, 2026-12-25; Corners, crossings and mismatch, section "Search restarted while awake").
 
 ## Main curves
 
