@@ -108,7 +108,7 @@ starting levels of VGND ("Real-number model over the trim codes and starting lev
 
 ## Results
 
-The figures come from `signoff run` of signoff/censlew.toml and signoff/modulator.toml on 2026-12-25, with the modulator core simulated from its extracted layout (capacitance only) and the switch array and kit cells from their schematics. The model row sets the real-number model against that circuit, the logic rows come from Icarus, and the flow rows from the stock OpenROAD flow of the trim logic.
+The figures come from `signoff run` of signoff/censlew.toml and signoff/modulator.toml on 2026-12-25 (.ci/run in a fresh clone gave the same figures), with the modulator core simulated from its extracted layout (capacitance only) and the switch array and kit cells from their schematics. The model row sets the real-number model against that circuit, the logic rows come from Icarus, and the flow rows from the stock OpenROAD flow of the trim logic.
 
 | row | limit | tt | ss_n40C_1v62 | ff_85C_1v98 | status |
 |---|---|---|---|---|---|
