@@ -93,7 +93,7 @@ build/review/NAME.csv.
      - A fresh clone under a folder whose name has capitals stopped the trim bench with "Unable to open input file" and "mismatched XSPICE/co-simulator output counts: 6/0", because ngspice lowercases the string parameter that carries the compiled logic's path to d_cosim.
      - high
      - The trim bench and the co-simulation demo link the compiled logic into the run folder as trim_sar.vvp and hand d_cosim that lowercase relative name. The wave file is also named relative to the run folder. Include paths keep their case in ngspice and were left as they are.
-     - ``make test-cosim-capitals`` (part of ``make test``) runs the co-simulation demo with its build folder under build/Capitals_Check. The same demo with the absolute path restored failed there with "Unable to open input file". ``make wake`` in the clone under /tmp/Fresh_Clone/Censlew ran the whole search with function_ok = 1.
+     - ``make test-cosim-capitals`` (part of ``make test``) runs the co-simulation demo with its build folder under build/Capitals_Check. The same demo with the absolute path restored failed there with "Unable to open input file". ``make wake`` in the clone under /tmp/Fresh_Clone/Censlew ran the whole search with function_ok = 1. Since 2026-12-25 the demo runs through ``signoff sim`` as a command bench of tests/benches.toml (tests/logic/cosim_demo.py writes its paths and links the compiled logic), with its run folder under build/Capitals_Check/cosim; with the absolute path put back in a scratch copy it failed there again with "Unable to open input file" and "mismatched XSPICE/co-simulator output counts: 6/0".
    * - R9
      - A wake-up aborted near the end of phase 1 at ff_85C_1v98 with the reset code put 57 to 109 mV on the always-on ground. The low detector that releases the strong discharge N2 tripped at 0.64 to 0.79 V, above the switch threshold, so N2 pulled Sleep_Local from 0.78 V to 0.04 V in about 0.2 ns while the switch carried about 10 mA.
      - high
@@ -152,7 +152,7 @@ build/review/NAME.csv.
    * - R23
      - The review decks and ``make wake`` ran ngspice through the project's own runner and corner headers, without signoff's start-up file, and the kit's models then read otherwise: the trim deck at tt gave a flag 0.22 ns earlier and a phase-1 stop up to 30 mV apart. A clone that ran ``make`` and then ``signoff run`` stopped every trim row with a missing build/venv/bin/python.
      - medium
-     - Every simulation goes through ``signoff sim`` or ``signoff run``: the review targets and the mismatch target call ``signoff sim`` on the review configuration (review/censlew.toml), which includes the locked limits, adds the crossings and the per-sample rows, and runs with --at for sweeps; ``make wake`` runs the trim bench through ``signoff sim``. tools/run_review.py and the project's own corner set-up are gone. ``make`` builds the venv, the netlists, the layout and the logic.
+     - Every simulation goes through ``signoff sim`` or ``signoff run``: the review targets and the mismatch target call ``signoff sim`` on the review configuration (review/censlew.toml), which includes the locked limits, adds the crossings and the per-sample rows, and runs with --at for sweeps; ``make wake`` runs the trim bench through ``signoff sim``. tools/run_review.py and the project's own corner set-up are gone. ``make`` builds the venv, the netlists, the layout and the logic. Since 2026-12-25 the simulations of ``make test`` go the same way: the Icarus testbenches of the trim logic, the co-simulation demo and the RC deck of the wrdata reader's test are benches of tests/benches.toml, run by ``signoff sim``.
      - Every review and mismatch figure in this table and in Corners, crossings and mismatch from 2026-12-25 on was made through ``signoff sim``. .ci/run in a fresh clone of main at 270bf53 under /tmp/Fresh_CI/Censlew (a folder with capitals), with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin, built with ``make`` and ran ``make test`` and ``signoff run`` on each configuration: rc 0 in 857 s, both configurations SIGNOFF PASS with the lock check passed, and every censlew figure equal to the work tree's signoff run of the same day.
    * - R24
      - layout/modulator.tcl had grown to 1,073 lines with placement passes, channel packing and a trunk search, and its long met2 tracks and met3 trunks were the wiring that R21 pays for.

@@ -8,8 +8,6 @@ LOGIC_TESTS := trim_sar_tb trim_sar_reset_tb
 # beside ivlng.so (Icarus 13 in /usr/local/bin). The older tools in /usr/bin
 # write files that libvvp cannot load, so PATH must find /usr/local/bin first.
 IVERILOG ?= iverilog
-VVP ?= vvp
-NGSPICE ?= ngspice
 YOSYS ?= yosys
 
 .PHONY: logic test-logic lint-logic cosim-demo
@@ -42,49 +40,38 @@ lint-logic: $(LOGIC_RTL)
 	@mkdir -p $(LOGIC_BUILD)
 	TMPDIR=/tmp $(YOSYS) -q -l $(LOGIC_BUILD)/lint.log -p 'read_slang $<; $(LOGIC_LINT)'
 
-# A bench passes only if vvp exits cleanly and prints its count line with no
-# failure, so a bench that dies early fails too.
+# The testbenches run through signoff sim as a command bench of
+# tests/benches.toml (tests/logic/run_tb.sh), which fails unless every one
+# exits cleanly and prints its count line with no failure.
 test-logic: lint-logic $(LOGIC_TESTS:%=$(LOGIC_BUILD)/%.vvp)
-	@status=0; \
-	for bench in $(LOGIC_TESTS); do \
-	  log=$(LOGIC_BUILD)/$$bench.log; \
-	  $(VVP) -n $(LOGIC_BUILD)/$$bench.vvp > $$log 2>&1; rc=$$?; \
-	  cat $$log; \
-	  if [ $$rc -ne 0 ] || ! grep -Eq '^[1-9][0-9]* passed, 0 failed$$' $$log; then \
-	    echo "$$bench: FAILED (exit $$rc)"; status=1; \
-	  fi; \
-	done; \
-	exit $$status
+	@rm -rf $(LOGIC_BUILD)/tests
+	@rc=0; LOGIC_TESTS="$(LOGIC_TESTS)" signoff sim tests/benches.toml logic_tests --corner tt --samples 0 \
+	  --out $(LOGIC_BUILD)/tests > $(LOGIC_BUILD)/tests.log 2>&1 || rc=1; \
+	logs=$$(ls $(LOGIC_BUILD)/tests/spec/logic_tests/*/command.log 2>/dev/null); \
+	[ -n "$$logs" ] && cat $$logs; \
+	if [ $$rc -ne 0 ] || ! grep -q '^failed_benches = 0$$' $$logs 2>/dev/null; then \
+	  tail -n 5 $(LOGIC_BUILD)/tests.log; echo "test-logic: FAILED (see $(LOGIC_BUILD)/tests.log)"; exit 1; \
+	fi
 
-# The deck finds cosim_paths.spice in the run directory, which carries the
-# absolute paths of the PDK and the wrapper. The compiled model is a link in
-# the run directory, because ngspice lowercases the string parameter that
-# carries its path to d_cosim.
-cosim-demo: $(LOGIC_BUILD)/trim_sar.vvp tests/logic/cosim_demo.sp spice/trim_cosim.spice
-	@mkdir -p $(LOGIC_BUILD)/cosim
-	@{ echo '* Paths for the trim_sar co-simulation'; \
-	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt'; \
-	  echo '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'; \
-	  echo '.include $(abspath spice/trim_cosim.spice)'; \
-	  echo '.param trim_sar_vvp="trim_sar.vvp"'; \
-	} > $(LOGIC_BUILD)/cosim/cosim_paths.spice
-	@ln -sf $(abspath $(LOGIC_BUILD)/trim_sar.vvp) $(LOGIC_BUILD)/cosim/trim_sar.vvp
-	@cd $(LOGIC_BUILD)/cosim && \
-	  { time $(NGSPICE) -b $(abspath tests/logic/cosim_demo.sp) > cosim_demo.log 2>&1; } 2> cosim_time.log; \
-	  rc=$$?; \
-	  grep -E '^(trial|expected|search_done|wakes_ok|code|function_ok) ' cosim_demo.log; \
-	  grep -E '^Total analysis time' cosim_demo.log; \
-	  grep -E '^real' cosim_time.log; \
-	  if grep -Eiq 'unable to open|mismatched|cannot open|^error|fatal' cosim_demo.log; then \
-	    grep -Ei 'unable to open|mismatched|cannot open|^error|fatal' cosim_demo.log; rc=1; \
-	  fi; \
-	  if [ $$rc -ne 0 ] || ! grep -q '^function_ok = 1$$' cosim_demo.log; then \
-	    echo "cosim-demo: FAILED (see $(LOGIC_BUILD)/cosim/cosim_demo.log)"; exit 1; \
-	  fi
+# The co-simulation demo runs through signoff sim as a command bench of
+# tests/benches.toml; tests/logic/cosim_demo.py writes the deck's paths and
+# links the compiled logic into the run folder, because ngspice lowercases the
+# string parameter that carries its path to d_cosim. The target fails unless
+# the bench prints function_ok = 1. COSIM_OUT is the run folder.
+COSIM_OUT ?= $(LOGIC_BUILD)/cosim
+cosim-demo: $(LOGIC_BUILD)/trim_sar.vvp tests/logic/cosim_demo.sp tests/logic/cosim_demo.py spice/trim_cosim.spice deps
+	@rm -rf $(COSIM_OUT); mkdir -p $(COSIM_OUT)
+	@rc=0; signoff sim tests/benches.toml cosim_demo --corner tt --samples 0 \
+	  --out $(COSIM_OUT) > $(COSIM_OUT).log 2>&1 || rc=1; \
+	log=$(COSIM_OUT)/spec/cosim_demo/tt/command.log; \
+	grep -E '^(trial|expected|search_done|wakes_ok|code|function_ok) ' $$log 2>/dev/null; \
+	if [ $$rc -ne 0 ] || ! grep -q '^function_ok = 1$$' $$log 2>/dev/null; then \
+	  tail -n 5 $(COSIM_OUT).log; echo "cosim-demo: FAILED (see $(COSIM_OUT).log)"; exit 1; \
+	fi
 
 # The co-simulation must also run from a folder whose name has capitals.
 .PHONY: test-cosim-capitals
 test: test-cosim-capitals
 
 test-cosim-capitals:
-	$(MAKE) --no-print-directory cosim-demo BUILD=$(abspath $(BUILD))/Capitals_Check
+	$(MAKE) --no-print-directory cosim-demo COSIM_OUT=$(abspath $(BUILD))/Capitals_Check/cosim

@@ -425,12 +425,15 @@ def test_intervals_bad_input():
 # ngspice round trip
 
 def test_wrdata_probe_rc_half_time(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    deck = ROOT / "tests" / "cases" / "wrdata_probe.sp"
-    run = subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    signoff = shutil.which("signoff")
+    assert signoff, "signoff is not on PATH"
+    # the RC deck is a bench of tests/benches.toml, so it simulates through signoff sim
+    run = subprocess.run([signoff, "sim", "tests/benches.toml", "wrdata_probe", "--corner", "tt",
+                          "--samples", "0", "--out", str(tmp_path)],
+                         cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
-    waves = measure.read_wrdata(tmp_path / "wrdata_probe.txt", ["v(in)", "v(out)", "i(vin)"])
+    waves = measure.read_wrdata(tmp_path / "spec" / "wrdata_probe" / "tt" / "wrdata_probe.txt",
+                                ["v(in)", "v(out)", "i(vin)"])
     start = measure.crossing(waves["time"], waves["v(in)"], 0.9, "rise")
     half = measure.crossing(waves["time"], waves["v(out)"], 0.9, "rise")
     assert start == pytest.approx(1.0005 * NS, rel=1e-3)

@@ -1,6 +1,6 @@
 trim_sar co-simulation demo with a behavioural flag plant
 
-* cosim_paths.spice is written by the make target into the run directory. It
+* cosim_paths.spice is written by tests/logic/cosim_demo.py into the run folder. It
 * loads the models and kit cells, includes trim_cosim.spice and sets the
 * trim_sar_vvp string parameter.
 .include cosim_paths.spice

@@ -122,5 +122,5 @@ judging them.
 | benches/ | trim, model and logic (command benches), flag, cycle and standby decks, and the design-review decks under benches/review |
 | review/ | the review configuration, run by the review-* and mismatch targets and never by CI |
 | tools/ | measurements, deck assembly and the plots |
-| tests/ | pytest and Icarus tests, their cases, and the planted faults |
+| tests/ | pytest and Icarus tests, their cases, the planted faults, and tests/benches.toml, which runs the tests' simulations through `signoff sim` |
 | doc/ | datasheet, design review table and failure notes |
