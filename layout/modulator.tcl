@@ -38,39 +38,42 @@ proc via2_at {x y} {
     paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-proc strap {x y0 y1 {half 0.07}} {
-    paint_box metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+# a met3 riser between two via2 contacts
+proc rise {x y0 y1} {
+    via2_at $x $y0
+    via2_at $x $y1
+    paint_box metal3 [expr {$x - 0.15}] [expr {min($y0, $y1) - 0.165}] [expr {$x + 0.15}] [expr {max($y0, $y1) + 0.165}]
 }
 
-# Device kinds and their generator margins: across the gate (diffusion or
-# well beyond the channel length), and from the diffusion to the cell edge on
-# the side without and with the gate contact.
-set kinds {
-    n {nfet_01v8 vss}  nl {nfet_01v8_lvt vss}
-    p {pfet_01v8_hvt vdd}  pu {pfet_01v8 vdd_pu}
+# a generated device with the lower left corner of its cell at x, y
+proc generate {x y device name args} {
+    box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
 }
-proc is_pmos {kind} { return [string match p* $kind] }
-proc cell_width {kind l} { return [expr {$l + ([is_pmos $kind] ? 0.94 : 0.58)}] }
-proc plain_margin {kind} { return [expr {[is_pmos $kind] ? 0.31 : 0.13}] }
-proc contact_margin {kind} { return [expr {[is_pmos $kind] ? 0.5 : 0.44}] }
-proc gate_offset {kind} { return [expr {[is_pmos $kind] ? 0.32 : 0.275}] }
+
+# Device kinds and their models. The generator margins differ between NMOS
+# and PMOS: the cell width beyond the channel length, the diffusion to the
+# cell edge on the side without and with the gate contact, and the offset of
+# the gate contact from the diffusion.
+set models {n nfet_01v8 nl nfet_01v8_lvt p pfet_01v8_hvt pu pfet_01v8}
+proc margins {kind} {
+    if {[string match p* $kind]} { return {0.94 0.31 0.5 0.32} }
+    return {0.58 0.13 0.44 0.275}
+}
 
 # Strips and columns. A device is {name kind w l left gate right}; a
 # resistor is {name res l top bottom}.
 proc strip {name x} {
-    global strip strips strip_x columns wells tracks risers
+    global strip strips strip_x columns
     set strip $name
     lappend strips $name
     set strip_x($name) $x
     set columns($name) {}
-    set wells($name) {}
-    set tracks($name) {}
 }
 
 proc well {net} {
-    global strip columns wells
-    if {[llength $columns($strip)]} { lappend columns($strip) gap }
-    lappend wells($strip) $net
+    global strip columns
+    lappend columns($strip) [list well $net]
 }
 
 proc col {bottom {top {}}} {
@@ -83,28 +86,30 @@ proc fingers {count bottom top} {
     for {set k 0} {$k < $count} {incr k} {
         set pair {}
         foreach device [list $bottom $top] {
-            if {[llength $device] && $k % 2} {
+            if {[llength $device]} {
                 lassign $device name kind w l left gate right
-                set device [list $name $kind $w $l $right $gate $left]
+                if {$k % 2} { lassign [list $right $left] left right }
+                set device [list ${name}_$k $kind $w $l $left $gate $right]
             }
-            if {[llength $device]} { lset device 0 [lindex $device 0]_$k }
             lappend pair $device
         }
         col {*}$pair
     }
 }
 
-# tracks from the bottom of the channel up, each a list of nets
+# Tracks from the bottom of the channel up, each a list of nets. A track
+# collects the x of its met1 vias and of its risers.
 proc tracks {args} {
-    global strip tracks
+    global strip tracks track_vias riser_x
     set tracks($strip) $args
+    foreach net [concat {*}$args] {
+        set track_vias($strip,$net) {}
+        set riser_x($strip,$net) {}
+    }
 }
 
 proc riser {net x from to} {
-    global risers track_vias
-    lappend risers [list $net $x $from $to]
-    lappend track_vias($from,$net) $x
-    lappend track_vias($to,$net) $x
+    rise $x [track_of $from $net] [track_of $to $net]
     lappend ::riser_x($from,$net) $x
     lappend ::riser_x($to,$net) $x
 }
@@ -118,37 +123,36 @@ proc device_extent {device} {
 proc device_height {device} {
     if {[lindex $device 1] eq "res"} { return [expr {[lindex $device 2] + 4.66}] }
     lassign $device name kind w
-    return [expr {$w + [plain_margin $kind]}]
+    return [expr {$w + [lindex [margins $kind] 1]}]
 }
 
 # Placement: column x from the device sizes, row heights from the tallest
 # device, the channel from the track count
 proc place_strip {name y0} {
-    global columns wells tracks column_space well_gap track_margin track_pitch
-    global slots bottom_y top_y tap_y track_y strip_top strip_right strip_x
+    global columns tracks column_space well_gap track_margin track_pitch
+    global slots bottom_y top_y tap_y track_y strip_top strip_x core_right
     set x $strip_x($name)
     set previous -1
     set spacing $column_space
-    set well 0
     set slots($name) {}
     set bottom_height 0.0
     set top_height 0.0
     foreach item $columns($name) {
-        if {$item eq "gap"} {
-            set spacing $well_gap
-            incr well
+        if {[lindex $item 0] eq "well"} {
+            set well [lindex $item 1]
+            if {$previous >= 0} { set spacing $well_gap }
             continue
         }
         lassign $item bottom top
         set extent [expr {max([device_extent $bottom], [device_extent $top])}]
         set x [expr {$x + $extent + ($previous < 0 ? 0 : $previous + $spacing)}]
-        lappend slots($name) [list $x $bottom $top [lindex $wells($name) $well] $extent]
+        lappend slots($name) [list $x $bottom $top $well]
         set previous $extent
         set spacing $column_space
         if {[llength $bottom]} { set bottom_height [expr {max($bottom_height, [device_height $bottom])}] }
         if {[llength $top]} { set top_height [expr {max($top_height, [device_height $top])}] }
     }
-    set strip_right($name) [expr {$x + $previous}]
+    set core_right [expr {max($core_right, $x + $previous)}]
     set tap_y($name,bottom) [expr {$y0 + 0.5}]
     set bottom_y($name) [expr {$y0 + 1.0 + $bottom_height}]
     set k 0
@@ -169,18 +173,15 @@ proc track_of {name net} {
 
 # a strap from a pad edge into the channel, ending in a via on the net's track
 proc to_track {name net x y} {
-    global track_vias
     set ty [track_of $name $net]
-    set end [expr {$ty + ($ty > $y ? 0.215 : -0.215)}]
-    strap $x $y $end
+    channel_strap $name $net $x $y [expr {$ty + ($ty > $y ? 0.215 : -0.215)}]
     via1_at $x $ty
-    lappend track_vias($name,$net) $x
-    claim $name $net $x $y $end
+    lappend ::track_vias($name,$net) $x
 }
 
 # Straps of two nets must not meet in the channel: the track of a bottom
 # device's pad lies below that of a top device's pad in the same place.
-proc claim {name net x y0 y1} {
+proc channel_strap {name net x y0 y1} {
     global claims
     if {![info exists claims($name)]} { set claims($name) {} }
     foreach other $claims($name) {
@@ -191,32 +192,27 @@ proc claim {name net x y0 y1} {
         }
     }
     lappend claims($name) [list $net $x $y0 $y1]
+    paint_box metal1 [expr {$x - 0.07}] $y0 [expr {$x + 0.07}] $y1
 }
-
-proc rail_strap {x y0 y1} { strap $x $y0 $y1 0.115 }
 
 # Devices and their straps
 proc draw_strip {name} {
-    global slots bottom_y top_y tap_y supplies kinds rails
+    global slots bottom_y top_y tap_y track_y track_vias supplies models rails
     set yb $bottom_y($name)
     set yt $top_y($name)
     set rails($name) {}
-    foreach row {bottom top} { set last($row) {} }
+    array set last {bottom {} top {}}
     foreach slot $slots($name) {
         lassign $slot x bottom top well
-        foreach row {bottom top} device [list $bottom $top] other [list $top $bottom] {
+        foreach row {bottom top} device [list $bottom $top] other [list $top $bottom] \
+                supply [list vss $well] toward {1 -1} edge [list $yb $yt] {
             if {![llength $device]} continue
-            set supply [expr {$row eq "bottom" ? "vss" : $well}]
-            set toward [expr {$row eq "bottom" ? 1 : -1}]
-            set edge [expr {$row eq "bottom" ? $yb : $yt}]
             lappend rails($name) [list $row $supply $x]
 
             if {[lindex $device 1] eq "res"} {
                 lassign $device res_name kind l top_net bottom_net
                 set low [expr {$yb - $l - 4.16}]
-                box [on_grid [expr {$x - 0.175}]]um [on_grid $low]um [on_grid [expr {$x - 0.175}]]um [on_grid $low]um
-                magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ${name}_$res_name \
-                    w 0.35 l $l nx 1 m 1 guard 0
+                generate [expr {$x - 0.175}] $low res_high_po_0p35 ${name}_$res_name w 0.35 l $l nx 1 m 1 guard 0
                 to_track $name $top_net $x [expr {$yb - 1.0}]
                 paint_box metal1 [expr {$x - 0.125}] [expr {$low + 0.78}] [expr {$x + 0.52}] [expr {$low + 1.38}]
                 to_track $name $bottom_net [expr {$x + 0.45}] [expr {$low + 0.8}]
@@ -225,18 +221,10 @@ proc draw_strip {name} {
             }
 
             lassign $device device_name kind w l left gate right
-            lassign [dict get $kinds $kind] model
-            set width [cell_width $kind $l]
+            lassign [margins $kind] across plain contact offset
             set pad [expr {$l / 2.0 + 0.145}]
-            if {$row eq "bottom"} {
-                set y [expr {$yb - $w - [plain_margin $kind]}]
-                set diff_far [expr {$yb - $w}]
-            } else {
-                set y [expr {$yt - [contact_margin $kind]}]
-                set diff_far [expr {$yt + $w}]
-            }
-            box [on_grid [expr {$x - $width / 2.0}]]um [on_grid $y]um [on_grid [expr {$x - $width / 2.0}]]um [on_grid $y]um
-            magic::gencell sky130::sky130_fd_pr__$model ${name}_$device_name \
+            set y [expr {$row eq "bottom" ? $yb - $w - $plain : $yt - $contact}]
+            generate [expr {$x - ($l + $across) / 2.0}] $y [dict get $models $kind] ${name}_$device_name \
                 w $w l $l nf 1 m 1 guard 0 topc [expr {$row eq "bottom"}] botc [expr {$row eq "top"}]
 
             # source and drain: rail, bridge to the neighbour, or track
@@ -244,7 +232,7 @@ proc draw_strip {name} {
                 set px [expr {$x + $side * $pad}]
                 if {$net in $supplies} {
                     if {$net ne $supply} { error "$name: $device_name has $net on a $supply row" }
-                    rail_strap $px [expr {$edge - $toward * 0.1}] $tap_y($name,$row)
+                    paint_box metal1 [expr {$px - 0.115}] [expr {$edge - $toward * 0.1}] [expr {$px + 0.115}] $tap_y($name,$row)
                     continue
                 }
                 if {$side < 0 && [lindex $last($row) 0] eq $net} {
@@ -254,13 +242,13 @@ proc draw_strip {name} {
                     continue
                 }
                 set strap_x [expr {$px + $side * 0.14}]
-                if {[track_exists $name $net]} { to_track $name $net $strap_x [expr {$edge - $toward * 0.2}] }
+                if {[info exists track_y($name,$net)]} { to_track $name $net $strap_x [expr {$edge - $toward * 0.2}] }
                 if {$side > 0} { set last($row) [list $net $px] }
             }
 
             # gate: tied to its own pad, through the empty slot to a rail,
             # shared with the other device of the column, or to its track
-            set gy [expr {$edge + $toward * [gate_offset $kind]}]
+            set gy [expr {$edge + $toward * $offset}]
             set gx [expr {max(0.145, $l / 2.0 - 0.02)}]
             if {$gate eq $left || $gate eq $right} {
                 set side [expr {$gate eq $left ? -1 : 1}]
@@ -268,85 +256,68 @@ proc draw_strip {name} {
                 paint_box metal1 [expr {$x + $side * ($pad + 0.115)}] $gy [expr {$x + $side * ($pad - 0.115)}] [expr {$edge - $toward * 0.1}]
             } elseif {$gate in $supplies} {
                 if {[llength $other] || $row ne "top" || $gate ne "vss"} { error "$name: no way from $device_name to $gate" }
-                strap $x $gy $tap_y($name,bottom)
-                claim $name $gate $x $gy $tap_y($name,bottom)
-            } elseif {$row eq "bottom" && [llength $top] && [lindex $top 5] eq $gate} {
-                strap $x $gy [expr {$yt - [gate_offset [lindex $top 1]]}]
-                claim $name $gate $x $gy [expr {$yt - [gate_offset [lindex $top 1]]}]
-                if {[track_exists $name $gate]} {
-                    via1_at $x [track_of $name $gate]
-                    lappend ::track_vias($name,$gate) $x
+                channel_strap $name $gate $x $gy $tap_y($name,bottom)
+            } elseif {$row eq "bottom" && [lindex $other 5] eq $gate} {
+                channel_strap $name $gate $x $gy [expr {$yt - [lindex [margins [lindex $other 1]] 3]}]
+                if {[info exists track_y($name,$gate)]} {
+                    via1_at $x $track_y($name,$gate)
+                    lappend track_vias($name,$gate) $x
                 }
-            } elseif {!($row eq "top" && [llength $bottom] && [lindex $bottom 5] eq $gate)} {
+            } elseif {!($row eq "top" && [lindex $other 5] eq $gate)} {
                 to_track $name $gate $x $gy
             }
         }
     }
 }
 
-proc track_exists {name net} {
-    global track_y
-    return [info exists track_y($name,$net)]
-}
-
 # Body taps under met1 rails, one for each well of a row. The first well of
 # a row reaches its spine on the left, a second one its spine on the right.
+# Bottom rows hold vss alone, so every n-tap is in a top row.
 proc draw_rails {name} {
     global rails tap_y tap_half rail_half spine_x top_y strip_top
+    set spans {}
     foreach entry $rails($name) {
         lassign $entry row supply x
-        set key $row,$supply
-        if {![info exists span($key)]} {
-            set span($key) [list $x $x]
-            lappend order($row) $supply
-        }
-        lset span($key) 1 $x
+        dict lappend spans [list $row $supply] $x
     }
-    foreach row {bottom top} {
-        if {![info exists order($row)]} continue
-        set k 0
-        foreach supply $order($row) {
-            lassign $span($row,$supply) x0 x1
-            set x0 [expr {$x0 - 1.2}]
-            set x1 [expr {$x1 + 1.2}]
-            set y $tap_y($name,$row)
-            if {$supply eq "vss"} {
-                set tap psubdiff
-                set contact psubdiffcont
-            } else {
-                set tap nsubdiff
-                set contact nsubdiffcont
-                set low [expr {$row eq "top" ? $top_y($name) - 0.6 : $y - 0.6}]
-                set high [expr {$row eq "top" ? $strip_top($name) : $y + 0.6}]
-                paint_box nwell [expr {$x0 - 0.4}] $low [expr {$x1 + 0.4}] $high
-            }
-            paint_box $tap $x0 [expr {$y - $tap_half}] $x1 [expr {$y + $tap_half}]
-            paint_box $contact [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
-            paint_box locali [expr {$x0 + 0.02}] [expr {$y - 0.085}] [expr {$x1 - 0.02}] [expr {$y + 0.085}]
-            paint_box viali [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
-            set spine $spine_x($supply)
-            set end [expr {$k == 0 ? $x0 : $x1}]
-            if {($k == 0) != ($spine < $end)} { error "$name: the $supply rail of the $row row does not reach its spine" }
-            set inner [expr {$spine + ($spine < $end ? 0.7 : -0.7)}]
-            paint_box metal1 [expr {$k == 0 ? $inner : $x0}] [expr {$y - $rail_half}] [expr {$k == 0 ? $x1 : $inner}] [expr {$y + $rail_half}]
-            via1_at $inner $y
-            paint_box metal2 $spine [expr {$y - 0.14}] $inner [expr {$y + 0.14}]
-            via2_at $spine $y
-            lappend ::spine_ys($supply) $y
-            incr k
+    set rows {}
+    dict for {key xs} $spans {
+        lassign $key row supply
+        set first [expr {$row ni $rows}]
+        lappend rows $row
+        set x0 [expr {[lindex $xs 0] - 1.2}]
+        set x1 [expr {[lindex $xs end] + 1.2}]
+        set y $tap_y($name,$row)
+        set tap [expr {$supply eq "vss" ? "psubdiff" : "nsubdiff"}]
+        if {$supply ne "vss"} {
+            paint_box nwell [expr {$x0 - 0.4}] [expr {$top_y($name) - 0.6}] [expr {$x1 + 0.4}] $strip_top($name)
         }
+        paint_box $tap $x0 [expr {$y - $tap_half}] $x1 [expr {$y + $tap_half}]
+        paint_box ${tap}cont [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
+        paint_box locali [expr {$x0 + 0.02}] [expr {$y - 0.085}] [expr {$x1 - 0.02}] [expr {$y + 0.085}]
+        paint_box viali [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
+        set spine $spine_x($supply)
+        set end [expr {$first ? $x0 : $x1}]
+        if {$first != ($spine < $end)} { error "$name: the $supply rail of the $row row does not reach its spine" }
+        set inner [expr {$spine + ($first ? 0.7 : -0.7)}]
+        paint_box metal1 [expr {$first ? $inner : $x0}] [expr {$y - $rail_half}] [expr {$first ? $x1 : $inner}] [expr {$y + $rail_half}]
+        via1_at $inner $y
+        paint_box metal2 $spine [expr {$y - 0.14}] $inner [expr {$y + 0.14}]
+        via2_at $spine $y
+        lappend ::spine_ys($supply) $y
     }
 }
 
 # Met2 tracks over their vias and risers; nets that share a track must
 # keep apart.
 proc draw_tracks {name} {
-    global tracks track_vias track_y track_span
+    global tracks track_vias riser_x track_y track_span
     foreach nets $tracks($name) {
         set spans {}
         foreach net $nets {
-            if {![info exists track_vias($name,$net)]} { error "$name: track of $net has no via" }
-            set xs [lsort -real $track_vias($name,$net)]
+            set risen $riser_x($name,$net)
+            set xs [lsort -real [concat $track_vias($name,$net) $risen]]
+            if {![llength $xs]} { error "$name: track of $net has no via" }
             set x0 [expr {[lindex $xs 0] - 0.225}]
             set x1 [expr {[lindex $xs end] + 0.225}]
             set y $track_y($name,$net)
@@ -359,24 +330,11 @@ proc draw_tracks {name} {
             paint_box metal2 $x0 [expr {$y - 0.07}] $x1 [expr {$y + 0.07}]
             foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
                 if {$b - $a < 0.7} {
-                    set risen [expr {[info exists ::riser_x($name,$net)] ? $::riser_x($name,$net) : {}}]
                     if {$a ni $risen && $b ni $risen} { paint_box metal1 $a [expr {$y - 0.215}] $b [expr {$y + 0.215}] }
                     paint_box metal2 $a [expr {$y - 0.215}] $b [expr {$y + 0.215}]
                 }
             }
         }
-    }
-}
-
-proc draw_risers {} {
-    global risers track_y
-    foreach riser $risers {
-        lassign $riser net x from to
-        set y0 [track_of $from $net]
-        set y1 [track_of $to $net]
-        via2_at $x $y0
-        via2_at $x $y1
-        paint_box metal3 [expr {$x - 0.15}] [expr {min($y0, $y1) - 0.165}] [expr {$x + 0.15}] [expr {max($y0, $y1) + 0.165}]
     }
 }
 
@@ -526,40 +484,29 @@ set chains {RB 8 29 vss rb0 RA 5 24 ras vb}
 load modulator
 select top cell
 set y 0.0
+set core_right 0.0
 foreach name $strips {
     place_strip $name $y
     set y [expr {$strip_top($name) + $strip_gap}]
 }
-set core_right 0.0
-foreach name $strips { set core_right [expr {max($core_right, $strip_right($name))}] }
 array set spine_x [list vss -2.0 vdd -3.0 vdd_pu [expr {$core_right + 2.5}]]
 
-proc at {name device} {
-    global slots
-    foreach slot $slots($name) {
-        foreach item [lrange $slot 1 2] {
-            if {[lindex $item 0] eq $device} { return [lindex $slot 0] }
-        }
-    }
-    error "$name: no device $device"
-}
-
-# Resistor segments stand at a 1.2 um pitch and are joined alternately over
-# the top and the bottom contacts, so a chain starts at the bottom and ends at
-# the bottom when its count is even. Each end drops on met3 to its track in
-# the phase-2 strip.
+# Resistor segments stand at a 1.2 um pitch, the last one over SB, and are
+# joined alternately over the top and the bottom contacts, so a chain starts
+# at the bottom and ends at the bottom when its count is even. Each end drops
+# on met3 to its track in the phase-2 strip.
 set segments 0
 foreach {chain count length first last} $chains { incr segments $count }
+foreach slot $slots(phase2) {
+    if {[lindex $slot 1 0] eq "SB"} { set bank_x [expr {[lindex $slot 0] - ($segments - 1) * 1.2}] }
+}
 set bank_y [expr {$strip_top(phase2) + 2.0}]
-set bank_x [expr {[at phase2 SB] - ($segments - 1) * 1.2}]
 set k 0
 foreach {chain count length first last} $chains {
     set head [expr {$length + 4.16}]
     for {set j 0} {$j < $count} {incr j} {
         set x [expr {$bank_x + ($k + $j) * 1.2}]
-        box [on_grid [expr {$x - 0.175}]]um [on_grid $bank_y]um [on_grid [expr {$x - 0.175}]]um [on_grid $bank_y]um
-        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ${chain}_$j \
-            w 0.35 l $length nx 1 m 1 guard 0
+        generate [expr {$x - 0.175}] $bank_y res_high_po_0p35 ${chain}_$j w 0.35 l $length nx 1 m 1 guard 0
         if {$j < $count - 1} {
             set link_y [expr {$j % 2 ? $bank_y + 0.4 : $bank_y + $head - 1.6}]
             paint_box metal1 [expr {$x - 0.125}] $link_y [expr {$x + 1.325}] [expr {$link_y + 1.2}]
@@ -573,11 +520,7 @@ foreach {chain count length first last} $chains {
 foreach net {rb0 ras vb} {
     lassign $ends($net) x end_y
     via1_at $x $end_y
-    via2_at $x $end_y
-    set ty [track_of phase2 $net]
-    via2_at $x $ty
-    paint_box metal3 [expr {$x - 0.15}] [expr {$ty - 0.165}] [expr {$x + 0.15}] [expr {$end_y + 0.165}]
-    lappend track_vias(phase2,$net) $x
+    rise $x $end_y [track_of phase2 $net]
     lappend riser_x(phase2,$net) $x
 }
 lassign $ends(vss) x end_y
@@ -606,7 +549,6 @@ foreach name $strips {
     draw_rails $name
     draw_tracks $name
 }
-draw_risers
 foreach net $supplies {
     set ys [lsort -real $spine_ys($net)]
     paint_box metal3 [expr {$spine_x($net) - 0.2}] [expr {[lindex $ys 0] - 0.3}] \
@@ -614,11 +556,10 @@ foreach net $supplies {
 }
 
 # labels
-set index 1
+set index 0
 foreach net $ports {
     label_net $net
-    port make $index
-    incr index
+    port make [incr index]
 }
 foreach net $probes { label_net $net }
 
