@@ -27,8 +27,8 @@ build/review/NAME.csv.
    * - R1
      - Phase-2 legs at full gate drive hold several pC and settle in hundreds of ns, and enabling them dumps charge into Sleep_Local.
      - high
-     - Units of W 0.42 um and L 2 um biased from a diode-connected replica fed by a res_high_po resistor, enables on the Sleep_Local side, and a preset of the bias node during phase 1.
-     - ``make review-p2-step``, with p2pull alone and Sleep_Local held at 0.8 V by a bench source in place of the switch gate. 90% of the leg current comes 4.1 ns after the legs turn on at tt and 21.7 ns at ss_n40C_1v62 (the preset leaves the node short of its value), and 0.09 ns at ff_85C_1v98, where the preset overshoots. The charge beyond the settled current in the first 2 ns is -2.8 fC at tt, -10.9 fC at ss and +19.7 fC at ff, inside 20 fC. The 2 ns settling is still open. The trim absorbs the slow start, which the code sweep includes.
+     - Units of W 0.42 um and L 2 um biased from a diode-connected replica fed by a res_high_po resistor, enables on the Sleep_Local side, and a preset of the bias node during phase 1. On the final core (R22) the legs start overdriven: vb is parked at ground in sleep, is still about 0.1 V short of its settled level when phase 2 starts, and drops another 60 mV as the code-8 units leave triode. Three attempts to return that charge are recorded, and none was kept. (1) KICK, an nfet 1.5/1 with its source and drain on vb and its gate on p2on, which rises as the legs turn on. (2) The same device at W 0.5. (3) A pfet capacitor in the vdd_pu well with its gate on p2on and its source and drain on vb, W 1 to 4 at L 1, meant to couple only where vb stands above the PMOS threshold, which is the fast corner. The charge that R1 counts at ff_85C_1v98 is the same start-up charge that carries the slow corner: at ss_n40C_1v62 it makes up about 2 ns of the flag, and with it the upper end of the code range of R22, and every kick tried takes charge from both corners.
+     - ``make review-p2-step``, with p2pull alone and Sleep_Local held at 0.8 V by a bench source in place of the switch gate. 90% of the leg current comes 4.1 ns after the legs turn on at tt and 21.7 ns at ss_n40C_1v62 (the preset leaves the node short of its value), and 0.09 ns at ff_85C_1v98, where the preset overshoots. The charge beyond the settled current in the first 2 ns is -2.8 fC at tt, -10.9 fC at ss and +19.7 fC at ff, inside 20 fC. The 2 ns settling is still open. The trim absorbs the slow start, which the code sweep includes. The attempts on 2026-12-25, each through ``signoff sim``: (1) ``make review-p2-step`` gave 9.0, 3.6 and 12.3 fC at tt, ss_n40C_1v62 and ff_85C_1v98 (met), and ``make review-code-sweep`` on its extracted core met the step of R11 (at most 2.22 ns at every other corner and crossing) and the every-code bounce of R22 (at most 24.5 mV), but every ss_n40C_1v62 flag came 2.0 to 2.4 ns later and code 15 flagged at 25.52 ns, so no code reached a 25 ns flag there. (2) 18.2 fC at ff_85C_1v98 (met), but code 15 at ss_n40C_1v62 was only 9.0% above the current of a 25 ns flag against 3 sigma of 13.8%, and the ff_85C_1v98 step was back at 3.76 ns (code sweep at tt, ss_n40C_1v62, ff_85C_1v98 and ff_n40C_1v98 on its extracted core). (3) In a copy of the step deck, 21.1, 20.5 and 19.4 fC at ff_85C_1v98 for W 1, 2 and 4, with the ss_n40C_1v62 charge falling by as much (11.3, 10.7 and 9.5 fC), so it has no corner selectivity and was not swept. The 20 fC at ff_85C_1v98 stays in the pending list with 21.8 fC.
    * - R2
      - Stale sensor outputs set both latches at the start of the next wake-up.
      - high
@@ -158,7 +158,7 @@ build/review/NAME.csv.
      - layout/modulator.tcl had grown to 1,073 lines with placement passes, channel packing and a trunk search, and its long met2 tracks and met3 trunks were the wiring that R21 pays for.
      - medium
      - The core is drawn by a script that places each device where it is listed: three strips in signal order (sensors and driver, nonoverlap, phase-2 bias and unit array), each an NMOS row and a PMOS row around a channel in which every net has its own met2 track, listed net by net; the bias resistors stand as straight segments over the phase-2 strip, and the eleven nets between strips rise on met3 at x positions written out net by net. It keeps the kit's generator, the common-centroid phase-2 array with its dummies, the segmented resistors and the probed labels, and it has no search. It stops with an error where straps of two nets meet or two spans share a track. The fault patches were remade against it.
-     - ``signoff run signoff/modulator.toml`` (2026-12-25): DRC 0 errors, LVS matched, faults caught, SIGNOFF PASS. The script is 627 lines against the aim of under 600 (in the pending list with R21).
+     - ``signoff run signoff/modulator.toml`` (2026-12-25): DRC 0 errors, LVS matched, faults caught, SIGNOFF PASS. The script was 627 lines against the aim of under 600. A second pass removed bookkeeping without moving a shape: each riser records its x once and is drawn where it is declared, one table of margins replaces five helpers, one strap routine replaces three, and unused variables and the well list went. The script is now 568 lines (met). Its GDS, built before and after, gives an empty XOR on every layer with the same labels, each fault patch draws the same faulty layout as before, and ``signoff run signoff/modulator.toml`` on the shorter script (2026-12-25) gives the same verdicts, SIGNOFF PASS with 11,281 um2.
    * - R25
      - At ss_n40C_1v62 Sleep_Local waited about 3 ns at the phase-1 stop before the legs took over, VGND fell in about 16 ns of the 32.3 ns wake-up, and the bounce (13.5 mV) was 2.7 times the floor of a constant current over the whole wake-up.
      - medium

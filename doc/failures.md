@@ -282,3 +282,16 @@ trimmed-flag range. Code 2 flags just before 25 ns there and code 1 about 3.8 ns
 later, so any sample whose code-2 flag falls just early lands near 25 ns plus the
 whole step. It is the step of R11, which stays in the pending list; the nominal
 search at ff_85C_1v98 ends at 28.42 ns, inside the row.
+
+## A kick on the bias node that slowed the slow corner
+With vb parked at ground in sleep (R22), the charge beyond the settled leg current
+in the first 2 ns after the legs turn on read 21.8 fC at ff_85C_1v98 against the
+20 fC of R1 (`make review-p2-step`, 2026-12-25). When phase 2 starts, vb is still
+about 0.1 V below its settled level, and the code-8 units pull it down another
+60 mV as they leave triode. In a copy of the step deck, holding vb at its settled
+level left 4.6 fC, and holding it only until the legs turn on left 10.2 fC. KICK,
+an nfet 1.5/1 from p2on to vb, returned that charge (12.3 fC at ff_85C_1v98), but
+on the extracted core every ss_n40C_1v62 flag came 2 ns later and code 15 no longer
+reached a 25 ns flag (`make review-code-sweep`, 2026-12-25). At W 0.5 the slow end
+of the range kept 9.0% against the 13.8% it needs. The start-up charge is part of
+what sets the flag at the slow corner, so KICK was taken out and R1 stays open.
