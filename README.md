@@ -31,7 +31,7 @@ Section II).
 ## Results
 
 Every figure below comes from `signoff run` on 2026-12-25, and .ci/run in a fresh
-clone gave the same figures (rc 0 in 780 s on 8 cores), at the corners tt
+clone of main at caa8613 gave the same figures (rc 0 in 819 s on 8 cores), at the corners tt
 (1.8 V, 27 C), ss_n40C_1v62 and ff_85C_1v98. The modulator core is
 simulated from its extracted layout (capacitance only); the switch array and the
 kit cells are schematics. The model row sets the real-number model against that
