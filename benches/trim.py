@@ -12,7 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 from censlew import measure                                  # noqa: E402
-from censlew.bench import ROOT, BenchError, corner, fail, preamble, run_ngspice   # noqa: E402
+from censlew.bench import BenchError, corner, fail, link_logic, preamble, run_ngspice   # noqa: E402
 from censlew.restart_figures import summarise_restart         # noqa: E402
 from censlew.trim_figures import summarise                    # noqa: E402
 
@@ -128,14 +128,7 @@ def main():
     probes = RESTART_PROBES if restart else PROBES
     folder = settings["dir"]
     folder.mkdir(parents=True, exist_ok=True)
-    vvp = ROOT / "build/logic/trim_sar.vvp"
-    if not vvp.is_file():
-        fail(f"{vvp} is missing; run make logic")
-    # ngspice lowercases the string parameter that carries the model's path to
-    # d_cosim, so the deck names a lowercase link in the run folder instead.
-    link = folder / "trim_sar.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(vvp)
+    link = link_logic(folder)
     waves_path = folder / "trim_waves.txt"
     waves_path.unlink(missing_ok=True)
     deck_path = folder / "trim.sp"

@@ -2,8 +2,7 @@
 
 The deck finds cosim_paths.spice in its own folder: the corner's model header,
 the kit cells, the co-simulation wrapper and the name of the compiled logic.
-The compiled logic is a link in the run folder, because ngspice lowercases the
-string parameter that carries its path to d_cosim.
+The compiled logic is linked into the run folder by link_logic.
 """
 
 import re
@@ -11,7 +10,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
-from censlew.bench import ROOT, BenchError, corner, fail, run_ngspice   # noqa: E402
+from censlew.bench import ROOT, BenchError, corner, fail, link_logic, run_ngspice   # noqa: E402
 from censlew.kit import KIT_CELLS   # noqa: E402
 
 FIGURES = ("expected", "search_done", "wakes_ok", "code", "function_ok")
@@ -21,13 +20,7 @@ def main():
     try:
         settings = corner()
         folder = settings["dir"]
-        vvp = ROOT / "build/logic/trim_sar.vvp"
-        if not vvp.is_file():
-            fail(f"{vvp} is missing; run make logic")
-        link = folder / "trim_sar.vvp"
-        if link.is_symlink() or link.exists():
-            link.unlink()
-        link.symlink_to(vvp)
+        link_logic(folder)
         (folder / "cosim_paths.spice").write_text("\n".join([
             "* Paths for the trim_sar co-simulation, written by tests/logic/cosim_demo.py",
             f".include {settings['header']}",

@@ -46,6 +46,21 @@ def preamble(settings):
     return lines
 
 
+def link_logic(folder):
+    """Link the compiled trim logic into a run folder and return the link.
+
+    ngspice lowercases the string parameter that carries the model's path to
+    d_cosim, so a deck names this lowercase link instead of the build path.
+    """
+    vvp = ROOT / "build/logic/trim_sar.vvp"
+    if not vvp.is_file():
+        fail(f"{vvp} is missing; run make logic")
+    link = Path(folder) / "trim_sar.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+    return link
+
+
 def run_ngspice(deck_path, log_path, expect):
     """Run ngspice in batch mode and fail unless it ran clean and wrote `expect`."""
     with open(log_path, "w") as log:
