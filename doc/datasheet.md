@@ -4,8 +4,9 @@ Censlew wakes a power-gated domain through a footer switch in SKY130. It drives
 the gate of a 200 um nfet_01v8 footer switch (Sleep_Local) so that a gated domain
 of 100 pF wakes in under 40 ns while the always-on ground moves by 25 mV at most.
 A 4-bit code sets the phase-2 pull-up, and a successive-approximation search in
-SystemVerilog (rtl/trim_sar.sv) finds the code on the tester or at boot. A
-real-number SystemVerilog model (model/censlew_model.sv) stands in for the
+SystemVerilog (rtl/trim_sar.sv) finds the code on the tester or at boot; a code
+holds the flag within its row only at the supply and temperature of its search.
+A real-number SystemVerilog model (model/censlew_model.sv) stands in for the
 circuit in SoC simulation.
 
 ## Operation
@@ -83,12 +84,14 @@ violation; `make flow` runs the same script).
 ## Trim procedure for the tester
 
 1. Hold rst_n low for at least one clock cycle with the clock running, then release it. The search starts by itself.
-2. The logic keeps sleep_global low for 120 cycles (600 ns) so that VGND can recover through the domain's return path.
+2. The logic keeps sleep_global low for 120 cycles (600 ns) so that VGND can recover through the domain's return path. The search is valid only when that path brings VGND back to VDD within the 120 cycles before each trial, as the benches' 1 kohm against 100 pF (100 ns) does. A slower return, through the domain's own leakage for example, makes each trial flag early, and the search ends at too low a code.
 3. Four trials follow, most significant bit first. Each trial sets its bit while asleep, raises sleep_global for 16 cycles, and samples phase3 on the fifth edge after the rise (25 ns). A flag that is still low is late, and the bit is kept. Each trial is followed by 120 cycles asleep.
 4. After about 3.3 us trim_done goes high and the code is held. From then on sleep_global follows wake_request one clock later.
 5. A high trim_start on a clock edge starts a new search, also while the domain is awake: the logic puts the domain to sleep on that edge, waits 120 cycles and runs four trials again. The domain's state is lost, so the SoC saves what it needs before it raises trim_start.
 
-The search ends late by at most one code step, so the trimmed flag lies between 25 ns less the edge-to-pin delay and 25 ns plus one step. On the extracted core the two codes that bracket a 25 ns flag lie at most 2.25 ns apart at every corner and crossing, at ff_85C_1v98 between codes 3 and 4, and the steps fall monotonically with the code (`make review-code-sweep`, 2026-12-25). The signoff run's searches end at code 6 at tt, 15 at ss_n40C_1v62 and 3 at ff_85C_1v98, with the flag between 25.1 and 25.5 ns. At ss_n40C_1v62 and ss_85C_1v62 code 15 gives only 0.7% and 2.1% more current than a 25 ns flag needs, so a slow sample there ends at code 15 with its flag after 25 ns. With mismatch the end code spans 4 to 7 at tt, 12 to 15 at ss_n40C_1v62 and 2 to 4 at ff_85C_1v98, and every trimmed flag lies between 24.83 and 28.27 ns (`make mismatch`, 2026-12-25); half of the ss_n40C_1v62 samples end at code 15. A search restarted while awake was checked on the earlier core (Corners, crossings and mismatch, "Earlier cores") and was not rerun on this one.
+The search ends late by at most one code step, so at the supply and temperature of the search the trimmed flag lies between 25 ns less the edge-to-pin delay and 25 ns plus one step. The code holds the flag within its row only there: a code found at one end of the supply range puts the flag outside 21.25 to 28.75 ns at the other end, so a code found on the tester serves only at the tester's supply and temperature. The search is therefore run at boot, and again with trim_start after the supply or temperature has moved.
+
+On the extracted core the two codes that bracket a 25 ns flag lie at most 2.25 ns apart at every corner and crossing, at ff_85C_1v98 between codes 3 and 4, and the steps fall monotonically with the code (`make review-code-sweep`, 2026-12-25). The signoff run's searches end at code 6 at tt, 15 at ss_n40C_1v62 and 3 at ff_85C_1v98, with the flag between 25.1 and 25.5 ns. At ss_n40C_1v62 and ss_85C_1v62 code 15 gives only 0.7% and 2.1% more current than a 25 ns flag needs, so a slow sample there ends at code 15 with its flag after 25 ns. With mismatch the end code spans 4 to 7 at tt, 12 to 15 at ss_n40C_1v62 and 2 to 4 at ff_85C_1v98, and every trimmed flag lies between 24.83 and 28.27 ns (`make mismatch`, 2026-12-25); half of the ss_n40C_1v62 samples end at code 15. A search restarted while awake was checked on the earlier core (Corners, crossings and mismatch, "Earlier cores") and was not rerun on this one.
 
 ## Main curves
 
@@ -204,7 +207,9 @@ levels of VGND, at the three corners.
   37.54 and 40.12 ns from VDD, and code 15 flags at 10.69 ns and wakes at
   13.23 ns, against 17.77 and 20.31 ns, with 10.2 against 15.9 mV of bounce. The
   model's table gives the levels in between.
-  The flag of such a wake-up is not the trimmed one, so a search must start from a
-  full sleep, which the logic enforces with its 120 cycles.
+  The flag of such a wake-up is not the trimmed one, so each trial of a search
+  must start from a full sleep. The logic's 120 cycles give one only when the
+  domain's return path brings VGND back to VDD within them (step 2 of the trim
+  procedure); a slower return makes the search end at too low a code.
 - Restart: trim_start while awake puts the domain to sleep at once (see the trim
   procedure).
